@@ -9,6 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BLOCKS := ducaro_amp ducaro_alc ducaro_bias ducaro_bank ducaro_squarer
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM_RUN := build/signoff/ducaro.sim.xo/spec/xo/tt
 
 .PHONY: all netlists sim check test signoff clean
 
@@ -22,6 +23,24 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@ names a missing symbol"; exit 1; }
+
+# Whole circuit at tt, figures and a plot of XI, XO and CLK
+sim: netlists
+	signoff sim signoff/ducaro.toml xo --corner tt
+	$(PYTHON) tools/plot_xo.py $(SIM_RUN)/xo_wave.txt build/xo_tt.png
+
+# Tests: build, every sign-off configuration, own tests
+check: netlists test signoff
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+test:
+	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build

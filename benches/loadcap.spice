@@ -6,7 +6,9 @@ Load capacitance of the ducaro trim bank at 40 MHz
 
 * supply and static controls
 Vdd vdd 0 {vdd}
-Ven en_drive 0 {vdd}
+* The amplifier is disabled, so Z holds the pins' own capacitance. Its
+* reactive part when running moves the clock, which xo includes.
+Ven en_drive 0 0
 Ren en_drive en 1k
 Vrst rst_drive 0 {vdd}
 Rrst rst_drive rst_n 1k

@@ -29,18 +29,12 @@ C {lab_pin.sym} 700 -370 0 1 {name=l11 lab=IREF}
 C {lab_pin.sym} 700 -400 0 1 {name=l12 lab=VDD}
 T {IREF output, 1:1 with M10} 620 -350 0 0 0.2 0.2 {}
 T {Start-up} 960 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -400 0 0 {name=M13 l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -400 0 0 {name=M13 l=4u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 -430 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 1000 -400 0 0 {name=l14 lab=pgate}
 C {lab_pin.sym} 1040 -370 0 1 {name=l15 lab=sense}
 C {lab_pin.sym} 1040 -400 0 1 {name=l16 lab=VDD}
-T {with M14 twice the core\ncurrent, to overpower M15} 960 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -400 0 0 {name=M14 l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 -430 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 1340 -400 0 0 {name=l18 lab=pgate}
-C {lab_pin.sym} 1380 -370 0 1 {name=l19 lab=sense}
-C {lab_pin.sym} 1380 -400 0 1 {name=l20 lab=VDD}
-T {copy of M10} 1300 -350 0 0 0.2 0.2 {}
+T {twice the core current,\nto overpower M15} 960 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 150 0 0 {name=M15 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 120 0 1 {name=l21 lab=sense}
 C {lab_pin.sym} 1000 150 0 0 {name=l22 lab=sense_n}
@@ -117,54 +111,12 @@ C {lab_pin.sym} -20 150 0 0 {name=l66 lab=ngate}
 C {lab_pin.sym} 20 180 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 20 150 0 1 {name=l68 lab=VSS}
 T {unit, W/L 5 keeps 2 uA\nnear weak inversion} -60 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=M2 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=M2 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 420 0 1 {name=l69 lab=pgate}
 C {lab_pin.sym} -20 450 0 0 {name=l70 lab=ngate}
 C {lab_pin.sym} 20 480 0 1 {name=l71 lab=rtop}
 C {lab_pin.sym} 20 450 0 1 {name=l72 lab=VSS}
-T {one of eight units, K = 8\nfor about 80 mV across R1} -60 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 450 0 0 {name=M3 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 420 0 1 {name=l73 lab=pgate}
-C {lab_pin.sym} 320 450 0 0 {name=l74 lab=ngate}
-C {lab_pin.sym} 360 480 0 1 {name=l75 lab=rtop}
-C {lab_pin.sym} 360 450 0 1 {name=l76 lab=VSS}
-T {unit, K = 8} 280 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 450 0 0 {name=M4 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 420 0 1 {name=l77 lab=pgate}
-C {lab_pin.sym} 660 450 0 0 {name=l78 lab=ngate}
-C {lab_pin.sym} 700 480 0 1 {name=l79 lab=rtop}
-C {lab_pin.sym} 700 450 0 1 {name=l80 lab=VSS}
-T {unit, K = 8} 620 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 450 0 0 {name=M5 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 420 0 1 {name=l81 lab=pgate}
-C {lab_pin.sym} 1000 450 0 0 {name=l82 lab=ngate}
-C {lab_pin.sym} 1040 480 0 1 {name=l83 lab=rtop}
-C {lab_pin.sym} 1040 450 0 1 {name=l84 lab=VSS}
-T {unit, K = 8} 960 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 450 0 0 {name=M6 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 420 0 1 {name=l85 lab=pgate}
-C {lab_pin.sym} 1340 450 0 0 {name=l86 lab=ngate}
-C {lab_pin.sym} 1380 480 0 1 {name=l87 lab=rtop}
-C {lab_pin.sym} 1380 450 0 1 {name=l88 lab=VSS}
-T {unit, K = 8} 1300 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 450 0 0 {name=M7 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 420 0 1 {name=l89 lab=pgate}
-C {lab_pin.sym} 1680 450 0 0 {name=l90 lab=ngate}
-C {lab_pin.sym} 1720 480 0 1 {name=l91 lab=rtop}
-C {lab_pin.sym} 1720 450 0 1 {name=l92 lab=VSS}
-T {unit, K = 8} 1640 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 450 0 0 {name=M8 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 420 0 1 {name=l93 lab=pgate}
-C {lab_pin.sym} 2020 450 0 0 {name=l94 lab=ngate}
-C {lab_pin.sym} 2060 480 0 1 {name=l95 lab=rtop}
-C {lab_pin.sym} 2060 450 0 1 {name=l96 lab=VSS}
-T {unit, K = 8} 1980 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 450 0 0 {name=M9 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2400 420 0 1 {name=l97 lab=pgate}
-C {lab_pin.sym} 2360 450 0 0 {name=l98 lab=ngate}
-C {lab_pin.sym} 2400 480 0 1 {name=l99 lab=rtop}
-C {lab_pin.sym} 2400 450 0 1 {name=l100 lab=VSS}
-T {unit, K = 8} 2320 500 0 0 0.2 0.2 {}
+T {eight units of M1 as fingers,\nK = 8 for about 80 mV across R1} -60 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2720 450 0 0 {name=R1 w=1u l=40u model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 2720 420 0 1 {name=l101 lab=rtop}
 C {lab_pin.sym} 2720 480 0 1 {name=l102 lab=rbottom}

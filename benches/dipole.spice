@@ -1,0 +1,213 @@
+Ducaro dipole balance over code and Rm
+
+.include $ROOT/benches/ducaro_pins.spice
+
+.control
+set noaskquit
+save xi xo xd.vctrl xd.xalc.vf xd.xalc.vpk
++ xd.xbank_xi.plate0 xd.xbank_xi.plate1 xd.xbank_xi.plate2 xd.xbank_xi.plate3 xd.xbank_xi.plate4
++ xd.xbank_xo.plate0 xd.xbank_xo.plate1 xd.xbank_xo.plate2 xd.xbank_xo.plate3 xd.xbank_xo.plate4
+let w = 2*pi*40e6
+let vctrl_top = 0
+let v_high = 0
+let v_low = 0.05
+let im_lo = 1.0e-3
+let im_hi = 2.6e-3
+let im_bal = 0
+let amp_bal = 0
+let amp_run = 0
+let rd_run = 0
+let push_run = 0
+let plate_run = 0
+let im_code = 0
+let codes = vector(3)
+let codes[1] = 16
+let codes[2] = 31
+let rd_high = vector(3)
+let rd_low = vector(3)
+let amp_code = vector(3)
+let im_codes = vector(3)
+let amp_min = 10
+let amp_max = 0
+let drive_max = 0
+let plate_max = 0
+let rm_list = vector(2)
+let rm_list[0] = 10
+let rm_list[1] = 50
+let im_a = 0
+let im_b = 0
+let step = 0
+let index = 0
+let pass = 0
+let code = 0
+let rest = 0
+let level = 0
+let target = 0
+let short_high = 0
+let short_low = 0
+let amp_case = 0
+let im_case = 0
+let im_now = 0
+let drive_case = 0
+
+* Find the top of the VCTRL range with no swing
+op
+let vctrl_top = v(xd.vctrl)
+let v_high = vctrl_top - 0.05
+echo "dipole: VCTRL rests at $&vctrl_top V with no swing, reads Rd at $&v_low and $&v_high V"
+
+* Bisect the source amplitude at code 16 with the loop closed
+alterparam code4=1
+let step = 0
+while step < 6
+  let im_now = (im_lo + im_hi) / 2
+  alterparam idip=$&im_now
+  reset
+  tran 62.5p 0.6u 0 62.5p
+  let push = v(xd.vctrl) - v(xd.xalc.vf)
+  meas tran push_avg avg push from=0.3u to=0.6u
+  meas tran xmax max v(xi) from=0.4u to=0.6u
+  meas tran xmin min v(xi) from=0.4u to=0.6u
+  let amp_run = (xmax - xmin) / 2
+  let push_run = push_avg
+  echo "dipole: code 16, Im $&im_now A, swing $&amp_run V, loop push $&push_run V"
+  if push_run > 0
+    let im_lo = im_now
+  else
+    let im_hi = im_now
+  end
+  let step = step + 1
+end
+let im_bal = (im_lo + im_hi) / 2
+let amp_bal = amp_run * im_bal / im_now
+echo "dipole: balance swing $&amp_bal V at Im $&im_bal A, code 16"
+
+* Read Rd at both ends of the VCTRL range, codes 0, 16 and 31, swing held at balance
+alterparam rforce=1
+let index = 0
+while index < 3
+  let code = codes[index]
+  let rest = code
+  foreach bit 0 1 2 3 4
+    let level = rest - 2 * floor(rest / 2)
+    let rest = floor(rest / 2)
+    alterparam code$bit = $&level
+  end
+  let im_code = im_bal
+  let pass = 0
+  while pass < 3
+    if pass = 2
+      alterparam vforce=$&v_low
+    else
+      alterparam vforce=$&v_high
+    end
+    alterparam idip=$&im_code
+    reset
+    tran 62.5p 0.6u 0 62.5p
+    meas tran xmax max v(xi) from=0.4u to=0.6u
+    meas tran xmin min v(xi) from=0.4u to=0.6u
+    let vprod = (v(xi) - v(xo)) * sin(w * time)
+    meas tran integ integ vprod from=0.4u to=0.6u
+    let amp_run = (xmax - xmin) / 2
+    let rd_run = 2 * integ / (0.2u * im_code)
+    echo "dipole: code $&code, Im $&im_code A, swing $&amp_run V, Rd $&rd_run ohm"
+    if pass = 0
+      let im_code = im_code * amp_bal / amp_run
+    end
+    if pass = 1
+      let rd_high[index] = rd_run
+      let amp_code[index] = amp_run
+      let im_codes[index] = im_code
+      if code = 0
+        foreach plate xbank_xi.plate0 xbank_xi.plate1 xbank_xi.plate2 xbank_xi.plate3 xbank_xi.plate4 xbank_xo.plate0 xbank_xo.plate1 xbank_xo.plate2 xbank_xo.plate3 xbank_xo.plate4
+          meas tran plate_run max v(xd.$plate) from=0.4u to=0.6u
+          if plate_run > plate_max
+            let plate_max = plate_run
+          end
+        end
+      end
+    end
+    if pass = 2
+      let rd_low[index] = rd_run
+    end
+    let pass = pass + 1
+  end
+  let index = index + 1
+end
+
+* Judge Rm 10 and 50 at each code, and find the crossing where one falls outside
+let index = 0
+while index < 3
+  let code = codes[index]
+  let rest = code
+  foreach bit 0 1 2 3 4
+    let level = rest - 2 * floor(rest / 2)
+    let rest = floor(rest / 2)
+    alterparam code$bit = $&level
+  end
+  foreach rm_now 10 50
+    let target = -1 * $rm_now
+    let amp_case = amp_code[index]
+    let im_case = im_codes[index]
+    let short_high = rd_high[index] > target
+    let short_low = rd_low[index] < target
+    if short_high or short_low
+      if short_high
+        alterparam vforce=$&v_high
+        let im_a = 0.3 * im_case
+        let im_b = im_case
+        echo "dipole: code $&code, Rm $rm_now ohm is beyond the top of the range, finding the crossing"
+      else
+        alterparam vforce=$&v_low
+        let im_a = im_case
+        let im_b = 2 * im_case
+        echo "dipole: code $&code, Rm $rm_now ohm is below the bottom of the range, finding the crossing"
+      end
+      let step = 0
+      while step < 4
+        let im_case = (im_a + im_b) / 2
+        alterparam idip=$&im_case
+        reset
+        tran 62.5p 0.6u 0 62.5p
+        meas tran xmax max v(xi) from=0.4u to=0.6u
+        meas tran xmin min v(xi) from=0.4u to=0.6u
+        let vprod = (v(xi) - v(xo)) * sin(w * time)
+        meas tran integ integ vprod from=0.4u to=0.6u
+        let amp_case = (xmax - xmin) / 2
+        let rd_run = 2 * integ / (0.2u * im_case)
+        echo "dipole: crossing search, Im $&im_case A, swing $&amp_case V, Rd $&rd_run ohm"
+        if rd_run > target
+          let im_b = im_case
+        else
+          let im_a = im_case
+        end
+        let step = step + 1
+      end
+    end
+    let drive_case = im_case * im_case * $rm_now / 2
+    let amp_mv = amp_case * 1e3
+    let drive_uw = drive_case * 1e6
+    echo "dipole: code $&code, Rm $rm_now ohm: swing $&amp_mv mV, drive $&drive_uw uW"
+    if amp_case < amp_min
+      let amp_min = amp_case
+    end
+    if amp_case > amp_max
+      let amp_max = amp_case
+    end
+    if drive_case > drive_max
+      let drive_max = drive_case
+    end
+  end
+  let index = index + 1
+end
+
+let amp_xi_min_mv = amp_min * 1e3
+let amp_xi_max_mv = amp_max * 1e3
+let drive_max_uw = drive_max * 1e6
+let plate_max_v = plate_max
+echo "amp_xi_min_mv = $&amp_xi_min_mv"
+echo "amp_xi_max_mv = $&amp_xi_max_mv"
+echo "drive_max_uw = $&drive_max_uw"
+echo "plate_max_v = $&plate_max_v"
+.endc
+.end

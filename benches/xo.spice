@@ -1,0 +1,166 @@
+Ducaro whole circuit on the crystal
+
+.include $ROOT/benches/ducaro_pins.spice
+
+.control
+set noaskquit
+save xi xo clk ready xd.vctrl xd.xalc.vpk vforce#branch vdd#branch
+let w = 2*pi*40e6
+let rm_run = 50
+let im0 = 1.6e-3
+let v0 = 0.40
+let v1 = 0.46
+let amp_bal = 0
+let im_bal = 0
+let vctrl_bal = 0
+let vpk_bal = 0
+let ikick_now = 0
+let vctrl_top = 0
+let im_list = vector(5)
+let v_list = vector(5)
+let amp_list = vector(5)
+let diff_list = vector(5)
+let rd_list = vector(5)
+let vpk_list = vector(5)
+let run = 0
+let im_now = 0
+let v_now = 0
+let a_now = 0
+let d_now = 0
+let r_now = 0
+
+* Find the top of the VCTRL range with no swing
+op
+let vctrl_top = v(xd.vctrl)
+echo "xo: VCTRL rests at $&vctrl_top V with no swing"
+
+* Search the balance with the dipole source and VCTRL held
+alterparam rforce=1
+let im_list[0] = im0
+let v_list[0] = v0
+let v_list[1] = v0
+let v_list[2] = v0
+let v_list[3] = v1
+let run = 0
+while run < 5
+  if run = 1
+    if diff_list[0] < 0
+      let im_list[1] = 0.8 * im0
+    else
+      let im_list[1] = 1.2 * im0
+    end
+  end
+  if run = 2
+    let im_list[2] = im_list[0] - diff_list[0] * (im_list[1] - im_list[0]) / (diff_list[1] - diff_list[0])
+  end
+  if run = 3
+    let im_bal = im_list[2]
+    let amp_bal = amp_list[2]
+    let im_list[3] = im_bal
+    let im_list[4] = im_bal
+  end
+  if run = 4
+    let v_list[4] = v0 - (rm_run + rd_list[2]) * (v1 - v0) / (rd_list[3] - rd_list[2])
+  end
+  let im_now = im_list[run]
+  let v_now = v_list[run]
+  alterparam idip = $&im_now
+  alterparam vforce = $&v_now
+  alterparam vctrl0 = $&v_now
+  reset
+  tran 62.5p 0.6u 0 62.5p
+  let xmax = -1
+  let xmin = 1
+  meas tran xmax max v(xi) from=0.4u to=0.6u
+  meas tran xmin min v(xi) from=0.4u to=0.6u
+  meas tran dpk avg v(xd.xalc.vpk) from=0.4u to=0.6u
+  meas tran iota avg i(vforce) from=0.4u to=0.6u
+  let vprod = (v(xi) - v(xo)) * sin(w * time)
+  meas tran integ integ vprod from=0.4u to=0.6u
+  let amp_list[run] = (xmax - xmin) / 2
+  let diff_list[run] = iota
+  let vpk_list[run] = dpk
+  let rd_list[run] = 2 * integ / (0.2u * im_now)
+  let a_now = amp_list[run]
+  let d_now = diff_list[run]
+  let r_now = rd_list[run]
+  echo "xo search: Im $&im_now A, VCTRL $&v_now V, swing $&a_now V, loop current into VCTRL $&d_now A, Rd $&r_now ohm"
+  let run = run + 1
+end
+
+* Refine VCTRL from the two points nearest to -Rm
+let vctrl_bal = v_list[4] - (rm_run + rd_list[4]) * (v_list[4] - v_list[3]) / (rd_list[4] - rd_list[3])
+let vpk_bal = vpk_list[4]
+let ikick_now = 0.975 * im_bal
+echo "xo search: balance swing $&amp_bal V at Im $&im_bal A, VCTRL $&vctrl_bal V"
+if (vctrl_bal < 0.2) or (vctrl_bal > vctrl_top) or (amp_bal < 0.1) or (amp_bal > 0.6)
+  echo "xo search: balance out of range, no figures"
+  quit 1
+end
+
+* Run the whole circuit on the crystal for 10 us
+alterparam rforce=1e12
+alterparam idip=0
+alterparam rm=50
+alterparam ikick=$&ikick_now
+alterparam vctrl0=$&vctrl_bal
+alterparam vpk0=$&vpk_bal
+reset
+echo "xo: 10 us with the motional current started at 0.975 of balance"
+tran 62.5p 10u 0 62.5p
+
+* Read the swing at 4, 6, 8 and 10 us
+let swing = vector(4)
+let k = 0
+foreach tend 4u 6u 8u 10u
+  let t1 = $tend - 0.25u
+  let smax = -1
+  let smin = 1
+  meas tran smax max v(xi) from=$&t1 to=$tend
+  meas tran smin min v(xi) from=$&t1 to=$tend
+  let swing[k] = (smax - smin) / 2
+  let s_now = swing[k] * 1e3
+  echo "xo: swing at $tend is $&s_now mV"
+  let k = k + 1
+end
+
+* Read the frequency over the last 2 us
+let ta = -1
+let tb = -1
+let vdiff = v(xi) - v(xo)
+meas tran ta when vdiff=0 rise=1 td=8u
+meas tran tb when vdiff=0 rise=80 td=8u
+if (ta < 8u) or (tb < ta)
+  echo "xo: no oscillation in the last 2 us, no figures"
+  quit 1
+end
+let freq = 79 / (tb - ta)
+let freq_offset_ppm = (freq / 40e6 - 1) * 1e6
+
+* Read supply current and VCTRL
+meas tran idd avg vdd#branch from=8u to=10u
+meas tran vcmax max v(xd.vctrl) from=8u to=10u
+meas tran vcmin min v(xd.vctrl) from=8u to=10u
+let swing_change_pct = 100 * abs(swing[3] - swing[2]) / swing[2]
+let idd_ma = -idd * 1e3
+let vctrl_margin_mv = 1e3 * min(vcmin, vctrl_top - vcmax)
+meas tran ready_min min v(ready) from=8u to=10u
+echo "xo: VCTRL from $&vcmin to $&vcmax V over the last 2 us, range 0 to $&vctrl_top V"
+echo "xo: READY at least $&ready_min V over the last 2 us"
+echo "freq_offset_ppm = $&freq_offset_ppm"
+echo "swing_change_pct = $&swing_change_pct"
+echo "idd_ma = $&idd_ma"
+echo "vctrl_margin_mv = $&vctrl_margin_mv"
+
+* Keep the last 50 ns of XI, XO and CLK for the plot
+linearize v(xi) v(xo) v(clk)
+let n = length(time)
+let first = n - 801
+let wave_xi = v(xi)[first, n - 1]
+let wave_xo = v(xo)[first, n - 1]
+let wave_clk = v(clk)[first, n - 1]
+let wave_time = time[first, n - 1]
+setscale wave_time
+wrdata xo_wave.txt wave_xi wave_xo wave_clk
+.endc
+.end

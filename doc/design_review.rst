@@ -1,0 +1,157 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding below names its failing case, the fix, and the bench or run that
+covers it today. A finding whose test is not built yet says which part of the
+work will build it, and its row stands in ``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-01
+     - The follower detector holds the peak less its conduction deficit and
+       body effect, so a set point of 0.275 x VDD regulates 452 to 462 mV at
+       ff_hot and fails amp_high and drive.
+     - high
+     - The set point ladder counts the deficit. It was calibrated in the whole
+       circuit at tt to VRG - VB = 0.236 x VDD, which balances at 322 mV.
+     - ``dipole`` and ``xo`` at tt. The ff_hot and ss_cold runs are not yet
+       met (pending rows amp_low, amp_high, drive).
+   * - DR-02
+     - Tail current sources degenerate the inverter, and a four-high stack
+       does not fit 1.08 V.
+     - high
+     - One PMOS starving device feeds VDDI, bypassed by 50 pF of MOS
+       capacitance, and the NMOS source is at VSS. Both inverter gates are
+       AC-coupled with their own bias (design notes, sustaining amplifier).
+     - ``negres`` at tt (-140 ohm, pending). The ss_cold and ss_hot runs with
+       and without the bypass, and the saturation check of the starving
+       device, are not built yet.
+   * - DR-03
+     - The follower sinks at the XI DC level drop out of saturation at
+       ss_cold.
+     - high
+     - XI is AC-coupled into the follower. Follower and replica gates share
+       VB, now 0.4 x VDD so that the PMOS transconductor tails keep their
+       headroom as well.
+     - ``dipole`` at tt. The ss_cold operating-point check is not built yet.
+   * - DR-04
+     - An off plate held at VDD follows the pin to 1.65 V and the off switch
+       sees more than 1.5 V.
+     - medium
+     - Off plates sit at mid-supply through rhigh dividers driven from the
+       inverted code bit.
+     - Project rows plate_voltage and switch_vds (``loadcap``) and
+       plate_voltage_running (``dipole``).
+   * - DR-05
+     - A proportional loop leaves a static amplitude error of about 9 %.
+     - medium
+     - PI filter: 2.2 Mohm rhigh in series with 10 pF MIM from VCTRL.
+     - ``dipole`` over Rm 10 and 50 at codes 0, 16 and 31. The model's
+       loop_pm_deg is not built yet.
+   * - DR-06
+     - ``xo`` started 25 % from the regulated swing cannot show held.
+     - high
+     - ``xo`` runs 10 us, started at 0.975 of its own balance from a short
+       search in the same run.
+     - ``xo`` at tt prints the swing at 4, 6, 8 and 10 us.
+   * - DR-07
+     - Trapezoidal integration lowers the frequency by (wh)^2/12, and gear
+       damps the crystal.
+     - high
+     - Resonant benches use trap and a 62.5 ps largest step.
+     - ``xo`` at tt at 250, 125 and 62.5 ps, recorded in the design notes.
+   * - DR-08
+     - The dipole budget was 17 times too low.
+     - high
+     - Bisection at code 16, then Rd at both ends of the control range.
+     - Run times at tt in the design notes. The dipole reads codes 0, 16 and
+       31, not all 32 (pending).
+   * - DR-09
+     - A halved hold capacitor fault fails no row.
+     - medium
+     - The model-moving fault is the loop filter's zero resistor left out.
+     - Not built yet: the fault needs the model (pending).
+   * - DR-10
+     - Poles at 300 kHz leave 44 to 47 degrees at ff_cold.
+     - medium
+     - The VCTRL node pole sits near 1 MHz (2.2 Mohm with about 70 fF).
+     - Not built yet: the model computes the margin (pending).
+   * - DR-11
+     - A trim write while running steps both pins and gives 25 % duty pulses.
+     - high
+     - A running write drops READY, gates CLK and requalifies.
+     - Not built yet: the logic (pending).
+   * - DR-12
+     - TRIM_WE synchronised to CLK_XO is never seen before the crystal runs.
+     - medium
+     - The register loads on TRIM_WE while EN is low, with no clock.
+     - Not built yet: the logic (pending).
+   * - DR-13
+     - Overshoot drives VCTRL to its rail and held can pass there.
+     - medium
+     - The kick starts below balance, and a project row holds VCTRL 50 mV
+       inside its range.
+     - Project row vctrl_margin (``xo``). The 0.90 and 1.10 kicks are not
+       run yet.
+   * - DR-14
+     - READY at 80 % after 64 cycles releases CLK below any squarer bench
+       amplitude.
+     - medium
+     - AMP_OK rises at 90 % of the set point. The squarer bench also runs
+       200 and 230 mV.
+     - Project rows duty_200mv and duty_230mv (``squarer``). The 256-cycle
+       count is in the logic, not built yet.
+
+Second review
+-------------
+
+A second reading of the plan raised four cases. Each is entered here as it
+stands for the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Case
+     - Failing case
+     - Status
+   * - 1
+     - A trim write while running cuts the last CLK pulse to a runt, because
+       the reset copy of READY falls a clock-to-Q after a rising edge while
+       the gated clock is high.
+     - Not built yet. The logic must clock the reset copy on the falling edge
+       of CLK_XO, and its gate-level bench with delays must measure the
+       shortest CLK pulse at start and stop (pending row
+       ``logic_runt_pulse``).
+   * - 2
+     - A write from a flop clocked by CLK stops its own clock, TRIM_WE stays
+       high and READY never returns.
+     - Not built yet. A running write is one rising edge of the synchronised
+       TRIM_WE, ignored until TRIM_WE returns to 0, and the bench drives
+       TRIM_WE from a flop on CLK (pending row ``logic_write_own_clock``).
+   * - 3
+     - A write between EN rising and the first clock edges is lost, and the
+       oscillator starts with the old code.
+     - Not built yet. While EN is high the code and a pending flag are
+       captured with no clock, and READY stays low until CLK_XO has loaded
+       the code; the bench writes before the first clock edge (pending row
+       ``logic_write_before_clock``).
+   * - 4
+     - The loop phase margin, budgeted at Rm 50 ohm, falls to about 41 degrees
+       at Rm 10 ohm.
+     - Not built yet. loop_pm_deg is the lowest margin over Rm 10 and 50 ohm
+       and codes 0 and 31, with the plant gain fitted at each (pending row
+       ``model_pm_rm10``). The first-cut filter puts the zero near 7 kHz and
+       the crossover near 80 kHz at Rm 50 ohm, from hand figures that no
+       bench has confirmed.

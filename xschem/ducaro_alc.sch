@@ -1,0 +1,234 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Amplitude loop} 0 -700 0 0 0.6 0.6 {}
+C {iopin.sym} 0 -600 0 0 {name=p_XI lab=XI}
+C {opin.sym} 0 -550 0 0 {name=p_VCTRL lab=VCTRL}
+C {opin.sym} 0 -500 0 0 {name=p_AMP_OK lab=AMP_OK}
+C {iopin.sym} 0 -450 0 0 {name=p_IREF lab=IREF}
+C {ipin.sym} 0 -400 0 0 {name=p_EN lab=EN}
+C {iopin.sym} 0 -350 0 0 {name=p_VDD lab=VDD}
+C {iopin.sym} 0 -300 0 0 {name=p_VSS lab=VSS}
+T {Current sinks} 340 -600 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -500 0 0 {name=MB w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 -530 0 1 {name=l1 lab=IREF}
+C {lab_pin.sym} 830 -500 0 0 {name=l2 lab=IREF}
+C {lab_pin.sym} 870 -470 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 870 -500 0 1 {name=l4 lab=VSS}
+T {takes IREF, about 1.9 uA} 900 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -500 0 0 {name=MSD w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -530 0 1 {name=l5 lab=VPK}
+C {lab_pin.sym} 1280 -500 0 0 {name=l6 lab=IREF}
+C {lab_pin.sym} 1320 -470 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 1320 -500 0 1 {name=l8 lab=VSS}
+T {detector sink, 1:1} 1350 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -500 0 0 {name=MSR w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 -530 0 1 {name=l9 lab=VREP}
+C {lab_pin.sym} 1730 -500 0 0 {name=l10 lab=IREF}
+C {lab_pin.sym} 1770 -470 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 1770 -500 0 1 {name=l12 lab=VSS}
+T {replica sink, 1:1} 1800 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -500 0 0 {name=MS9 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -530 0 1 {name=l13 lab=VR9}
+C {lab_pin.sym} 2180 -500 0 0 {name=l14 lab=IREF}
+C {lab_pin.sym} 2220 -470 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 2220 -500 0 1 {name=l16 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 -500 0 0 {name=MSP w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2670 -530 0 1 {name=l17 lab=PB}
+C {lab_pin.sym} 2630 -500 0 0 {name=l18 lab=IREF}
+C {lab_pin.sym} 2670 -470 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 2670 -500 0 1 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MPB w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -230 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 380 -200 0 0 {name=l22 lab=PB}
+C {lab_pin.sym} 420 -170 0 1 {name=l23 lab=PB}
+C {lab_pin.sym} 420 -200 0 1 {name=l24 lab=VDD}
+T {tails get half of it} 450 -160 0 0 0.2 0.2 {}
+T {Set point ladder} 790 -300 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 1300 -200 0 0 {name=R1 model=rhigh w=0.5e-6 l=351.3e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1300 -230 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} 1300 -170 0 0 {name=l26 lab=VRG}
+C {sg13g2_pr/rhigh.sym} 1750 -200 0 0 {name=R2 model=rhigh w=0.5e-6 l=26.8e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1750 -230 0 0 {name=l27 lab=VRG}
+C {lab_pin.sym} 1750 -170 0 0 {name=l28 lab=VR9G}
+T {VRG - VR9G sets AMP_OK\nat 90% of the set point} 1800 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2200 -200 0 0 {name=R3 model=rhigh w=0.5e-6 l=221.9e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 2200 -230 0 0 {name=l29 lab=VR9G}
+C {lab_pin.sym} 2200 -170 0 0 {name=l30 lab=VB}
+T {VRG - VB = 0.249 VDD. It counts the\ndetector deficit and sets 325 mV at tt} 2250 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2650 -200 0 0 {name=R4 model=rhigh w=0.5e-6 l=400e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 2650 -230 0 0 {name=l31 lab=VB}
+C {lab_pin.sym} 2650 -170 0 0 {name=l32 lab=VSS}
+T {VB at 0.4 VDD, 0.44 uA. It leaves the\nsinks and the PMOS tails headroom at 1.08 V} 2700 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=CB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 70 0 0 {name=l33 lab=VB}
+C {lab_pin.sym} 400 130 0 0 {name=l34 lab=VSS}
+T {Peak detector} 790 0 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CD model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 70 0 0 {name=l35 lab=XI}
+C {lab_pin.sym} 1300 130 0 0 {name=l36 lab=DG}
+T {0.6 pF, 94% of XI at DG} 1350 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1750 100 0 0 {name=RD model=rhigh w=0.5e-6 l=184e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1750 70 0 0 {name=l37 lab=VB}
+C {lab_pin.sym} 1750 130 0 0 {name=l38 lab=DG}
+T {500 kohm from the shared bias} 1800 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 100 0 0 {name=MD w=10u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 70 0 1 {name=l39 lab=VDD}
+C {lab_pin.sym} 2180 100 0 0 {name=l40 lab=DG}
+C {lab_pin.sym} 2220 130 0 1 {name=l41 lab=VPK}
+C {lab_pin.sym} 2220 100 0 1 {name=l42 lab=VSS}
+T {wide for weak inversion,\na small conduction deficit} 2250 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2650 100 0 0 {name=CH model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2650 70 0 0 {name=l43 lab=VPK}
+C {lab_pin.sym} 2650 130 0 0 {name=l44 lab=VSS}
+T {2 pF hold, 1 V/us droop} 2700 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MR w=10u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 370 0 1 {name=l45 lab=VDD}
+C {lab_pin.sym} 380 400 0 0 {name=l46 lab=VRG}
+C {lab_pin.sym} 420 430 0 1 {name=l47 lab=VREP}
+C {lab_pin.sym} 420 400 0 1 {name=l48 lab=VSS}
+T {replica, same size} 450 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 850 400 0 0 {name=CR model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 850 370 0 0 {name=l49 lab=VREP}
+C {lab_pin.sym} 850 430 0 0 {name=l50 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=MR9 w=10u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 370 0 1 {name=l51 lab=VDD}
+C {lab_pin.sym} 1280 400 0 0 {name=l52 lab=VR9G}
+C {lab_pin.sym} 1320 430 0 1 {name=l53 lab=VR9}
+C {lab_pin.sym} 1320 400 0 1 {name=l54 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1750 400 0 0 {name=CR9 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1750 370 0 0 {name=l55 lab=VR9}
+C {lab_pin.sym} 1750 430 0 0 {name=l56 lab=VSS}
+T {Transconductor and PI filter} 2140 300 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 400 0 0 {name=MPT w=0.5u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2670 370 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 2630 400 0 0 {name=l58 lab=PB}
+C {lab_pin.sym} 2670 430 0 1 {name=l59 lab=CS}
+C {lab_pin.sym} 2670 400 0 1 {name=l60 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=MP1 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 670 0 1 {name=l61 lab=S1}
+C {lab_pin.sym} 380 700 0 0 {name=l62 lab=VREP}
+C {lab_pin.sym} 420 730 0 1 {name=l63 lab=N1}
+C {lab_pin.sym} 420 700 0 1 {name=l64 lab=VDD}
+T {PMOS pair suits the\n0.45 V input level} 450 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 700 0 0 {name=MP2 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 870 670 0 1 {name=l65 lab=S2}
+C {lab_pin.sym} 830 700 0 0 {name=l66 lab=VPK}
+C {lab_pin.sym} 870 730 0 1 {name=l67 lab=VCTRL}
+C {lab_pin.sym} 870 700 0 1 {name=l68 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 700 0 0 {name=MN1 w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 670 0 1 {name=l69 lab=N1}
+C {lab_pin.sym} 1280 700 0 0 {name=l70 lab=N1}
+C {lab_pin.sym} 1320 730 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 1320 700 0 1 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 700 0 0 {name=MN2 w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 670 0 1 {name=l73 lab=VCTRL}
+C {lab_pin.sym} 1730 700 0 0 {name=l74 lab=N1}
+C {lab_pin.sym} 1770 730 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 1770 700 0 1 {name=l76 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 2200 700 0 0 {name=RZ model=rhigh w=0.5e-6 l=1470e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 2200 670 0 0 {name=l77 lab=VCTRL}
+C {lab_pin.sym} 2200 730 0 0 {name=l78 lab=VF}
+T {4 Mohm with 15 pF, zero near 2.7 kHz} 2250 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2650 700 0 0 {name=CZ1 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2650 670 0 0 {name=l79 lab=VF}
+C {lab_pin.sym} 2650 730 0 0 {name=l80 lab=VSS}
+T {3 x 5 pF} 2700 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1000 0 0 {name=CZ2 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 970 0 0 {name=l81 lab=VF}
+C {lab_pin.sym} 400 1030 0 0 {name=l82 lab=VSS}
+T {Swing comparator} 790 900 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1000 0 0 {name=MPT2 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 970 0 1 {name=l83 lab=VDD}
+C {lab_pin.sym} 1280 1000 0 0 {name=l84 lab=PB}
+C {lab_pin.sym} 1320 1030 0 1 {name=l85 lab=CS2}
+C {lab_pin.sym} 1320 1000 0 1 {name=l86 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 1000 0 0 {name=MP3 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 970 0 1 {name=l87 lab=CS2}
+C {lab_pin.sym} 1730 1000 0 0 {name=l88 lab=VPK}
+C {lab_pin.sym} 1770 1030 0 1 {name=l89 lab=N3}
+C {lab_pin.sym} 1770 1000 0 1 {name=l90 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1000 0 0 {name=MP4 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 970 0 1 {name=l91 lab=CS2}
+C {lab_pin.sym} 2180 1000 0 0 {name=l92 lab=VR9}
+C {lab_pin.sym} 2220 1030 0 1 {name=l93 lab=CMP}
+C {lab_pin.sym} 2220 1000 0 1 {name=l94 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 1000 0 0 {name=MN3 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2670 970 0 1 {name=l95 lab=N3}
+C {lab_pin.sym} 2630 1000 0 0 {name=l96 lab=N3}
+C {lab_pin.sym} 2670 1030 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 2670 1000 0 1 {name=l98 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=MN4 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1270 0 1 {name=l99 lab=CMP}
+C {lab_pin.sym} 380 1300 0 0 {name=l100 lab=N3}
+C {lab_pin.sym} 420 1330 0 1 {name=l101 lab=VSS}
+C {lab_pin.sym} 420 1300 0 1 {name=l102 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 1300 0 0 {name=MI1P w=0.5u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 870 1270 0 1 {name=l103 lab=VDD}
+C {lab_pin.sym} 830 1300 0 0 {name=l104 lab=CMP}
+C {lab_pin.sym} 870 1330 0 1 {name=l105 lab=CMPB}
+C {lab_pin.sym} 870 1300 0 1 {name=l106 lab=VDD}
+T {weak PMOS puts the trip\nnear the mirror level} 900 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1300 0 0 {name=MI1N w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1270 0 1 {name=l107 lab=CMPB}
+C {lab_pin.sym} 1280 1300 0 0 {name=l108 lab=CMP}
+C {lab_pin.sym} 1320 1330 0 1 {name=l109 lab=VSS}
+C {lab_pin.sym} 1320 1300 0 1 {name=l110 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 1300 0 0 {name=MI2P w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 1270 0 1 {name=l111 lab=VDD}
+C {lab_pin.sym} 1730 1300 0 0 {name=l112 lab=CMPB}
+C {lab_pin.sym} 1770 1330 0 1 {name=l113 lab=AMP_OK}
+C {lab_pin.sym} 1770 1300 0 1 {name=l114 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1300 0 0 {name=MI2N w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 1270 0 1 {name=l115 lab=AMP_OK}
+C {lab_pin.sym} 2180 1300 0 0 {name=l116 lab=CMPB}
+C {lab_pin.sym} 2220 1330 0 1 {name=l117 lab=VSS}
+C {lab_pin.sym} 2220 1300 0 1 {name=l118 lab=VSS}
+T {Enable} 2590 1200 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1600 0 0 {name=MEP w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 1 {name=l119 lab=VDD}
+C {lab_pin.sym} 380 1600 0 0 {name=l120 lab=EN}
+C {lab_pin.sym} 420 1630 0 1 {name=l121 lab=ENB}
+C {lab_pin.sym} 420 1600 0 1 {name=l122 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 1600 0 0 {name=MEN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 1570 0 1 {name=l123 lab=ENB}
+C {lab_pin.sym} 830 1600 0 0 {name=l124 lab=EN}
+C {lab_pin.sym} 870 1630 0 1 {name=l125 lab=VSS}
+C {lab_pin.sym} 870 1600 0 1 {name=l126 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1600 0 0 {name=MOFF w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1570 0 1 {name=l127 lab=VCTRL}
+C {lab_pin.sym} 1280 1600 0 0 {name=l128 lab=ENB}
+C {lab_pin.sym} 1320 1630 0 1 {name=l129 lab=VSS}
+C {lab_pin.sym} 1320 1600 0 1 {name=l130 lab=VSS}
+T {EN low empties the filter} 1350 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 1600 0 0 {name=MOFF2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 1570 0 1 {name=l131 lab=VF}
+C {lab_pin.sym} 1730 1600 0 0 {name=l132 lab=ENB}
+C {lab_pin.sym} 1770 1630 0 1 {name=l133 lab=VSS}
+C {lab_pin.sym} 1770 1600 0 1 {name=l134 lab=VSS}
+T {Wire loads} 2140 1500 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 2650 1600 0 0 {name=CWV model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2650 1570 0 0 {name=l135 lab=VCTRL}
+C {lab_pin.sym} 2650 1630 0 0 {name=l136 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 1900 0 0 {name=CWDG model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 400 1870 0 0 {name=l137 lab=DG}
+C {lab_pin.sym} 400 1930 0 0 {name=l138 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 850 1900 0 0 {name=CWPK model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 850 1870 0 0 {name=l139 lab=VPK}
+C {lab_pin.sym} 850 1930 0 0 {name=l140 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1300 1900 0 0 {name=CWOK model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1300 1870 0 0 {name=l141 lab=AMP_OK}
+C {lab_pin.sym} 1300 1930 0 0 {name=l142 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 3100 700 0 0 {name=RS1 model=rhigh w=0.5e-6 l=368e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 3100 670 0 0 {name=l201 lab=CS}
+C {lab_pin.sym} 3100 730 0 0 {name=l202 lab=S1}
+T {1 Mohm degeneration and a 0.24 uA tail\nset Gm near 0.75 uS.\nA larger loop gain latches VCTRL at a rail,\nbecause XI falls at once as VCTRL rises} 3150 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3550 700 0 0 {name=RS2 model=rhigh w=0.5e-6 l=368e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 3550 670 0 0 {name=l203 lab=CS}
+C {lab_pin.sym} 3550 730 0 0 {name=l204 lab=S2}
+C {sg13g2_pr/cap_cmim.sym} 3100 1000 0 0 {name=CZ3 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3100 970 0 0 {name=l205 lab=VF}
+C {lab_pin.sym} 3100 1030 0 0 {name=l206 lab=VSS}

@@ -1,0 +1,125 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Sustaining amplifier} 0 -700 0 0 0.6 0.6 {}
+C {iopin.sym} 0 -600 0 0 {name=p_XI lab=XI}
+C {iopin.sym} 0 -550 0 0 {name=p_XO lab=XO}
+C {ipin.sym} 0 -500 0 0 {name=p_VCTRL lab=VCTRL}
+C {ipin.sym} 0 -450 0 0 {name=p_EN lab=EN}
+C {iopin.sym} 0 -400 0 0 {name=p_VDD lab=VDD}
+C {iopin.sym} 0 -350 0 0 {name=p_VSS lab=VSS}
+T {Current control} 340 -600 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -500 0 0 {name=MC w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 -530 0 1 {name=l1 lab=PD}
+C {lab_pin.sym} 830 -500 0 0 {name=l2 lab=VCTRL}
+C {lab_pin.sym} 870 -470 0 1 {name=l3 lab=SDEG}
+C {lab_pin.sym} 870 -500 0 1 {name=l4 lab=VSS}
+T {L 1u for a steady gm/I against VCTRL} 900 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 -500 0 0 {name=RDEG model=rppd w=1e-6 l=15.4e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1300 -530 0 0 {name=l5 lab=SDEG}
+C {lab_pin.sym} 1300 -470 0 0 {name=l6 lab=SEN}
+T {4 kohm sets about 1.1 mA/V\nat the inverter} 1350 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -500 0 0 {name=MEN w=10u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 -530 0 1 {name=l7 lab=SEN}
+C {lab_pin.sym} 1730 -500 0 0 {name=l8 lab=EN}
+C {lab_pin.sym} 1770 -470 0 1 {name=l9 lab=VSS}
+C {lab_pin.sym} 1770 -500 0 1 {name=l10 lab=VSS}
+T {off with EN low} 1800 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -500 0 0 {name=MPD w=10u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -530 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} 2180 -500 0 0 {name=l12 lab=PD}
+C {lab_pin.sym} 2220 -470 0 1 {name=l13 lab=PD}
+C {lab_pin.sym} 2220 -500 0 1 {name=l14 lab=VDD}
+T {mirror input, 1 of 20} 2250 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 -500 0 0 {name=MPS w=200u l=0.5u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2670 -530 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 2630 -500 0 0 {name=l16 lab=PD}
+C {lab_pin.sym} 2670 -470 0 1 {name=l17 lab=VDDI}
+C {lab_pin.sym} 2670 -500 0 1 {name=l18 lab=VDD}
+T {starving device, 20 x MPD} 2700 -460 0 0 0.2 0.2 {}
+T {Inner rail bypass} 340 -300 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -200 0 0 {name=MB w=400u l=10u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 -230 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 830 -200 0 0 {name=l20 lab=VDDI}
+C {lab_pin.sym} 870 -170 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 870 -200 0 1 {name=l22 lab=VSS}
+T {MOS capacitor, about 50 pF,\nkeeps VDDI still at 40 MHz} 900 -160 0 0 0.2 0.2 {}
+T {Inverter} 1240 -300 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -200 0 0 {name=MP w=100u l=0.5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 -230 0 1 {name=l23 lab=VDDI}
+C {lab_pin.sym} 1730 -200 0 0 {name=l24 lab=GP}
+C {lab_pin.sym} 1770 -170 0 1 {name=l25 lab=XO}
+C {lab_pin.sym} 1770 -200 0 1 {name=l26 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -200 0 0 {name=MN w=60u l=0.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -230 0 1 {name=l27 lab=XO}
+C {lab_pin.sym} 2180 -200 0 0 {name=l28 lab=GN}
+C {lab_pin.sym} 2220 -170 0 1 {name=l29 lab=VSS}
+C {lab_pin.sym} 2220 -200 0 1 {name=l30 lab=VSS}
+T {carries most of the\nlarge-signal drive} 2250 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2650 -200 0 0 {name=CCP model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2650 -230 0 0 {name=l31 lab=XI}
+C {lab_pin.sym} 2650 -170 0 0 {name=l32 lab=GP}
+T {2 pF, 6x the gate} 2700 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=CCN model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 70 0 0 {name=l33 lab=XI}
+C {lab_pin.sym} 400 130 0 0 {name=l34 lab=GN}
+T {2 pF, 6x the gate} 450 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 850 100 0 0 {name=RFB model=rhigh w=0.5e-6 l=300e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 850 70 0 0 {name=l35 lab=XO}
+C {lab_pin.sym} 850 130 0 0 {name=l36 lab=XI}
+T {816 kohm puts XI at the XO level} 900 140 0 0 0.2 0.2 {}
+T {NMOS gate bias} 1240 0 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 1750 100 0 0 {name=RLP model=rhigh w=0.5e-6 l=370e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1750 70 0 0 {name=l37 lab=XO}
+C {lab_pin.sym} 1750 130 0 0 {name=l38 lab=XF}
+T {1 Mohm with CF averages XO} 1800 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 100 0 0 {name=CF model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 70 0 0 {name=l39 lab=XF}
+C {lab_pin.sym} 2200 130 0 0 {name=l40 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 100 0 0 {name=MF w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2670 70 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 2630 100 0 0 {name=l42 lab=XF}
+C {lab_pin.sym} 2670 130 0 1 {name=l43 lab=GB}
+C {lab_pin.sym} 2670 100 0 1 {name=l44 lab=VSS}
+T {level shift of about 0.3 V.\nXO must sit that far above the\ngate, or it swings into triode\nat 325 mV} 2700 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 400 400 0 0 {name=RPD model=rhigh w=0.5e-6 l=75e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 400 370 0 0 {name=l45 lab=GB}
+C {lab_pin.sym} 400 430 0 0 {name=l46 lab=VSS}
+T {200 kohm, 1.5 uA, fast pull-down} 450 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 850 400 0 0 {name=RBN model=rhigh w=0.5e-6 l=37e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 850 370 0 0 {name=l47 lab=GB}
+C {lab_pin.sym} 850 430 0 0 {name=l48 lab=GN}
+T {100 kohm, settles with CCN in 0.2 us} 900 440 0 0 0.2 0.2 {}
+T {PMOS gate bias} 1240 300 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 1750 400 0 0 {name=RBT model=rhigh w=0.5e-6 l=735e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1750 370 0 0 {name=l49 lab=VDD}
+C {lab_pin.sym} 1750 430 0 0 {name=l50 lab=VBP}
+T {VBP at 0.25 VDD} 1800 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2200 400 0 0 {name=RBB model=rhigh w=0.5e-6 l=245e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 2200 370 0 0 {name=l51 lab=VBP}
+C {lab_pin.sym} 2200 430 0 0 {name=l52 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 2650 400 0 0 {name=RBP model=rhigh w=0.5e-6 l=37e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 2650 370 0 0 {name=l53 lab=VBP}
+C {lab_pin.sym} 2650 430 0 0 {name=l54 lab=GP}
+T {Wire loads} 340 600 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 850 700 0 0 {name=CWXI model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 850 670 0 0 {name=l55 lab=XI}
+C {lab_pin.sym} 850 730 0 0 {name=l56 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1300 700 0 0 {name=CWXO model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1300 670 0 0 {name=l57 lab=XO}
+C {lab_pin.sym} 1300 730 0 0 {name=l58 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1750 700 0 0 {name=CWDI model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1750 670 0 0 {name=l59 lab=VDDI}
+C {lab_pin.sym} 1750 730 0 0 {name=l60 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2200 700 0 0 {name=CWGN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2200 670 0 0 {name=l61 lab=GN}
+C {lab_pin.sym} 2200 730 0 0 {name=l62 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2650 700 0 0 {name=CWGP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2650 670 0 0 {name=l63 lab=GP}
+C {lab_pin.sym} 2650 730 0 0 {name=l64 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 1000 0 0 {name=CWPD model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 400 970 0 0 {name=l65 lab=PD}
+C {lab_pin.sym} 400 1030 0 0 {name=l66 lab=VSS}
