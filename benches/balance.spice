@@ -4,7 +4,7 @@ Ducaro balance swing at codes 0 and 31
 
 .control
 set noaskquit
-save xi xd.vctrl xd.xalc.vf
+save xi vforce#branch
 let im_lo = 0
 let im_hi = 0
 let im_now = 0
@@ -19,7 +19,11 @@ let amp_min = 10
 let amp_max = 0
 let drive_max = 0
 
-* Bisect the source amplitude with the loop closed, at codes 0 and 31
+* Bisect the source amplitude at codes 0 and 31 by the sign of the loop
+* current into VCTRL, which is held mid-range. A free VCTRL runs to a rail first.
+alterparam rforce=1
+alterparam vforce=0.45
+alterparam vctrl0=0.45
 foreach code 0 31
   let rest = $code
   foreach bit 0 1 2 3 4
@@ -35,13 +39,12 @@ foreach code 0 31
     alterparam idip=$&im_now
     reset
     tran 62.5p 0.6u 0 62.5p
-    let push = v(xd.vctrl) - v(xd.xalc.vf)
-    meas tran push_avg avg push from=0.3u to=0.6u
+    meas tran push_avg avg i(vforce) from=0.4u to=0.6u
     meas tran xmax max v(xi) from=0.4u to=0.6u
     meas tran xmin min v(xi) from=0.4u to=0.6u
     let amp_run = (xmax - xmin) / 2
     let push_run = push_avg
-    echo "balance: code $code, Im $&im_now A, swing $&amp_run V, loop push $&push_run V"
+    echo "balance: code $code, Im $&im_now A, swing $&amp_run V, loop current into VCTRL $&push_run A"
     if push_run > 0
       let im_lo = im_now
     else

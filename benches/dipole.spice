@@ -4,7 +4,7 @@ Ducaro dipole balance over code and Rm
 
 .control
 set noaskquit
-save xi xo xd.vctrl xd.xalc.vf xd.xalc.vpk
+save xi xo xd.vctrl vforce#branch
 + xd.xbank_xi.plate0 xd.xbank_xi.plate1 xd.xbank_xi.plate2 xd.xbank_xi.plate3 xd.xbank_xi.plate4
 + xd.xbank_xo.plate0 xd.xbank_xo.plate1 xd.xbank_xo.plate2 xd.xbank_xo.plate3 xd.xbank_xo.plate4
 let w = 2*pi*40e6
@@ -56,21 +56,24 @@ let vctrl_top = v(xd.vctrl)
 let v_high = vctrl_top - 0.05
 echo "dipole: VCTRL rests at $&vctrl_top V with no swing, reads Rd at $&v_low and $&v_high V"
 
-* Bisect the source amplitude at code 16 with the loop closed
+* Bisect the source amplitude at code 16 by the sign of the loop current
+* into VCTRL, which is held mid-range. A free VCTRL runs to a rail first.
 alterparam code4=1
+alterparam rforce=1
+alterparam vforce=0.45
+alterparam vctrl0=0.45
 let step = 0
 while step < 6
   let im_now = (im_lo + im_hi) / 2
   alterparam idip=$&im_now
   reset
   tran 62.5p 0.6u 0 62.5p
-  let push = v(xd.vctrl) - v(xd.xalc.vf)
-  meas tran push_avg avg push from=0.3u to=0.6u
+  meas tran push_avg avg i(vforce) from=0.4u to=0.6u
   meas tran xmax max v(xi) from=0.4u to=0.6u
   meas tran xmin min v(xi) from=0.4u to=0.6u
   let amp_run = (xmax - xmin) / 2
   let push_run = push_avg
-  echo "dipole: code 16, Im $&im_now A, swing $&amp_run V, loop push $&push_run V"
+  echo "dipole: code 16, Im $&im_now A, swing $&amp_run V, loop current into VCTRL $&push_run A"
   if push_run > 0
     let im_lo = im_now
   else
@@ -83,7 +86,6 @@ let amp_bal = amp_run * im_bal / im_now
 echo "dipole: balance swing $&amp_bal V at Im $&im_bal A, code 16"
 
 * Read Rd at both ends of the VCTRL range, codes 0, 16 and 31, swing held at balance
-alterparam rforce=1
 let index = 0
 while index < 3
   let code = codes[index]
@@ -149,8 +151,8 @@ while index < 3
     let target = -1 * $rm_now
     let amp_case = amp_code[index]
     let im_case = im_codes[index]
-    let short_high = rd_high[index] > target
-    let short_low = rd_low[index] < target
+    let short_high = rd_high[index] gt target
+    let short_low = rd_low[index] lt target
     if short_high or short_low
       if short_high
         alterparam vforce=$&v_high

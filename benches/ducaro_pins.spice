@@ -5,7 +5,7 @@
 
 .param code4=1 code3=0 code2=0 code1=0 code0=0 enable=1
 .param rm=1e9 ikick=0 idip=0 rforce=1e12 vforce=0.5
-.param vctrl0=0.5 vpk0=0.7
+.param vctrl0=0.5 vpk0=0.47
 .param pi=3.141592653589793 fxo=40e6
 
 * supply and control pins

@@ -28,41 +28,42 @@ C {lab_pin.sym} 1730 -500 0 0 {name=l8 lab=EN}
 C {lab_pin.sym} 1770 -470 0 1 {name=l9 lab=VSS}
 C {lab_pin.sym} 1770 -500 0 1 {name=l10 lab=VSS}
 T {off with EN low} 1800 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -500 0 0 {name=MPD w=10u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -500 0 0 {name=MPD w=20u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -530 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 2180 -500 0 0 {name=l12 lab=PD}
 C {lab_pin.sym} 2220 -470 0 1 {name=l13 lab=PD}
 C {lab_pin.sym} 2220 -500 0 1 {name=l14 lab=VDD}
-T {mirror input, 1 of 20} 2250 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2650 -500 0 0 {name=MPS w=200u l=0.5u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror input, 10u fingers\nlike MPS} 2250 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 -500 0 0 {name=MPS w=400u l=0.5u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2670 -530 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 2630 -500 0 0 {name=l16 lab=PD}
 C {lab_pin.sym} 2670 -470 0 1 {name=l17 lab=VDDI}
 C {lab_pin.sym} 2670 -500 0 1 {name=l18 lab=VDD}
-T {starving device, 20 x MPD} 2700 -460 0 0 0.2 0.2 {}
+T {starving device, 20 x MPD.\nIt runs in triode at full current,\nand the width leaves the inverter headroom} 2700 -460 0 0 0.2 0.2 {}
 T {Inner rail bypass} 340 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 -200 0 0 {name=MB w=400u l=10u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -200 0 0 {name=MB w=800u l=10u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 -230 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 830 -200 0 0 {name=l20 lab=VDDI}
 C {lab_pin.sym} 870 -170 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 870 -200 0 1 {name=l22 lab=VSS}
-T {MOS capacitor, about 50 pF,\nkeeps VDDI still at 40 MHz} 900 -160 0 0 0.2 0.2 {}
+T {MOS capacitor, about 100 pF,\nkeeps VDDI still at 40 MHz} 900 -160 0 0 0.2 0.2 {}
 T {Inverter} 1240 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -200 0 0 {name=MP w=100u l=0.5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -200 0 0 {name=MP w=140u l=0.35u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1770 -230 0 1 {name=l23 lab=VDDI}
 C {lab_pin.sym} 1730 -200 0 0 {name=l24 lab=GP}
 C {lab_pin.sym} 1770 -170 0 1 {name=l25 lab=XO}
 C {lab_pin.sym} 1770 -200 0 1 {name=l26 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -200 0 0 {name=MN w=60u l=0.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {saturated above XO} 1800 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -200 0 0 {name=MN w=84u l=0.5u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -230 0 1 {name=l27 lab=XO}
 C {lab_pin.sym} 2180 -200 0 0 {name=l28 lab=GN}
 C {lab_pin.sym} 2220 -170 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 2220 -200 0 1 {name=l30 lab=VSS}
-T {carries most of the\nlarge-signal drive} 2250 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2650 -200 0 0 {name=CCP model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {gm for ss_hot, and most\nof the large-signal drive} 2250 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2650 -200 0 0 {name=CCP model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2650 -230 0 0 {name=l31 lab=XI}
 C {lab_pin.sym} 2650 -170 0 0 {name=l32 lab=GP}
-T {2 pF, 6x the gate} 2700 -160 0 0 0.2 0.2 {}
+T {3 pF, 8x the gate} 2700 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=CCN model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 70 0 0 {name=l33 lab=XI}
 C {lab_pin.sym} 400 130 0 0 {name=l34 lab=GN}
@@ -79,7 +80,7 @@ T {1 Mohm with CF averages XO} 1800 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 100 0 0 {name=CF model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 70 0 0 {name=l39 lab=XF}
 C {lab_pin.sym} 2200 130 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2650 100 0 0 {name=MF w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 100 0 0 {name=MF w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2670 70 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 2630 100 0 0 {name=l42 lab=XF}
 C {lab_pin.sym} 2670 130 0 1 {name=l43 lab=GB}
@@ -94,13 +95,14 @@ C {lab_pin.sym} 850 370 0 0 {name=l47 lab=GB}
 C {lab_pin.sym} 850 430 0 0 {name=l48 lab=GN}
 T {100 kohm, settles with CCN in 0.2 us} 900 440 0 0 0.2 0.2 {}
 T {PMOS gate bias} 1240 300 0 0 0.4 0.4 {}
-C {sg13g2_pr/rhigh.sym} 1750 400 0 0 {name=RBT model=rhigh w=0.5e-6 l=735e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1750 400 0 0 {name=RBT model=rhigh w=0.5e-6 l=637e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 1750 370 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1750 430 0 0 {name=l50 lab=VBP}
-T {VBP at 0.25 VDD} 1800 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2200 400 0 0 {name=RBB model=rhigh w=0.5e-6 l=245e-6 b=0 m=1 body=VSS spiceprefix=X}
+T {VBP at 0.35 VDD} 1800 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2200 400 0 0 {name=RBB model=rhigh w=0.5e-6 l=343e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 2200 370 0 0 {name=l51 lab=VBP}
 C {lab_pin.sym} 2200 430 0 0 {name=l52 lab=VSS}
+T {Below 0.35 VDD, XO pushes\nMP into triode} 2250 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2650 400 0 0 {name=RBP model=rhigh w=0.5e-6 l=37e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 2650 370 0 0 {name=l53 lab=VBP}
 C {lab_pin.sym} 2650 430 0 0 {name=l54 lab=GP}
