@@ -42,7 +42,7 @@ foreach code 0 31
     meas tran push_avg avg i(vforce) from=0.4u to=0.6u
     meas tran xmax max v(xi) from=0.4u to=0.6u
     meas tran xmin min v(xi) from=0.4u to=0.6u
-    let amp_run = (xmax - xmin) / 2
+    let amp_run = half_swing(xmax, xmin)
     let push_run = push_avg
     echo "balance: code $code, Im $&im_now A, swing $&amp_run V, loop current into VCTRL $&push_run A"
     if push_run > 0
@@ -54,7 +54,7 @@ foreach code 0 31
   end
   let im_bal = (im_lo + im_hi) / 2
   let amp_bal = amp_run * im_bal / im_now
-  let drive_run = im_bal * im_bal * 50 / 2
+  let drive_run = drive_level(im_bal, 50)
   echo "balance: code $code, swing $&amp_bal V at Im $&im_bal A"
   if amp_bal < amp_min
     let amp_min = amp_bal

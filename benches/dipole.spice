@@ -71,7 +71,7 @@ while step < 6
   meas tran push_avg avg i(vforce) from=0.4u to=0.6u
   meas tran xmax max v(xi) from=0.4u to=0.6u
   meas tran xmin min v(xi) from=0.4u to=0.6u
-  let amp_run = (xmax - xmin) / 2
+  let amp_run = half_swing(xmax, xmin)
   let push_run = push_avg
   echo "dipole: code 16, Im $&im_now A, swing $&amp_run V, loop current into VCTRL $&push_run A"
   if push_run > 0
@@ -110,8 +110,8 @@ while index < 3
     meas tran xmin min v(xi) from=0.4u to=0.6u
     let vprod = (v(xi) - v(xo)) * sin(w * time)
     meas tran integ integ vprod from=0.4u to=0.6u
-    let amp_run = (xmax - xmin) / 2
-    let rd_run = 2 * integ / (0.2u * im_code)
+    let amp_run = half_swing(xmax, xmin)
+    let rd_run = rd_dipole(integ, 0.2u, im_code)
     echo "dipole: code $&code, Im $&im_code A, swing $&amp_run V, Rd $&rd_run ohm"
     if pass = 0
       let im_code = im_code * amp_bal / amp_run
@@ -175,8 +175,8 @@ while index < 3
         meas tran xmin min v(xi) from=0.4u to=0.6u
         let vprod = (v(xi) - v(xo)) * sin(w * time)
         meas tran integ integ vprod from=0.4u to=0.6u
-        let amp_case = (xmax - xmin) / 2
-        let rd_run = 2 * integ / (0.2u * im_case)
+        let amp_case = half_swing(xmax, xmin)
+        let rd_run = rd_dipole(integ, 0.2u, im_case)
         echo "dipole: crossing search, Im $&im_case A, swing $&amp_case V, Rd $&rd_run ohm"
         if rd_run > target
           let im_b = im_case
@@ -186,7 +186,7 @@ while index < 3
         let step = step + 1
       end
     end
-    let drive_case = im_case * im_case * $rm_now / 2
+    let drive_case = drive_level(im_case, $rm_now)
     let amp_mv = amp_case * 1e3
     let drive_uw = drive_case * 1e6
     echo "dipole: code $&code, Rm $rm_now ohm: swing $&amp_mv mV, drive $&drive_uw uW"

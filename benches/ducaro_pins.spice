@@ -2,6 +2,7 @@
 
 .include $ROOT/spice/ducaro.spice
 .include $ROOT/benches/xtal_bvd.spice
+.include $ROOT/benches/measure.spice
 
 .param code4=1 code3=0 code2=0 code1=0 code0=0 enable=1
 .param rm=1e9 ikick=0 idip=0 rforce=1e12 vforce=0.5

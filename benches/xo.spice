@@ -51,7 +51,7 @@ while run < 5
     end
   end
   if run = 2
-    let im_list[2] = im_list[0] - diff_list[0] * (im_list[1] - im_list[0]) / (diff_list[1] - diff_list[0])
+    let im_list[2] = line_root(im_list[0], diff_list[0], im_list[1], diff_list[1])
   end
   if run = 3
     let im_bal = im_list[2]
@@ -60,7 +60,7 @@ while run < 5
     let im_list[4] = im_bal
   end
   if run = 4
-    let v_list[4] = v0 - (rm_run + rd_list[2]) * (v1 - v0) / (rd_list[3] - rd_list[2])
+    let v_list[4] = line_root(v0, rm_run + rd_list[2], v1, rm_run + rd_list[3])
   end
   let im_now = im_list[run]
   let v_now = v_list[run]
@@ -77,10 +77,10 @@ while run < 5
   meas tran iota avg i(vforce) from=0.4u to=0.6u
   let vprod = (v(xi) - v(xo)) * sin(w * time)
   meas tran integ integ vprod from=0.4u to=0.6u
-  let amp_list[run] = (xmax - xmin) / 2
+  let amp_list[run] = half_swing(xmax, xmin)
   let diff_list[run] = iota
   let vpk_list[run] = dpk
-  let rd_list[run] = 2 * integ / (0.2u * im_now)
+  let rd_list[run] = rd_dipole(integ, 0.2u, im_now)
   let a_now = amp_list[run]
   let d_now = diff_list[run]
   let r_now = rd_list[run]
@@ -89,7 +89,7 @@ while run < 5
 end
 
 * Refine VCTRL from the two points nearest to -Rm
-let vctrl_bal = v_list[4] - (rm_run + rd_list[4]) * (v_list[4] - v_list[3]) / (rd_list[4] - rd_list[3])
+let vctrl_bal = line_root(v_list[3], rm_run + rd_list[3], v_list[4], rm_run + rd_list[4])
 let vpk_bal = vpk_list[4]
 let ikick_now = 0.975 * im_bal
 echo "xo search: balance swing $&amp_bal V at Im $&im_bal A, VCTRL $&vctrl_bal V"
@@ -118,7 +118,7 @@ foreach tend 4u 6u 8u 10u
   let smin = 1
   meas tran smax max v(xi) from=$&t1 to=$tend
   meas tran smin min v(xi) from=$&t1 to=$tend
-  let swing[k] = (smax - smin) / 2
+  let swing[k] = half_swing(smax, smin)
   let s_now = swing[k] * 1e3
   echo "xo: swing at $tend is $&s_now mV"
   let k = k + 1
@@ -134,14 +134,13 @@ if (ta < 8u) or (tb < ta)
   echo "xo: no oscillation in the last 2 us, no figures"
   quit 1
 end
-let freq = 79 / (tb - ta)
-let freq_offset_ppm = (freq / 40e6 - 1) * 1e6
+let freq_offset_ppm = offset_ppm(ta, tb, 80, 40e6)
 
 * Read supply current and VCTRL
 meas tran idd avg vdd#branch from=8u to=10u
 meas tran vcmax max v(xd.vctrl) from=8u to=10u
 meas tran vcmin min v(xd.vctrl) from=8u to=10u
-let swing_change_pct = 100 * abs(swing[3] - swing[2]) / swing[2]
+let swing_change_pct = change_pct(swing[2], swing[3])
 let idd_ma = -idd * 1e3
 let vctrl_margin_mv = 1e3 * min(vcmin, vctrl_top - vcmax)
 meas tran ready_min min v(ready) from=8u to=10u

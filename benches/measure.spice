@@ -1,0 +1,22 @@
+* Ducaro bench measures
+
+.control
+* Rd from the integral of (v(xi) - v(xo)) sin(wt) over a whole number of
+* periods, with the source current im sin(wt) flowing out of XO into XI
+define rd_dipole(integ, window, im) 2 * integ / (window * im)
+
+* Peak swing from the extremes of one window
+define half_swing(high, low) (high - low) / 2
+
+* Frequency offset from the times of rising crossings 1 and count
+define offset_ppm(t_first, t_last, count, nominal) ((count - 1) / (t_last - t_first) / nominal - 1) * 1e6
+
+* Change between two swings, as a share of the first
+define change_pct(first, last) 100 * abs(last - first) / first
+
+* Crystal drive level for a motional current of peak im
+define drive_level(im, rm) im * im * rm / 2
+
+* Root of the straight line through two points
+define line_root(x0, y0, x1, y1) x0 - y0 * (x1 - x0) / (y1 - y0)
+.endc

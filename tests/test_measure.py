@@ -1,0 +1,62 @@
+"""Known answers of the bench measures in benches/measure.spice."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+
+
+def run_deck(name):
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(
+        ["ngspice", "-b", name], cwd=CASES, env=env, capture_output=True, text=True, timeout=120
+    )
+    output = result.stdout + result.stderr
+    print(f"ran {name}")
+    return result.returncode, output
+
+
+def figure(output, name):
+    match = re.search(rf"^{name} (\S+)$", output, re.MULTILINE)
+    if match is None:
+        raise AssertionError(f"{name} not printed")
+    return float(match.group(1))
+
+
+def errors(output):
+    return [line for line in output.splitlines() if line.startswith("Error") and "osdi" not in line]
+
+
+def test_rd_reads_sign_and_size():
+    code, output = run_deck("rd_known.spice")
+    assert code == 0 and not errors(output)
+    assert figure(output, "rd_positive") == pytest.approx(100, rel=0.01)
+    assert figure(output, "rd_negative") == pytest.approx(-100, rel=0.01)
+
+
+def test_frequency_offset_counts_rising_edges():
+    code, output = run_deck("freq_known.spice")
+    assert code == 0 and not errors(output)
+    assert figure(output, "offset_ppm") == pytest.approx(200, abs=1)
+
+
+def test_scalar_measures():
+    code, output = run_deck("formulas.spice")
+    assert code == 0 and not errors(output)
+    assert figure(output, "change_up") == pytest.approx(2.0, rel=1e-5)
+    assert figure(output, "change_down") == pytest.approx(100 * 0.006 / 0.306, rel=1e-5)
+    assert figure(output, "half_swing") == pytest.approx(0.3, rel=1e-5)
+    assert figure(output, "root_rising") == pytest.approx(0.5, rel=1e-5)
+    assert figure(output, "root_falling") == pytest.approx(0.5, rel=1e-5)
+    assert figure(output, "drive") == pytest.approx(1e-4, rel=1e-5)
+
+
+def test_missing_vector_is_an_error():
+    code, output = run_deck("missing_vector.spice")
+    assert errors(output), "a measure of a missing vector must raise an ngspice error"
+    with pytest.raises(AssertionError):
+        figure(output, "offset_ppm")
