@@ -11,7 +11,7 @@ NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_RUN := build/signoff/ducaro.sim.xo/spec/xo/tt
 
-.PHONY: all netlists sim check test signoff clean
+.PHONY: all netlists sim check test signoff converge clean
 
 all: netlists
 
@@ -44,3 +44,7 @@ test:
 
 clean:
 	rm -rf build
+
+# xo frequency at 250, 125 and 62.5 ps steps, run once outside CI
+converge: netlists
+	tools/converge.sh

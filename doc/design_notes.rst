@@ -33,9 +33,55 @@ XO replaced it.
 to follow a change of swing, longer than the whole-circuit run. 100 kohm from
 a 200 kohm follower load settles in about 2 us.
 
-**Small-signal Rneg short by 7 %.** At full current and code 31 the amplifier
-reads -140 ohm at tt against the specification's -150 ohm. The row stays
-pending. Its attempts are recorded under Open rows.
+**Small-signal Rneg short at tt and the slow corners.** With the first sizes
+the amplifier read -140 ohm at tt at full current and code 31, against the
+specification's -150 ohm, and a block bench read -70 and -72 ohm at ss_cold
+and ss_hot. The cause was the inverter PMOS in triode: XO sits at the NMOS
+Vgs plus the 0.3 V shift, above VBP + |Vtp|, so MP had a Vsd of 0.23 V
+against a Vdsat of 0.33 V and an output conductance seven times that of MN.
+The starving device also ran in triode at full current. Three attempts were
+recorded on a block bench (pins 21 pF, 23.1 pF at wcs, C0 2 pF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - first sizes
+     - -138.5
+     - -70.1
+     - -72.2
+     - -219.2
+     - -136.6
+   * - VBP 0.35 VDD, MF W 4 um
+     - -187.2
+     - -133.3
+     - -104.9
+     - -293.9
+     - -169.5
+   * - and MP W/L 140/0.35, CCP 3 pF
+     - -209.1
+     - -149.2
+     - -125.6
+     - -294.5
+     - -185.8
+   * - and MPS, MPD and MB doubled, MN W 84 um
+     - -252.5
+     - -186.6
+     - -157.0
+     - -335.3
+     - -228.2
+
+The last attempt is the design. The dipole Rd at 0.40 and 0.46 V of VCTRL
+moved from -51 and -73 ohm to -52 and -75 ohm. In the whole circuit the
+``negres`` bench reads -252 ohm at tt and -154 ohm at ss_hot, which is a thin
+margin for the extracted core. MP runs at L 0.35 um, below the 0.5 um of the
+plan, because its gate has its own bias and the short device saturates above
+XO at every corner.
 
 Amplitude loop
 --------------
@@ -95,24 +141,38 @@ microsecond.
 Run times
 ---------
 
-CPU time of one run at tt, schematic, one ngspice thread.
+CPU time of one run at tt on the schematic, one ngspice thread, read from
+``signoff sim`` runs on this machine. Runs with mismatch samples give the
+time of one sample.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - CPU time
+     - Architecture budget
    * - ``negres``
      - 1 s
+     - 10 s
    * - ``loadcap``
-     - 30 s
+     - 13 s
+     - 60 s
    * - ``squarer``
      - 12 s
+     - 45 s
    * - ``bias``
      - 4 s
+     - 15 s
    * - ``xo``
      - 4.7 min
+     - 5 min
    * - ``dipole``
-     - to be filled
+     - 4.2 min
+     - 6 min
    * - ``balance``
-     - to be filled
+     - 2.8 min
+     - 2 min
+
+``balance`` is over its budget because each of its twelve points needs 0.6 us
+of the whole circuit at 20 s of CPU per microsecond. A whole ``signoff run``
+took 13.3 minutes on 8 cores, 89 CPU-minutes.

@@ -25,8 +25,8 @@ Findings
      - high
      - The set point ladder counts the deficit. It was calibrated in the whole
        circuit at tt to VRG - VB = 0.236 x VDD, which balances at 322 mV.
-     - ``dipole`` and ``xo`` at tt. The ff_hot and ss_cold runs are not yet
-       met (pending rows amp_low, amp_high, drive).
+     - ``dipole`` at every corner: 259 mV at ss_cold, 383 mV and 186 uW at
+       ff_hot, on the schematic.
    * - DR-02
      - Tail current sources degenerate the inverter, and a four-high stack
        does not fit 1.08 V.
@@ -34,9 +34,10 @@ Findings
      - One PMOS starving device feeds VDDI, bypassed by 50 pF of MOS
        capacitance, and the NMOS source is at VSS. Both inverter gates are
        AC-coupled with their own bias (design notes, sustaining amplifier).
-     - ``negres`` at tt (-140 ohm, pending). The ss_cold and ss_hot runs with
-       and without the bypass, and the saturation check of the starving
-       device, are not built yet.
+     - ``negres`` at every corner, -154 ohm at worst (ss_hot), on the
+       schematic. The runs without the bypass and the saturation check of the
+       starving device at regulated current are not built yet
+       (``dr02_bypass_check``).
    * - DR-03
      - The follower sinks at the XI DC level drop out of saturation at
        ss_cold.
@@ -44,7 +45,8 @@ Findings
      - XI is AC-coupled into the follower. Follower and replica gates share
        VB, now 0.4 x VDD so that the PMOS transconductor tails keep their
        headroom as well.
-     - ``dipole`` at tt. The ss_cold operating-point check is not built yet.
+     - ``dipole`` at every corner. The ss_cold operating-point check of the
+       sinks is not built yet (``dr03_sink_headroom``).
    * - DR-04
      - An off plate held at VDD follows the pin to 1.65 V and the off switch
        sees more than 1.5 V.
@@ -56,9 +58,9 @@ Findings
    * - DR-05
      - A proportional loop leaves a static amplitude error of about 9 %.
      - medium
-     - PI filter: 2.2 Mohm rhigh in series with 10 pF MIM from VCTRL.
-     - ``dipole`` over Rm 10 and 50 at codes 0, 16 and 31. The model's
-       loop_pm_deg is not built yet.
+     - PI filter: 4 Mohm rhigh in series with 15 pF MIM from VCTRL.
+     - ``dipole`` over Rm 10 and 50 at codes 0, 16 and 31, every corner. The
+       model's loop_pm_deg is not built yet.
    * - DR-06
      - ``xo`` started 25 % from the regulated swing cannot show held.
      - high
@@ -85,7 +87,9 @@ Findings
    * - DR-10
      - Poles at 300 kHz leave 44 to 47 degrees at ff_cold.
      - medium
-     - The VCTRL node pole sits near 1 MHz (2.2 Mohm with about 70 fF).
+     - The VCTRL node pole sits near 0.5 MHz (4 Mohm with about 70 fF), and
+       the loop now crosses over at a few kHz, below a right-half-plane zero
+       of the plant (design notes, amplitude loop).
      - Not built yet: the model computes the margin (pending).
    * - DR-11
      - A trim write while running steps both pins and gives 25 % duty pulses.
@@ -102,8 +106,8 @@ Findings
      - medium
      - The kick starts below balance, and a project row holds VCTRL 50 mV
        inside its range.
-     - Project row vctrl_margin (``xo``). The 0.90 and 1.10 kicks are not
-       run yet.
+     - Project row vctrl_margin (``xo``, every corner, 157 mV at worst). The
+       0.90 and 1.10 kicks are not run yet (``dr13_kick_runs``).
    * - DR-14
      - READY at 80 % after 64 cycles releases CLK below any squarer bench
        amplitude.
@@ -152,6 +156,6 @@ stands for the first cut.
        at Rm 10 ohm.
      - Not built yet. loop_pm_deg is the lowest margin over Rm 10 and 50 ohm
        and codes 0 and 31, with the plant gain fitted at each (pending row
-       ``model_pm_rm10``). The first-cut filter puts the zero near 7 kHz and
-       the crossover near 80 kHz at Rm 50 ohm, from hand figures that no
-       bench has confirmed.
+       ``model_pm_rm10``). The first-cut filter puts the zero near 2.7 kHz and
+       the crossover at a few kHz, from hand figures that no bench has
+       confirmed.

@@ -8,8 +8,11 @@ out=build/converge
 mkdir -p "$out"
 
 # Build the tt deck once
+export PDK=ihp-sg13g2
 signoff sim signoff/ducaro.toml xo --corner tt >/dev/null
 cp "$run/cells.spice" "$out/"
+cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$out/"
+echo "set num_threads=1" >> "$out/.spiceinit"
 
 # Rerun the 10 us transient at each step
 for step in 250p 125p 62.5p; do
