@@ -121,6 +121,48 @@ transconductor's offset, and a free VCTRL in a loop-closed bisection ran to a
 rail before its direction was read. Every search now holds VCTRL mid-range
 through 1 ohm and reads the sign of the loop current into it.
 
+Whole circuit
+-------------
+
+**Swing starts below the search's balance.** ``xo`` starts the motional
+current at 0.975 of the balance current from its own search, and the
+inductor current reads exactly that at t = 0. The swing at XI, however,
+starts at 0.947 of the balance swing, because XI carries 3 % less swing per
+unit of motional current on the crystal than on the dipole source. The
+cause is not found yet. The loop then raises VCTRL, the fast path lowers the
+swing a little more, and the swing climbs back at about 0.7 % a microsecond.
+At tt it is 317 mV at 10 us against a balance of 324 mV, and held passes at
+1.46 % while the swing is still approaching its balance. This is listed as
+``xo_settling`` in ``signoff/pending``.
+
+**XO flattens at the bottom.** At tt XO swings from 0.03 to 1.01 V while XI
+swings 0.32 V peak, so MN reaches triode at the bottom of XO and XO carries
+harmonics (``doc/xo_tt.png``, made by ``make sim``). The drive level and the
+regulated swing are read at the crystal and at XI, and both rows are met.
+
+**Time step.** ``make converge`` reran the tt ``xo`` run at three largest
+steps. The offset moves as the square of the step, as trapezoidal
+integration predicts, and the 62.5 ps figure reads about 20 ppm low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step
+     - freq_offset_ppm
+     - swing_change_pct
+   * - 250 ps
+     - -92.1
+     - 1.448
+   * - 125 ps
+     - 149.9
+     - 1.455
+   * - 62.5 ps
+     - 210.7
+     - 1.459
+
+The two differences are 242.0 and 60.8 ppm, a ratio of 3.98, and the
+extrapolation to a zero step gives about 231 ppm.
+
 Load bank and benches
 ---------------------
 
