@@ -32,7 +32,7 @@ C {lab_pin.sym} 120 320 0 1 {name=l11 lab=CODEB0}
 C {lab_pin.sym} 80 350 0 0 {name=l12 lab=CODE[0]}
 C {lab_pin.sym} 120 380 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 120 350 0 1 {name=l14 lab=VSS}
-T {0.5u, the code line sees one small gate} 160 300 0 0 0.2 0.2 {}
+T {0.5u, small beside the switch gate} 160 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1100 200 0 0 {name=RA0 w=0.5e-6 l=541.1e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 170 0 0 {name=l23 lab=CODEB0}
 C {lab_pin.sym} 1100 230 0 0 {name=l24 lab=MID0}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 120 720 0 1 {name=l43 lab=CODEB1}
 C {lab_pin.sym} 80 750 0 0 {name=l44 lab=CODE[1]}
 C {lab_pin.sym} 120 780 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 120 750 0 1 {name=l46 lab=VSS}
-T {0.5u, the code line sees one small gate} 160 700 0 0 0.2 0.2 {}
+T {0.5u, small beside the switch gate} 160 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1100 600 0 0 {name=RA1 w=0.5e-6 l=405.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 570 0 0 {name=l55 lab=CODEB1}
 C {lab_pin.sym} 1100 630 0 0 {name=l56 lab=MID1}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 120 1120 0 1 {name=l81 lab=CODEB2}
 C {lab_pin.sym} 80 1150 0 0 {name=l82 lab=CODE[2]}
 C {lab_pin.sym} 120 1180 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 120 1150 0 1 {name=l84 lab=VSS}
-T {0.5u, the code line sees one small gate} 160 1100 0 0 0.2 0.2 {}
+T {0.5u, small beside the switch gate} 160 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1100 1000 0 0 {name=RA2 w=0.5e-6 l=338.1e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 970 0 0 {name=l93 lab=CODEB2}
 C {lab_pin.sym} 1100 1030 0 0 {name=l94 lab=MID2}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 120 1520 0 1 {name=l129 lab=CODEB3}
 C {lab_pin.sym} 80 1550 0 0 {name=l130 lab=CODE[3]}
 C {lab_pin.sym} 120 1580 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 120 1550 0 1 {name=l132 lab=VSS}
-T {0.5u, the code line sees one small gate} 160 1500 0 0 0.2 0.2 {}
+T {0.5u, small beside the switch gate} 160 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1100 1400 0 0 {name=RA3 w=0.5e-6 l=263.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 1370 0 0 {name=l141 lab=CODEB3}
 C {lab_pin.sym} 1100 1430 0 0 {name=l142 lab=PLATE3}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 120 1920 0 1 {name=l199 lab=CODEB4}
 C {lab_pin.sym} 80 1950 0 0 {name=l200 lab=CODE[4]}
 C {lab_pin.sym} 120 1980 0 1 {name=l201 lab=VSS}
 C {lab_pin.sym} 120 1950 0 1 {name=l202 lab=VSS}
-T {0.5u, the code line sees one small gate} 160 1900 0 0 0.2 0.2 {}
+T {0.5u, small beside the switch gate} 160 1900 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1100 1800 0 0 {name=RA4 w=0.5e-6 l=131.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 1770 0 0 {name=l211 lab=CODEB4}
 C {lab_pin.sym} 1100 1830 0 0 {name=l212 lab=PLATE4}
