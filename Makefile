@@ -11,7 +11,7 @@ NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_RUN := build/signoff/ducaro.sim.xo/spec/xo/tt
 
-.PHONY: all netlists sim check test signoff converge clean
+.PHONY: all netlists sim check test signoff converge kicks clean
 
 all: netlists
 
@@ -48,3 +48,7 @@ clean:
 # xo frequency at 250, 125 and 62.5 ps steps, run once outside CI
 converge: netlists
 	tools/converge.sh
+
+# xo at tt with kicks of 0.90 and 1.10 of balance, run once outside CI
+kicks: netlists
+	tools/kicks.sh

@@ -83,6 +83,17 @@ margin for the extracted core. MP runs at L 0.35 um, below the 0.5 um of the
 plan, because its gate has its own bias and the short device saturates above
 XO at every corner.
 
+**Inner rail bypass.** The ``negres`` deck at code 31 and full current was
+rerun once with the MOS bypass MB taken out of the netlist. Without it Rneg
+falls from -185 to -170 ohm at ss_cold and from -154 to -129 ohm at ss_hot,
+so the bypass is what holds ss_hot inside the specification.
+
+**Starving device at regulated current.** With VCTRL held at the balance
+that the ``xo`` search finds, VDDI sits at 0.92 V at ss_cold and 0.95 V at
+ss_hot, so MPS keeps 0.13 to 0.16 V across it at 1.08 V, about 0.3 mA in
+400 um of width. That is above the 0.1 V or so that a device in weak
+inversion needs, with little to spare.
+
 Amplitude loop
 --------------
 

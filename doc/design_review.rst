@@ -35,9 +35,9 @@ Findings
        capacitance, and the NMOS source is at VSS. Both inverter gates are
        AC-coupled with their own bias (design notes, sustaining amplifier).
      - ``negres`` at every corner, -154 ohm at worst (ss_hot), on the
-       schematic. The runs without the bypass and the saturation check of the
-       starving device at regulated current are not built yet
-       (``dr02_bypass_check``).
+       schematic. One run without the bypass (-170 and -129 ohm at ss_cold and
+       ss_hot) and the starving device's Vsd at regulated current (0.13 to
+       0.16 V) are recorded in the design notes, outside CI.
    * - DR-03
      - The follower sinks at the XI DC level drop out of saturation at
        ss_cold.

@@ -48,17 +48,17 @@ C {lab_pin.sym} 420 -170 0 1 {name=l23 lab=PB}
 C {lab_pin.sym} 420 -200 0 1 {name=l24 lab=VDD}
 T {tails get half of it} 450 -160 0 0 0.2 0.2 {}
 T {Set point ladder} 790 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/rhigh.sym} 1300 -200 0 0 {name=R1 model=rhigh w=0.5e-6 l=351.3e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1300 -200 0 0 {name=R1 model=rhigh w=0.5e-6 l=388.5e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 1300 -230 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 1300 -170 0 0 {name=l26 lab=VRG}
 C {sg13g2_pr/rhigh.sym} 1750 -200 0 0 {name=R2 model=rhigh w=0.5e-6 l=26.8e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 1750 -230 0 0 {name=l27 lab=VRG}
 C {lab_pin.sym} 1750 -170 0 0 {name=l28 lab=VR9G}
 T {VRG - VR9G sets AMP_OK\nat 90% of the set point} 1800 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2200 -200 0 0 {name=R3 model=rhigh w=0.5e-6 l=221.9e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 2200 -200 0 0 {name=R3 model=rhigh w=0.5e-6 l=184.7e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 2200 -230 0 0 {name=l29 lab=VR9G}
 C {lab_pin.sym} 2200 -170 0 0 {name=l30 lab=VB}
-T {VRG - VB = 0.249 VDD. It counts the\ndetector deficit and sets 325 mV at tt} 2250 -160 0 0 0.2 0.2 {}
+T {VRG - VB = 0.211 VDD. It counts the\ndetector deficit and sets 325 mV at tt} 2250 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2650 -200 0 0 {name=R4 model=rhigh w=0.5e-6 l=400e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 2650 -230 0 0 {name=l31 lab=VB}
 C {lab_pin.sym} 2650 -170 0 0 {name=l32 lab=VSS}
@@ -71,10 +71,10 @@ C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CD model=cap_cmim w=20e-6 l=20e-6 
 C {lab_pin.sym} 1300 70 0 0 {name=l35 lab=XI}
 C {lab_pin.sym} 1300 130 0 0 {name=l36 lab=DG}
 T {0.6 pF, 94% of XI at DG} 1350 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1750 100 0 0 {name=RD model=rhigh w=0.5e-6 l=184e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1750 100 0 0 {name=RD model=rhigh w=0.5e-6 l=36.8e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 1750 70 0 0 {name=l37 lab=VB}
 C {lab_pin.sym} 1750 130 0 0 {name=l38 lab=DG}
-T {500 kohm from the shared bias} 1800 140 0 0 0.2 0.2 {}
+T {100 kohm from the shared bias. With CD\nit passes XI drift for only 60 ns} 1800 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 100 0 0 {name=MD w=10u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 70 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 2180 100 0 0 {name=l40 lab=DG}

@@ -68,10 +68,10 @@ C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=CCN model=cap_cmim w=36.5e-6 l=36.5
 C {lab_pin.sym} 400 70 0 0 {name=l33 lab=XI}
 C {lab_pin.sym} 400 130 0 0 {name=l34 lab=GN}
 T {2 pF, 6x the gate} 450 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 850 100 0 0 {name=RFB model=rhigh w=0.5e-6 l=300e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 850 100 0 0 {name=RFB model=rhigh w=0.5e-6 l=73.5e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 850 70 0 0 {name=l35 lab=XO}
 C {lab_pin.sym} 850 130 0 0 {name=l36 lab=XI}
-T {816 kohm puts XI at the XO level} 900 140 0 0 0.2 0.2 {}
+T {200 kohm, so XI follows the XO level\nin 4 us. A slow XI drifts the detector.\nIt adds about 1 ohm to Rm} 900 140 0 0 0.2 0.2 {}
 T {NMOS gate bias} 1240 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 1750 100 0 0 {name=RLP model=rhigh w=0.5e-6 l=370e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 1750 70 0 0 {name=l37 lab=XO}
