@@ -121,10 +121,18 @@ a static error of about 12 % over the VCTRL range. 8 um mirror devices bring
 it to 13 nS, about 2 %.
 
 **Set point calibrated in the circuit.** The detector in the whole circuit
-balances up to 50 mV below the same ALC driven by a clean sine, because the
-XI waveform carries harmonics from the inverter. The ladder was set from the
-``xo`` search in the whole circuit: VRG - VB = 0.249 x VDD balances at
-327 mV at tt.
+balances up to 50 mV away from the same loop driven by a clean sine. The
+ladder is set from the ``xo`` search in the whole circuit: VRG - VB =
+0.211 x VDD balances at 331 mV at tt.
+
+**Detector reads the drift of XI.** With 816 kohm from XO to XI, XI took
+about 16 us to follow a change in the XO level, and the detector's 0.3 us
+high-pass passed that drift as an offset. Each 0.6 us search run read the
+detector while XI was still moving, so the searches balanced at 324 mV while
+the oscillator itself, in ``xo`` runs kicked at 0.90 and 1.10 of balance,
+kept climbing past 350 mV. 200 kohm from XO to XI (4 us) and 100 kohm at the
+detector gate (60 ns) remove the offset. The searches then read 373 mV before
+the ladder was reset.
 
 **Balance read from the loop current.** The first search read the detector
 minus the replica and interpolated it to zero, which missed the
@@ -135,16 +143,41 @@ through 1 ohm and reads the sign of the loop current into it.
 Whole circuit
 -------------
 
-**Swing starts below the search's balance.** ``xo`` starts the motional
-current at 0.975 of the balance current from its own search, and the
-inductor current reads exactly that at t = 0. The swing at XI, however,
-starts at 0.947 of the balance swing, because XI carries 3 % less swing per
-unit of motional current on the crystal than on the dipole source. The
-cause is not found yet. The loop then raises VCTRL, the fast path lowers the
-swing a little more, and the swing climbs back at about 0.7 % a microsecond.
-At tt it is 317 mV at 10 us against a balance of 324 mV, and held passes at
-1.46 % while the swing is still approaching its balance. This is listed as
-``xo_settling`` in ``signoff/pending``.
+**Slow approach to balance.** ``xo`` starts the motional current at 0.975
+of the balance current from its own search, and the inductor current reads
+exactly that at t = 0. The swing at XI then dips, VCTRL rises, and the swing
+climbs back at under 0.5 % a microsecond, because the loop crosses over at a
+few kHz. ``make kicks`` reran the tt run with kicks of 0.90 and 1.10 (DR-13):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kick
+     - Swing at 4 us
+     - Swing at 10 us
+     - VCTRL, last 2 us
+     - swing_change_pct
+   * - 0.90
+     - 286 mV
+     - 299 mV
+     - 0.48 V
+     - 1.39
+   * - 0.975
+     - 310 mV
+     - 318 mV
+     - 0.44 V
+     - 0.83
+   * - 1.10
+     - 349 mV
+     - 349 mV
+     - 0.38 V
+     - 0.05
+
+VCTRL stays well inside its 0 to 0.85 V range in all three, so the loop does
+not run to a rail. The dipole search balances at 331 mV, while the runs on
+the crystal suggest a balance between 318 and 349 mV, and none has settled at
+10 us. Held passes because the swing moves slowly, not because it has
+settled. This stays open as ``xo_settling`` in ``signoff/pending``.
 
 **XO flattens at the bottom.** At tt XO swings from 0.03 to 1.01 V while XI
 swings 0.32 V peak, so MN reaches triode at the bottom of XO and XO carries

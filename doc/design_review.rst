@@ -24,7 +24,7 @@ Findings
        ff_hot and fails amp_high and drive.
      - high
      - The set point ladder counts the deficit. It was calibrated in the whole
-       circuit at tt to VRG - VB = 0.236 x VDD, which balances at 322 mV.
+       circuit at tt to VRG - VB = 0.211 x VDD, which balances at 331 mV.
      - ``dipole`` at every corner: 259 mV at ss_cold, 383 mV and 186 uW at
        ff_hot, on the schematic.
    * - DR-02
@@ -106,8 +106,9 @@ Findings
      - medium
      - The kick starts below balance, and a project row holds VCTRL 50 mV
        inside its range.
-     - Project row vctrl_margin (``xo``, every corner, 157 mV at worst). The
-       0.90 and 1.10 kicks are not run yet (``dr13_kick_runs``).
+     - Project row vctrl_margin (``xo``, every corner). ``make kicks`` ran
+       ``xo`` at tt with kicks of 0.90 and 1.10, outside CI, and VCTRL stayed
+       at 0.48 and 0.38 V of its 0.85 V range (design notes).
    * - DR-14
      - READY at 80 % after 64 cycles releases CLK below any squarer bench
        amplitude.
