@@ -179,7 +179,7 @@ the crystal suggest a balance between 318 and 349 mV, and none has settled at
 10 us. Held passes because the swing moves slowly, not because it has
 settled. This stays open as ``xo_settling`` in ``signoff/pending``.
 
-**XO flattens at the bottom.** At tt XO swings from 0.03 to 1.01 V while XI
+**XO flattens at the bottom.** At tt XO swings from 0.04 to 0.87 V while XI
 swings 0.32 V peak, so MN reaches triode at the bottom of XO and XO carries
 harmonics (``doc/xo_tt.png``, made by ``make sim``). The drive level and the
 regulated swing are read at the crystal and at XI, and both rows are met.
