@@ -78,19 +78,19 @@ recorded on a block bench (pins 21 pF, 23.1 pF at wcs, C0 2 pF):
 
 The last attempt is the design. The dipole Rd at 0.40 and 0.46 V of VCTRL
 moved from -51 and -73 ohm to -52 and -75 ohm. In the whole circuit the
-``negres`` bench reads -252 ohm at tt and -154 ohm at ss_hot, which is a thin
+``negres`` bench reads -249 ohm at tt and -152 ohm at ss_hot, which is a thin
 margin for the extracted core. MP runs at L 0.35 um, below the 0.5 um of the
 plan, because its gate has its own bias and the short device saturates above
 XO at every corner.
 
 **Inner rail bypass.** The ``negres`` deck at code 31 and full current was
 rerun once with the MOS bypass MB taken out of the netlist. Without it Rneg
-falls from -185 to -170 ohm at ss_cold and from -154 to -129 ohm at ss_hot,
+falls from -183 to -166 ohm at ss_cold and from -152 to -125 ohm at ss_hot,
 so the bypass is what holds ss_hot inside the specification.
 
 **Starving device at regulated current.** With VCTRL held at the balance
-that the ``xo`` search finds, VDDI sits at 0.92 V at ss_cold and 0.95 V at
-ss_hot, so MPS keeps 0.13 to 0.16 V across it at 1.08 V, about 0.3 mA in
+that the ``xo`` search finds, VDDI sits at 0.95 V at ss_cold and 0.93 V at
+ss_hot, so MPS keeps 0.13 to 0.15 V across it at 1.08 V, about 0.3 mA in
 400 um of width. That is above the 0.1 V or so that a device in weak
 inversion needs, with little to spare.
 
@@ -195,17 +195,17 @@ integration predicts, and the 62.5 ps figure reads about 20 ppm low.
      - freq_offset_ppm
      - swing_change_pct
    * - 250 ps
-     - -92.1
-     - 1.448
+     - -124.5
+     - 0.820
    * - 125 ps
-     - 149.9
-     - 1.455
+     - 115.5
+     - 0.820
    * - 62.5 ps
-     - 210.7
-     - 1.459
+     - 176.2
+     - 0.827
 
-The two differences are 242.0 and 60.8 ppm, a ratio of 3.98, and the
-extrapolation to a zero step gives about 231 ppm.
+The two differences are 240.0 and 60.8 ppm, a ratio of 3.95, and the
+extrapolation to a zero step gives about 196 ppm.
 
 Load bank and benches
 ---------------------
@@ -260,5 +260,6 @@ time of one sample.
      - 2 min
 
 ``balance`` is over its budget because each of its twelve points needs 0.6 us
-of the whole circuit at 20 s of CPU per microsecond. A whole ``signoff run``
-took 13.3 minutes on 8 cores, 89 CPU-minutes.
+of the whole circuit at 20 s of CPU per microsecond. The last
+``.ci/run`` from a fresh clone took 12.8 minutes on 8 cores, 84
+CPU-minutes, of which the spec check took 12.3 minutes.

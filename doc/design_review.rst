@@ -25,7 +25,7 @@ Findings
      - high
      - The set point ladder counts the deficit. It was calibrated in the whole
        circuit at tt to VRG - VB = 0.211 x VDD, which balances at 331 mV.
-     - ``dipole`` at every corner: 259 mV at ss_cold, 383 mV and 186 uW at
+     - ``dipole`` at every corner: 273 mV at ss_cold, 378 mV and 178 uW at
        ff_hot, on the schematic.
    * - DR-02
      - Tail current sources degenerate the inverter, and a four-high stack
@@ -34,10 +34,10 @@ Findings
      - One PMOS starving device feeds VDDI, bypassed by 50 pF of MOS
        capacitance, and the NMOS source is at VSS. Both inverter gates are
        AC-coupled with their own bias (design notes, sustaining amplifier).
-     - ``negres`` at every corner, -154 ohm at worst (ss_hot), on the
-       schematic. One run without the bypass (-170 and -129 ohm at ss_cold and
+     - ``negres`` at every corner, -152 ohm at worst (ss_hot), on the
+       schematic. One run without the bypass (-166 and -125 ohm at ss_cold and
        ss_hot) and the starving device's Vsd at regulated current (0.13 to
-       0.16 V) are recorded in the design notes, outside CI.
+       0.15 V) are recorded in the design notes, outside CI.
    * - DR-03
      - The follower sinks at the XI DC level drop out of saturation at
        ss_cold.

@@ -52,22 +52,24 @@ extracted layout or from the model yet.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| Small-signal Rneg, code 31 | at most -150 ohm | -153.9 ohm | ss_hot | `negres` | schematic |
-| Regulated swing at XI, lowest | at least 250 mV | 259.4 mV | ss_cold | `dipole` | schematic |
-| Regulated swing at XI, highest | at most 450 mV | 383.2 mV | ff_hot | `dipole` | schematic |
-| Drive level | at most 200 uW | 186.0 uW | ff_hot | `dipole` | schematic |
-| Swing under mismatch, lowest | at least 250 mV | 296.9 mV | tt, 10 samples | `balance` | schematic |
-| Swing under mismatch, highest | at most 450 mV | 344.8 mV | tt, 10 samples | `balance` | schematic |
-| Drive under mismatch | at most 200 uW | 104.7 uW | tt, 10 samples | `balance` | schematic |
-| Load capacitance, code 0 | at least 6 pF | 6.25 pF | ff_cold | `loadcap` | schematic |
+| Small-signal Rneg, code 31 | at most -150 ohm | -151.9 ohm | ss_hot | `negres` | schematic |
+| Regulated swing at XI, lowest | at least 250 mV | 272.7 mV | ss_cold | `dipole` | schematic |
+| Regulated swing at XI, highest | at most 450 mV | 377.6 mV | ff_hot | `dipole` | schematic |
+| Drive level | at most 200 uW | 178.2 uW | ff_hot | `dipole` | schematic |
+| Swing under mismatch, lowest | at least 250 mV | 306.6 mV | tt, 10 samples | `balance` | schematic |
+| Swing under mismatch, highest | at most 450 mV | 347.1 mV | tt, 10 samples | `balance` | schematic |
+| Drive under mismatch | at most 200 uW | 111.2 uW | tt, 10 samples | `balance` | schematic |
+| Load capacitance, code 0 | at least 6 pF | 6.24 pF | ff_cold | `loadcap` | schematic |
 | Load capacitance, code 31 | at most 12 pF | 11.55 pF | ff_hot | `loadcap` | schematic |
 | Load capacitance monotonic | 1 | 1 | every corner, 30 samples | `loadcap` | schematic |
 | Largest code step | at most 0.25 pF | 0.152 pF | ff_hot | `loadcap` | schematic |
 | Clock duty, 250 to 450 mV | 45 to 55 % | 50.68 to 51.12 % | ff_hot | `squarer` | schematic |
 | Clock duty under mismatch | 45 to 55 % | 49.81 to 51.52 % | tt, 30 samples | `squarer` | schematic |
-| Supply current | at most 1.5 mA | 0.559 mA | tt | `xo` | schematic |
-| Clock above series resonance | 0 to 500 ppm | 171.7 to 242.1 ppm | ss_hot, ff corners | `xo` | schematic |
-| Swing change, last 2 us | at most 2 % | 1.46 % | tt | `xo` | schematic |
+| Supply current | at most 1.5 mA | 0.336 mA | tt | `xo` | schematic |
+| Clock above series resonance, tt (clock_tt) | 0 to 500 ppm | 176.2 ppm | tt | `xo` | schematic |
+| Swing change, tt (held_tt) | at most 2 % | 0.83 % | tt | `xo` | schematic |
+| Clock above series resonance | 0 to 500 ppm | 148.4 to 214.2 ppm | ss_cold to ff_cold | `xo` | schematic |
+| Swing change, last 2 us | at most 2 % | 1.08 % | ff_cold | `xo` | schematic |
 | Bias start-up | at most 5 us | 0.43 us | ss_cold | `bias` | schematic |
 | Squarer start-up | at most 5 us | 0.021 us | ss_cold | `squarer` | schematic |
 | Loop phase margin | at least 45 deg | not built | | `model` | model |
@@ -82,14 +84,16 @@ Project rows, not in the specification:
 |---|---|---|---|---|
 | Off plate voltage, 450 mV on the pins | at most 1.5 V | 1.095 V | ff_cold | `loadcap` |
 | Off switch Vds, 450 mV on the pins | at most 1.5 V | 1.095 V | ff_cold | `loadcap` |
-| Off plate voltage, running at balance | at most 1.5 V | 1.332 V | ff_hot | `dipole` |
-| VCTRL inside its range, last 2 us | at least 50 mV | 157 mV | ss_cold | `xo` |
+| Off plate voltage, running at balance | at most 1.5 V | 1.324 V | ff_hot | `dipole` |
+| VCTRL inside its range, last 2 us | at least 50 mV | 250 mV | ss_cold | `xo` |
 | Clock duty at 200 mV | 45 to 55 % | 51.36 % | ff_hot | `squarer` |
 | Clock duty at 230 mV | 45 to 55 % | 51.20 % | ff_hot | `squarer` |
 
 Every transistor row above is met on the schematic at every corner, but the
 specification asks for the core extracted, which is not drawn yet. The dipole
-reads codes 0, 16 and 31 rather than all 32. Both stand in `signoff/pending`.
+reads codes 0, 16 and 31 rather than all 32, and the whole-circuit swing is
+still moving slowly toward its balance at the end of the 10 us run. All three
+stand in `signoff/pending`, with the reasons given in `doc/design_notes.rst`.
 
 `doc/xo_tt.png` shows XI, XO and CLK for the last 50 ns of the 10 us
 whole-circuit run at tt. `make sim` remakes it (in `build/`) with
