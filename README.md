@@ -7,10 +7,11 @@ loop with a PI filter regulates the swing at XI, a beta multiplier biases the
 loop, a 5-bit MIM bank on each pin trims the load capacitance, and a
 self-biased squarer turns the sine into the clock.
 
-This is the first cut: every analog block is drawn as a transistor schematic
-and the whole circuit oscillates, regulated, at the typical corner. The other
-corners, mismatch, the layout of the core, the model and the logic are not
-done yet, and each stands in `signoff/pending`.
+This is the first cut: every analog block is drawn as a transistor schematic,
+and the whole circuit oscillates, regulated, on the crystal model. CI runs
+every transistor bench at the five corners and the mismatch samples, and all
+of them are met on the schematic. The layout of the core, the model and the
+logic are not done yet, and each stands in `signoff/pending`.
 
 ```
             VDD                                   EN      TRIM[4:0]
