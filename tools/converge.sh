@@ -3,16 +3,12 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-run=build/signoff/ducaro.sim.xo/spec/xo/tt
+source tools/xo_deck.sh
+run=$XO_RUN
 out=build/converge
-mkdir -p "$out"
 
 # Build the tt deck once
-export PDK=ihp-sg13g2
-signoff sim signoff/ducaro.toml xo --corner tt >/dev/null
-cp "$run/cells.spice" "$out/"
-cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$out/"
-echo "set num_threads=1" >> "$out/.spiceinit"
+prepare_xo_deck "$out"
 
 # Rerun the 10 us transient at each step
 for step in 250p 125p 62.5p; do
