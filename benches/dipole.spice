@@ -8,16 +8,15 @@ save xi xo xd.vctrl vforce#branch
 + xd.xbank_xi.plate0 xd.xbank_xi.plate1 xd.xbank_xi.plate2 xd.xbank_xi.plate3 xd.xbank_xi.plate4
 + xd.xbank_xo.plate0 xd.xbank_xo.plate1 xd.xbank_xo.plate2 xd.xbank_xo.plate3 xd.xbank_xo.plate4
 let w = 2*pi*40e6
+let bisect_count = 1
+let bisect_codes = vector(2)
+let bisect_codes[0] = 16
 let vctrl_top = 0
 let v_high = 0
 let v_low = 0.05
-let im_lo = 1.0e-3
-let im_hi = 2.6e-3
 let im_bal = 0
 let amp_bal = 0
-let amp_run = 0
 let rd_run = 0
-let push_run = 0
 let plate_run = 0
 let im_code = 0
 let codes = vector(3)
@@ -47,7 +46,6 @@ let short_high = 0
 let short_low = 0
 let amp_case = 0
 let im_case = 0
-let im_now = 0
 let drive_case = 0
 
 * Find the top of the VCTRL range with no swing
@@ -56,43 +54,21 @@ let vctrl_top = v(xd.vctrl)
 let v_high = vctrl_top - 0.05
 echo "dipole: VCTRL rests at $&vctrl_top V with no swing, reads Rd at $&v_low and $&v_high V"
 
-* Bisect the source amplitude at code 16 by the sign of the loop current
-* into VCTRL, which is held mid-range. A free VCTRL runs to a rail first.
-alterparam code4=1
-alterparam rforce=1
-alterparam vforce=0.45
-alterparam vctrl0=0.45
-let step = 0
-while step < 6
-  let im_now = (im_lo + im_hi) / 2
-  alterparam idip=$&im_now
-  reset
-  tran 62.5p 0.6u 0 62.5p
-  meas tran push_avg avg i(vforce) from=0.4u to=0.6u
-  meas tran xmax max v(xi) from=0.4u to=0.6u
-  meas tran xmin min v(xi) from=0.4u to=0.6u
-  let amp_run = half_swing(xmax, xmin)
-  let push_run = push_avg
-  echo "dipole: code 16, Im $&im_now A, swing $&amp_run V, loop current into VCTRL $&push_run A"
-  if push_run > 0
-    let im_lo = im_now
-  else
-    let im_hi = im_now
-  end
-  let step = step + 1
-end
-let im_bal = (im_lo + im_hi) / 2
-let amp_bal = amp_run * im_bal / im_now
+.endc
+
+.include $ROOT/benches/bisect.spice
+
+.control
+let im_bal = bisect_im[0]
+let amp_bal = bisect_amp[0]
 echo "dipole: balance swing $&amp_bal V at Im $&im_bal A, code 16"
 
 * Read Rd at both ends of the VCTRL range, codes 0, 16 and 31, swing held at balance
 let index = 0
 while index < 3
   let code = codes[index]
-  let rest = code
   foreach bit 0 1 2 3 4
-    let level = rest - 2 * floor(rest / 2)
-    let rest = floor(rest / 2)
+    let level = code_bit(code, $bit)
     alterparam code$bit = $&level
   end
   let im_code = im_bal
@@ -141,10 +117,8 @@ end
 let index = 0
 while index < 3
   let code = codes[index]
-  let rest = code
   foreach bit 0 1 2 3 4
-    let level = rest - 2 * floor(rest / 2)
-    let rest = floor(rest / 2)
+    let level = code_bit(code, $bit)
     alterparam code$bit = $&level
   end
   foreach rm_now 10 50
@@ -165,6 +139,8 @@ while index < 3
         let im_b = 2 * im_case
         echo "dipole: code $&code, Rm $rm_now ohm is below the bottom of the range, finding the crossing"
       end
+      let seen_up = 0
+      let seen_down = 0
       let step = 0
       while step < 4
         let im_case = (im_a + im_b) / 2
@@ -180,10 +156,16 @@ while index < 3
         echo "dipole: crossing search, Im $&im_case A, swing $&amp_case V, Rd $&rd_run ohm"
         if rd_run > target
           let im_b = im_case
+          let seen_down = 1
         else
           let im_a = im_case
+          let seen_up = 1
         end
         let step = step + 1
+      end
+      if (seen_up = 0) or (seen_down = 0)
+        echo "dipole: code $&code, Rm $rm_now ohm has no crossing in its search range, no figures"
+        quit 1
       end
     end
     let drive_case = drive_level(im_case, $rm_now)

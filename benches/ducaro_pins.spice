@@ -5,7 +5,7 @@
 .include $ROOT/benches/measure.spice
 
 .param code4=1 code3=0 code2=0 code1=0 code0=0 enable=1
-.param rm=1e9 ikick=0 idip=0 rforce=1e12 vforce=0.5
+.param rm=1e9 ikick=0 cshunt=2p idip=0 rforce=1e12 vforce=0.5
 .param vctrl0=0.5 vpk0=0.47
 .param pi=3.141592653589793 fxo=40e6
 
@@ -35,7 +35,7 @@ Cclk clk 0 100f
 Cready ready 0 20f
 
 * crystal, motional branch opened by rm = 1e9
-Xxtal xi xo xtal_bvd rm={rm} ikick={ikick}
+Xxtal xi xo xtal_bvd rm={rm} ikick={ikick} cshunt={cshunt}
 
 * dipole source and VCTRL clamp, both off unless a bench sets them
 Bdip xo xi i={idip}*sin(2*pi*fxo*time)

@@ -17,6 +17,9 @@ define change_pct(first, last) 100 * abs(last - first) / first
 * Crystal drive level for a motional current of peak im
 define drive_level(im, rm) im * im * rm / 2
 
+* Bit k of a load code
+define code_bit(code, k) floor(code / 2^k) - 2 * floor(code / 2^(k + 1))
+
 * Root of the straight line through two points
 define line_root(x0, y0, x1, y1) x0 - y0 * (x1 - x0) / (y1 - y0)
 .endc

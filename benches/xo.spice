@@ -16,81 +16,93 @@ let vctrl_bal = 0
 let vpk_bal = 0
 let ikick_now = 0
 let vctrl_top = 0
-let im_list = vector(5)
-let v_list = vector(5)
-let amp_list = vector(5)
-let diff_list = vector(5)
-let rd_list = vector(5)
-let vpk_list = vector(5)
+let stage = 0
 let run = 0
+let factor = 1
 let im_now = 0
 let v_now = 0
 let a_now = 0
 let d_now = 0
 let r_now = 0
+let pk_now = 0
+let im_a = 0
+let d_a = 0
+let rd_a = 0
+let rd_b = 0
 
 * Find the top of the VCTRL range with no swing
 op
 let vctrl_top = v(xd.vctrl)
 echo "xo: VCTRL rests at $&vctrl_top V with no swing"
 
-* Search the balance with the dipole source and VCTRL held
+* Search the balance with the dipole source and VCTRL held. Stage 0 steps
+* the source by 20 % until the loop current changes sign, stage 1 reads Rd
+* at the balance swing, and stages 2 and 3 find the VCTRL that gives -Rm.
 alterparam rforce=1
-let im_list[0] = im0
-let v_list[0] = v0
-let v_list[1] = v0
-let v_list[2] = v0
-let v_list[3] = v1
-let run = 0
-while run < 5
-  if run = 1
-    if diff_list[0] < 0
-      let im_list[1] = 0.8 * im0
-    else
-      let im_list[1] = 1.2 * im0
-    end
-  end
-  if run = 2
-    let im_list[2] = line_root(im_list[0], diff_list[0], im_list[1], diff_list[1])
-  end
-  if run = 3
-    let im_bal = im_list[2]
-    let amp_bal = amp_list[2]
-    let im_list[3] = im_bal
-    let im_list[4] = im_bal
-  end
-  if run = 4
-    let v_list[4] = line_root(v0, rm_run + rd_list[2], v1, rm_run + rd_list[3])
-  end
-  let im_now = im_list[run]
-  let v_now = v_list[run]
+let im_now = im0
+let v_now = v0
+while stage < 4
   alterparam idip = $&im_now
   alterparam vforce = $&v_now
   alterparam vctrl0 = $&v_now
   reset
   tran 62.5p 0.6u 0 62.5p
-  let xmax = -1
-  let xmin = 1
   meas tran xmax max v(xi) from=0.4u to=0.6u
   meas tran xmin min v(xi) from=0.4u to=0.6u
   meas tran dpk avg v(xd.xalc.vpk) from=0.4u to=0.6u
   meas tran iota avg i(vforce) from=0.4u to=0.6u
   let vprod = (v(xi) - v(xo)) * sin(w * time)
   meas tran integ integ vprod from=0.4u to=0.6u
-  let amp_list[run] = half_swing(xmax, xmin)
-  let diff_list[run] = iota
-  let vpk_list[run] = dpk
-  let rd_list[run] = rd_dipole(integ, 0.2u, im_now)
-  let a_now = amp_list[run]
-  let d_now = diff_list[run]
-  let r_now = rd_list[run]
+  let a_now = half_swing(xmax, xmin)
+  let d_now = iota
+  let pk_now = dpk
+  let r_now = rd_dipole(integ, 0.2u, im_now)
   echo "xo search: Im $&im_now A, VCTRL $&v_now V, swing $&a_now V, loop current into VCTRL $&d_now A, Rd $&r_now ohm"
+  if stage = 0
+    if run = 0
+      if d_now > 0
+        let factor = 1.2
+      else
+        let factor = 0.8
+      end
+    else
+      if d_now * d_a < 0
+        let im_bal = line_root(im_a, d_a, im_now, d_now)
+        let stage = 1
+      end
+    end
+    if stage = 0
+      if run = 3
+        echo "xo search: the loop current keeps its sign from 0.82 to 2.76 mA, no figures"
+        quit 1
+      end
+      let im_a = im_now
+      let d_a = d_now
+      let im_now = im_now * factor
+    else
+      let im_now = im_bal
+    end
+  else
+    if stage = 1
+      let amp_bal = a_now
+      let rd_a = r_now
+      let v_now = v1
+      let stage = 2
+    else
+      if stage = 2
+        let rd_b = r_now
+        let v_now = line_root(v0, rm_run + rd_a, v1, rm_run + rd_b)
+        let stage = 3
+      else
+        let vctrl_bal = line_root(v1, rm_run + rd_b, v_now, rm_run + r_now)
+        let vpk_bal = pk_now
+        let stage = 4
+      end
+    end
+  end
   let run = run + 1
 end
 
-* Refine VCTRL from the two points nearest to -Rm
-let vctrl_bal = line_root(v_list[3], rm_run + rd_list[3], v_list[4], rm_run + rd_list[4])
-let vpk_bal = vpk_list[4]
 let ikick_now = 0.975 * im_bal
 echo "xo search: balance swing $&amp_bal V at Im $&im_bal A, VCTRL $&vctrl_bal V"
 if (vctrl_bal < 0.2) or (vctrl_bal > vctrl_top) or (amp_bal < 0.1) or (amp_bal > 0.6)
@@ -122,6 +134,10 @@ foreach tend 4u 6u 8u 10u
   let s_now = swing[k] * 1e3
   echo "xo: swing at $tend is $&s_now mV"
   let k = k + 1
+end
+if vecmin(swing) < 0.05
+  echo "xo: the swing died out, no figures"
+  quit 1
 end
 
 * Read the frequency over the last 2 us

@@ -2,8 +2,8 @@
 
 * 40.000 MHz series resonance with C1 4 fF. The kick source carries ikick
 * through L1 in the operating point and steps to zero just after t = 0.
-.subckt xtal_bvd XI XO rm=50 ikick=0
-C0 XI XO 2p
+.subckt xtal_bvd XI XO rm=50 ikick=0 cshunt=2p
+C0 XI XO {cshunt}
 L1 XI M1 {1/((2*3.141592653589793*40e6)**2*4e-15)}
 C1 M1 M2 4f
 Rm M2 XO {rm}

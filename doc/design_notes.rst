@@ -90,8 +90,7 @@ so the bypass is what holds ss_hot inside the specification.
 
 **Starving device at regulated current.** With VCTRL held at the balance
 that the ``xo`` search finds, VDDI sits at 0.95 V at ss_cold and 0.93 V at
-ss_hot, so MPS keeps 0.13 to 0.15 V across it at 1.08 V, about 0.3 mA in
-400 um of width. That is above the 0.1 V or so that a device in weak
+ss_hot, so MPS keeps 0.13 to 0.15 V across it at 1.08 V. That is above the 0.1 V or so that a device in weak
 inversion needs, with little to spare.
 
 Amplitude loop
@@ -105,25 +104,36 @@ about 2 uS. VB moved to 0.4 x VDD and the pair to W/L 4/2, which keeps about
 
 **VCTRL latches at its rail.** In the whole circuit the swing at XI falls at
 once, by about 1.4 % for 60 mV, when VCTRL rises, before the envelope grows.
-This fast path has the wrong sign, so the loop has a right-half-plane zero
-near 32 kHz at Rm 50 ohm. With a proportional gain of 15 the fast path alone
+This fast path has the wrong sign, and a hand estimate from the measured
+sensitivities (1.4 % of swing per 60 mV, and an envelope gain of about
+1.5e4 /s per volt) puts a right-half-plane zero of the loop near 32 kHz at
+Rm 50 ohm. With a proportional gain of 15 the fast path alone
 had a loop gain above 1, and ``xo`` ran VCTRL to 0.9 V, its top, while the
 swing was still below the set point. The transconductor is now degenerated
-by 1 Mohm per side with a 0.24 uA tail (Gm about 0.55 uS), the filter is
-4 Mohm with 15 pF, and the proportional gain is about 2. The crossover is
-then a few kHz and the PI zero near 2.7 kHz. The loop settles in tens of
-microseconds, so ``xo`` shows a swing that is still approaching its balance
-slowly, at under 0.6 % a microsecond.
+by 1 Mohm per side with a 0.24 uA tail (Gm about 0.55 uS, read from the
+loop current in the ``xo`` search), and the filter is 4 Mohm with 15 pF. By
+hand, the proportional gain is then about 2, the crossover a few kHz and the
+PI zero near 2.7 kHz. No bench measures the loop's margin yet, and the
+model will. The ``xo`` runs show the loop settling over tens of
+microseconds, with the swing still approaching its balance at under 0.6 % a
+microsecond.
 
 **Transconductor output conductance.** With 2 um mirror devices the loop
 current moved by 61 nS per volt of VCTRL, which makes a leaky integrator with
 a static error of about 12 % over the VCTRL range. 8 um mirror devices bring
 it to 13 nS, about 2 %.
 
-**Set point calibrated in the circuit.** The detector in the whole circuit
-balances up to 50 mV away from the same loop driven by a clean sine. The
-ladder is set from the ``xo`` search in the whole circuit: VRG - VB =
-0.211 x VDD balances at 331 mV at tt.
+**Set point calibrated in the circuit.** Before the XI drift below was
+found, the loop driven alone by a clean sine balanced up to 50 mV away from
+the same loop in the whole circuit. The ladder is therefore set from the
+``xo`` search in the whole circuit: VRG - VB = 0.211 x VDD balances at
+331 mV at tt.
+
+**AMP_OK threshold.** The comparator's replica sits one ladder step below
+the set point. With VCTRL held and the dipole source stepped at tt, AMP_OK
+stays low at 281 mV, starts to toggle at 296 mV and is high at 312 mV, so it
+rises at about 91 % of the 331 mV balance. It has no hysteresis, and the logic
+that counts its cycles must allow for toggling near the threshold.
 
 **Detector reads the drift of XI.** With 816 kohm from XO to XI, XI took
 about 16 us to follow a change in the XO level, and the detector's 0.3 us
@@ -138,7 +148,11 @@ the ladder was reset.
 minus the replica and interpolated it to zero, which missed the
 transconductor's offset, and a free VCTRL in a loop-closed bisection ran to a
 rail before its direction was read. Every search now holds VCTRL mid-range
-through 1 ohm and reads the sign of the loop current into it.
+through 1 ohm and reads the sign of the loop current into it. At ff_hot the
+``xo`` search once took two points on the same side of the balance and
+extrapolated past them, so it now steps the source by 20 % until the sign
+changes. Every search ends the run with no figures when the sign never
+changes in its range, and the dipole's crossing search does the same.
 
 Whole circuit
 -------------

@@ -53,6 +53,8 @@ def test_scalar_measures():
     assert figure(output, "root_rising") == pytest.approx(0.5, rel=1e-5)
     assert figure(output, "root_falling") == pytest.approx(0.5, rel=1e-5)
     assert figure(output, "drive") == pytest.approx(1e-4, rel=1e-5)
+    assert re.search(r"^bits_22 0 1 1$", output, re.MULTILINE), "code 22 is 10110 in binary"
+    assert figure(output, "bit3_31") == 1
 
 
 def test_missing_vector_is_an_error():

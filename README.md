@@ -42,7 +42,7 @@ logic are not done yet, and each stands in `signoff/pending`.
 | TRIM[4:0] | input | load code; TRIM[k] high switches in 2^k units on both pins |
 | TRIM_WE | input | reserved for the logic, not connected yet |
 | CLK | output | squared clock, rated load 100 fF |
-| READY | output | the loop's AMP_OK: the swing is above 90 % of its set point |
+| READY | output | the loop's AMP_OK: high above about 91 % of the set point swing (0.30 V at tt) |
 
 ## Results
 
