@@ -241,39 +241,38 @@ microsecond.
 Run times
 ---------
 
-CPU time of one run at tt on the schematic, one ngspice thread, read from
-``signoff sim`` runs on this machine. Runs with mismatch samples give the
-time of one sample.
+Wall time of each tt run in the ``.ci/run`` of commit 8b0fe4b on a fresh clone,
+with eight runs at once on 8 cores and one ngspice thread a run. ``balance``
+gives the time of one mismatch sample.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU time
+     - Time
      - Architecture budget
    * - ``negres``
-     - 1 s
+     - under 1 s
      - 10 s
    * - ``loadcap``
      - 13 s
      - 60 s
    * - ``squarer``
-     - 12 s
+     - 11 s
      - 45 s
    * - ``bias``
-     - 4 s
+     - 2 s
      - 15 s
    * - ``xo``
-     - 4.7 min
+     - 4.5 min
      - 5 min
    * - ``dipole``
-     - 4.2 min
+     - 3.3 min
      - 6 min
    * - ``balance``
-     - 2.8 min
+     - 2.6 min
      - 2 min
 
 ``balance`` is over its budget because each of its twelve points needs 0.6 us
-of the whole circuit at 20 s of CPU per microsecond. The last
-``.ci/run`` from a fresh clone took 12.8 minutes on 8 cores, 84
-CPU-minutes, of which the spec check took 12.3 minutes.
+of the whole circuit at about 20 s a microsecond. The spec check of that run
+took 11.4 minutes.

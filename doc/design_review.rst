@@ -25,7 +25,7 @@ Findings
      - high
      - The set point ladder counts the deficit. It was calibrated in the whole
        circuit at tt to VRG - VB = 0.211 x VDD, which balances at 331 mV.
-     - ``dipole`` at every corner: 273 mV at ss_cold, 378 mV and 178 uW at
+     - ``dipole`` at every corner: 277 mV at ss_cold, 376 mV and 177 uW at
        ff_hot, on the schematic.
    * - DR-02
      - Tail current sources degenerate the inverter, and a four-high stack

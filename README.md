@@ -46,17 +46,18 @@ logic are not done yet, and each stands in `signoff/pending`.
 
 ## Results
 
-Figures from a whole `signoff run signoff/ducaro.toml` on 2026-12-23, on the
-schematic netlists with estimated wire loads, worst over the corners (tt,
-ss_cold, ss_hot, ff_cold, ff_hot) unless a row names fewer. None is from an
-extracted layout or from the model yet.
+Figures from the whole `signoff run signoff/ducaro.toml` that `.ci/run` made
+on a fresh clone of commit 8b0fe4b on 2026-12-23, on the schematic netlists
+with estimated wire loads, worst over the corners (tt, ss_cold, ss_hot,
+ff_cold, ff_hot) unless a row names fewer. None is from an extracted layout or
+from the model yet.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
 | Small-signal Rneg, code 31 | at most -150 ohm | -151.9 ohm | ss_hot | `negres` | schematic |
-| Regulated swing at XI, lowest | at least 250 mV | 272.7 mV | ss_cold | `dipole` | schematic |
-| Regulated swing at XI, highest | at most 450 mV | 377.6 mV | ff_hot | `dipole` | schematic |
-| Drive level | at most 200 uW | 178.2 uW | ff_hot | `dipole` | schematic |
+| Regulated swing at XI, lowest | at least 250 mV | 276.5 mV | ss_cold | `dipole` | schematic |
+| Regulated swing at XI, highest | at most 450 mV | 375.9 mV | ff_hot | `dipole` | schematic |
+| Drive level | at most 200 uW | 176.7 uW | ff_hot | `dipole` | schematic |
 | Swing under mismatch, lowest | at least 250 mV | 306.6 mV | tt, 10 samples | `balance` | schematic |
 | Swing under mismatch, highest | at most 450 mV | 347.1 mV | tt, 10 samples | `balance` | schematic |
 | Drive under mismatch | at most 200 uW | 111.2 uW | tt, 10 samples | `balance` | schematic |
@@ -85,7 +86,7 @@ Project rows, not in the specification:
 |---|---|---|---|---|
 | Off plate voltage, 450 mV on the pins | at most 1.5 V | 1.095 V | ff_cold | `loadcap` |
 | Off switch Vds, 450 mV on the pins | at most 1.5 V | 1.095 V | ff_cold | `loadcap` |
-| Off plate voltage, running at balance | at most 1.5 V | 1.324 V | ff_hot | `dipole` |
+| Off plate voltage, running at balance | at most 1.5 V | 1.323 V | ff_hot | `dipole` |
 | VCTRL inside its range, last 2 us | at least 50 mV | 250 mV | ss_cold | `xo` |
 | Clock duty at 200 mV | 45 to 55 % | 51.36 % | ff_hot | `squarer` |
 | Clock duty at 230 mV | 45 to 55 % | 51.20 % | ff_hot | `squarer` |
