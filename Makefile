@@ -8,12 +8,15 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BLOCKS := ducaro_amp ducaro_alc ducaro_bias ducaro_bank ducaro_squarer
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
+DRAWN := $(patsubst layout/%.tcl,%,$(filter-out layout/wiring.tcl,$(wildcard layout/*.tcl)))
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_RUN := build/signoff/ducaro.sim.xo/spec/xo/tt
 
-.PHONY: all netlists sim check test signoff converge kicks clean
+.PHONY: all netlists layouts layout-plots sim check test signoff converge kicks clean
 
-all: netlists
+all: netlists layouts
 
 netlists: $(NETLISTS)
 
@@ -25,15 +28,29 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@ names a missing symbol"; exit 1; }
 
+layouts: $(LAYOUTS)
+
+# Draw one cell in Magic, then add the resistor markers that Magic leaves out
+build/gds/%.gds: layout/%.tcl $(wildcard layout/wiring.tcl) tools/gds_markers.py
+	@mkdir -p build/layout build/gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null \
+	  || { tail -20 $*.log; echo "magic failed on $<"; exit 1; }
+	@! grep -q '^Error' build/layout/$*.log || { grep '^Error' build/layout/$*.log; exit 1; }
+	$(PYTHON) tools/gds_markers.py build/layout/$*.gds $@
+
+# Layout pictures for the documents
+layout-plots: $(LAYOUTS)
+	for cell in $(DRAWN); do $(PYTHON) tools/plot_layout.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+
 # Whole circuit at tt, figures and a plot of XI, XO and CLK
 sim: netlists
 	signoff sim signoff/ducaro.toml xo --corner tt
 	$(PYTHON) tools/plot_xo.py $(SIM_RUN)/xo_wave.txt build/xo_tt.png
 
 # Tests: build, every sign-off configuration, own tests
-check: netlists test signoff
+check: netlists layouts test signoff
 
-signoff: netlists
+signoff: netlists layouts
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \

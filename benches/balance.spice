@@ -1,10 +1,11 @@
 Ducaro balance swing at codes 0 and 31
 
 .include $ROOT/benches/ducaro_pins.spice
+.include $ROOT/benches/xi_centre.spice
 
 .control
 set noaskquit
-save xi vforce#branch
+save xi xo vforce#branch
 let bisect_count = 2
 let bisect_codes = vector(2)
 let bisect_codes[1] = 31

@@ -45,9 +45,12 @@ while bisect_index < bisect_count
     meas tran push_avg avg i(vforce) from=0.4u to=0.6u
     meas tran xmax max v(xi) from=0.4u to=0.6u
     meas tran xmin min v(xi) from=0.4u to=0.6u
+    meas tran xi_centre avg v(xi) from=0.4u to=0.6u
+    meas tran xo_centre avg v(xo) from=0.4u to=0.6u
+    alterparam xi0=$&xo_centre
     let amp_run = half_swing(xmax, xmin)
     let push_run = push_avg
-    echo "bisect: code $&bisect_code, Im $&im_now A, swing $&amp_run V, loop current into VCTRL $&push_run A"
+    echo "bisect: code $&bisect_code, Im $&im_now A, swing $&amp_run V, loop current into VCTRL $&push_run A, XI centre $&xi_centre V"
     if push_run > 0
       let im_lo = im_now
       let seen_up = 1

@@ -1,6 +1,7 @@
 Ducaro dipole balance over code and Rm
 
 .include $ROOT/benches/ducaro_pins.spice
+.include $ROOT/benches/xi_centre.spice
 
 .control
 set noaskquit
@@ -47,6 +48,8 @@ let short_low = 0
 let amp_case = 0
 let im_case = 0
 let drive_case = 0
+let xi_high = 0.5
+let xi_low = 0.5
 
 * Find the top of the VCTRL range with no swing
 op
@@ -73,11 +76,19 @@ while index < 3
   end
   let im_code = im_bal
   let pass = 0
-  while pass < 3
-    if pass = 2
+  while pass < 4
+    * Settle XI at the low end once, on the first code only
+    if (pass = 2) and (index > 0)
+      let pass = 3
+    end
+    if pass > 1
       alterparam vforce=$&v_low
+      alterparam vctrl0=$&v_low
+      alterparam xi0=$&xi_low
     else
       alterparam vforce=$&v_high
+      alterparam vctrl0=$&v_high
+      alterparam xi0=$&xi_high
     end
     alterparam idip=$&im_code
     reset
@@ -86,9 +97,16 @@ while index < 3
     meas tran xmin min v(xi) from=0.4u to=0.6u
     let vprod = (v(xi) - v(xo)) * sin(w * time)
     meas tran integ integ vprod from=0.4u to=0.6u
+    meas tran xi_centre avg v(xi) from=0.4u to=0.6u
+    meas tran xo_centre avg v(xo) from=0.4u to=0.6u
+    if pass > 1
+      let xi_low = xo_centre
+    else
+      let xi_high = xo_centre
+    end
     let amp_run = half_swing(xmax, xmin)
     let rd_run = rd_dipole(integ, 0.2u, im_code)
-    echo "dipole: code $&code, Im $&im_code A, swing $&amp_run V, Rd $&rd_run ohm"
+    echo "dipole: code $&code, Im $&im_code A, swing $&amp_run V, Rd $&rd_run ohm, XI centre $&xi_centre V"
     if pass = 0
       let im_code = im_code * amp_bal / amp_run
     end
@@ -105,7 +123,7 @@ while index < 3
         end
       end
     end
-    if pass = 2
+    if pass = 3
       let rd_low[index] = rd_run
     end
     let pass = pass + 1
@@ -130,11 +148,15 @@ while index < 3
     if short_high or short_low
       if short_high
         alterparam vforce=$&v_high
+        alterparam vctrl0=$&v_high
+        alterparam xi0=$&xi_high
         let im_a = 0.3 * im_case
         let im_b = im_case
         echo "dipole: code $&code, Rm $rm_now ohm is beyond the top of the range, finding the crossing"
       else
         alterparam vforce=$&v_low
+        alterparam vctrl0=$&v_low
+        alterparam xi0=$&xi_low
         let im_a = im_case
         let im_b = 2 * im_case
         echo "dipole: code $&code, Rm $rm_now ohm is below the bottom of the range, finding the crossing"
@@ -151,6 +173,8 @@ while index < 3
         meas tran xmin min v(xi) from=0.4u to=0.6u
         let vprod = (v(xi) - v(xo)) * sin(w * time)
         meas tran integ integ vprod from=0.4u to=0.6u
+        meas tran xo_centre avg v(xo) from=0.4u to=0.6u
+        alterparam xi0=$&xo_centre
         let amp_case = half_swing(xmax, xmin)
         let rd_run = rd_dipole(integ, 0.2u, im_case)
         echo "dipole: crossing search, Im $&im_case A, swing $&amp_case V, Rd $&rd_run ohm"

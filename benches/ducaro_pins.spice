@@ -38,7 +38,9 @@ Cready ready 0 20f
 Xxtal xi xo xtal_bvd rm={rm} ikick={ikick} cshunt={cshunt}
 
 * dipole source and VCTRL clamp, both off unless a bench sets them
-Bdip xo xi i={idip}*sin(2*pi*fxo*time)
+* The source ramps up over two whole periods, so it injects no net charge
+* into XI and the pins keep the running circuit's DC level.
+Bdip xo xi i={idip}*sin(2*pi*fxo*time)*min(1, time*fxo/2)
 Rforce xd.vctrl vforce {rforce}
 Vforce vforce 0 {vforce}
 

@@ -1,10 +1,11 @@
 Ducaro whole circuit on the crystal
 
 .include $ROOT/benches/ducaro_pins.spice
+.include $ROOT/benches/xi_centre.spice
 
 .control
 set noaskquit
-save xi xo clk ready xd.vctrl xd.xalc.vpk vforce#branch vdd#branch
+save xi xo clk ready vdd xd.vctrl xd.xalc.vpk vforce#branch vdd#branch
 let w = 2*pi*40e6
 let rm_run = 50
 let im0 = 1.6e-3
@@ -51,6 +52,8 @@ while stage < 4
   meas tran xmin min v(xi) from=0.4u to=0.6u
   meas tran dpk avg v(xd.xalc.vpk) from=0.4u to=0.6u
   meas tran iota avg i(vforce) from=0.4u to=0.6u
+  meas tran xo_centre avg v(xo) from=0.4u to=0.6u
+  alterparam xi0=$&xo_centre
   let vprod = (v(xi) - v(xo)) * sin(w * time)
   meas tran integ integ vprod from=0.4u to=0.6u
   let a_now = half_swing(xmax, xmin)
@@ -160,12 +163,17 @@ let swing_change_pct = change_pct(swing[2], swing[3])
 let idd_ma = -idd * 1e3
 let vctrl_margin_mv = 1e3 * min(vcmin, vctrl_top - vcmax)
 meas tran ready_min min v(ready) from=8u to=10u
+meas tran xi_centre avg v(xi) from=8u to=10u
+meas tran vdd_level avg v(vdd) from=8u to=10u
+let amp_ok_min_pct = 100 * ready_min / vdd_level
 echo "xo: VCTRL from $&vcmin to $&vcmax V over the last 2 us, range 0 to $&vctrl_top V"
 echo "xo: READY at least $&ready_min V over the last 2 us"
+echo "xo: XI centre $&xi_centre V over the last 2 us"
 echo "freq_offset_ppm = $&freq_offset_ppm"
 echo "swing_change_pct = $&swing_change_pct"
 echo "idd_ma = $&idd_ma"
 echo "vctrl_margin_mv = $&vctrl_margin_mv"
+echo "amp_ok_min_pct = $&amp_ok_min_pct"
 
 * Keep the last 50 ns of XI, XO and CLK for the plot
 linearize v(xi) v(xo) v(clk)
