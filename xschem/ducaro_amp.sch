@@ -41,33 +41,33 @@ C {lab_pin.sym} 2670 -470 0 1 {name=l17 lab=VDDI}
 C {lab_pin.sym} 2670 -500 0 1 {name=l18 lab=VDD}
 T {starving device, 20 x MPD.\nIt runs in triode at full current at ss,\nand the width leaves the inverter headroom} 2700 -460 0 0 0.2 0.2 {}
 T {Inner rail bypass} 340 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 -200 0 0 {name=MB w=2700u l=3u ng=270 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -200 0 0 {name=MB w=5400u l=3u ng=540 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 -230 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 830 -200 0 0 {name=l20 lab=VDDI}
 C {lab_pin.sym} 870 -170 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 870 -200 0 1 {name=l22 lab=VSS}
-T {MOS capacitor, about 95 pF,\nkeeps VDDI still at 40 MHz.\nShort fingers keep its channel\nresistance to a few ohm} 900 -160 0 0 0.2 0.2 {}
+T {MOS capacitor, about 190 pF,\nkeeps VDDI still at 40 MHz and\nbuys Rneg at ss_hot without\nadding reactance. Short fingers\nkeep its channel resistance\nto a few ohm} 900 -160 0 0 0.2 0.2 {}
 T {Inverter} 1240 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -200 0 0 {name=MP w=280u l=0.35u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -200 0 0 {name=MP w=210u l=0.35u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1770 -230 0 1 {name=l23 lab=VDDI}
 C {lab_pin.sym} 1730 -200 0 0 {name=l24 lab=GP}
 C {lab_pin.sym} 1770 -170 0 1 {name=l25 lab=XO}
 C {lab_pin.sym} 1770 -200 0 1 {name=l26 lab=VDD}
 T {saturated above XO,\nwide for gm at ss_hot} 1800 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -200 0 0 {name=MN w=252u l=0.5u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -200 0 0 {name=MN w=168u l=0.5u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -230 0 1 {name=l27 lab=XO}
 C {lab_pin.sym} 2180 -200 0 0 {name=l28 lab=GN}
 C {lab_pin.sym} 2220 -170 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 2220 -200 0 1 {name=l30 lab=VSS}
-T {gm for ss_hot, and most\nof the large-signal drive.\nWide, so XO sits low enough\nto leave MP and MPS headroom} 2250 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2650 -200 0 0 {name=CCP model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+T {gm for ss_hot, and most\nof the large-signal drive.\nL 0.5u keeps its output\nconductance, and so the\nreactive part, small} 2250 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2650 -200 0 0 {name=CCP model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2650 -230 0 0 {name=l31 lab=GP}
 C {lab_pin.sym} 2650 -170 0 0 {name=l32 lab=XI}
-T {5.4 pF, 8x the gate.\nGP on the top plate, away\nfrom the substrate} 2700 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=CCN model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+T {3.75 pF, 8x the gate.\nGP on the top plate, away\nfrom the substrate} 2700 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=CCN model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 70 0 0 {name=l33 lab=GN}
 C {lab_pin.sym} 400 130 0 0 {name=l34 lab=XI}
-T {5.4 pF, 8x the gate.\nGN on the top plate} 450 140 0 0 0.2 0.2 {}
+T {3.75 pF, 8x the gate.\nGN on the top plate} 450 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 850 100 0 0 {name=RFB model=rhigh w=0.5e-6 l=73.5e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 850 70 0 0 {name=l35 lab=XO}
 C {lab_pin.sym} 850 130 0 0 {name=l36 lab=XI}
@@ -93,7 +93,7 @@ T {200 kohm, 1.5 uA, fast pull-down} 450 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 850 400 0 0 {name=RBN model=rhigh w=0.5e-6 l=18.5e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 850 370 0 0 {name=l47 lab=GB}
 C {lab_pin.sym} 850 430 0 0 {name=l48 lab=GN}
-T {50 kohm, settles with CCN in 0.3 us} 900 440 0 0 0.2 0.2 {}
+T {50 kohm, settles with CCN in 0.2 us} 900 440 0 0 0.2 0.2 {}
 T {PMOS gate bias} 1240 300 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 1750 400 0 0 {name=RBT model=rhigh w=0.5e-6 l=637e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 1750 370 0 0 {name=l49 lab=VBP_HEAD}
