@@ -21,11 +21,12 @@ Rout drive pin {rsrc}
 Cpin pin 0 {cpin}
 .ends
 
-* Squarer with its own supply sense and rated load
+* Squarer with its own supply sense, EN held high, and rated load
 .subckt squarer_case vramp xo clk amp=0.25
 Xpin xo in xo_pin amp={amp}
 Vsense vramp vdd 0
-Xdut in clk vdd 0 ducaro_squarer
+Ren vramp en 1k
+Xdut in clk vdd 0 en ducaro_squarer
 Cload clk 0 100f
 .ends
 

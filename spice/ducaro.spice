@@ -10,11 +10,11 @@ Xalc XI VCTRL READY IREF EN VDD VSS ducaro_alc
 Xamp XI XO VCTRL EN VDD VSS ducaro_amp
 
 * load banks, driven by TRIM until the logic holds the code
-Xbank_xi XI TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VDD VSS ducaro_bank
-Xbank_xo XO TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VDD VSS ducaro_bank
+Xbank_xi XI TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] EN VDD VSS ducaro_bank
+Xbank_xo XO TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] EN VDD VSS ducaro_bank
 
 * clock squarer on XO
-Xsquarer XO CLK VDD VSS ducaro_squarer
+Xsquarer XO CLK VDD VSS EN ducaro_squarer
 
 * routes between the blocks
 XCWXI XI VSS cparasitic C=40f

@@ -7,6 +7,7 @@ E {}
 T {Load-capacitance bank} 0 -500 0 0 0.6 0.6 {}
 C {iopin.sym} 0 -350 0 0 {name=p1 lab=PIN}
 C {ipin.sym} 0 -300 0 0 {name=p2 lab=CODE[4:0]}
+C {ipin.sym} 0 -275 0 0 {name=p5 lab=EN}
 C {iopin.sym} 0 -250 0 0 {name=p3 lab=VDD}
 C {iopin.sym} 0 -200 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=CF1 model=cap_cmim w=66u l=66u m=1 spiceprefix=X}
@@ -22,7 +23,7 @@ C {lab_pin.sym} 1100 -330 0 0 {name=l5 lab=PIN}
 C {lab_pin.sym} 1100 -270 0 0 {name=l6 lab=VSS}
 T {wire estimate for the top-plate route} 1120 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 200 0 0 {name=MPA0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 170 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 120 170 0 1 {name=l7 lab=VDDC}
 C {lab_pin.sym} 80 200 0 0 {name=l8 lab=CODE[0]}
 C {lab_pin.sym} 120 230 0 1 {name=l9 lab=CODEB0}
 C {lab_pin.sym} 120 200 0 1 {name=l10 lab=VDD}
@@ -64,7 +65,7 @@ C {lab_pin.sym} 3000 380 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 3000 350 0 1 {name=l38 lab=VSS}
 T {2 fingers, about 100 ohm for 1 units} 3040 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 600 0 0 {name=MPA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 570 0 1 {name=l39 lab=VDD}
+C {lab_pin.sym} 120 570 0 1 {name=l39 lab=VDDC}
 C {lab_pin.sym} 80 600 0 0 {name=l40 lab=CODE[1]}
 C {lab_pin.sym} 120 630 0 1 {name=l41 lab=CODEB1}
 C {lab_pin.sym} 120 600 0 1 {name=l42 lab=VDD}
@@ -110,7 +111,7 @@ C {lab_pin.sym} 3450 570 0 0 {name=l71 lab=PIN}
 C {lab_pin.sym} 3450 630 0 0 {name=l72 lab=PLATE1}
 T {0.24 pF, one LSB after the off-state residue} 3470 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1000 0 0 {name=MPA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 970 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 120 970 0 1 {name=l77 lab=VDDC}
 C {lab_pin.sym} 80 1000 0 0 {name=l78 lab=CODE[2]}
 C {lab_pin.sym} 120 1030 0 1 {name=l79 lab=CODEB2}
 C {lab_pin.sym} 120 1000 0 1 {name=l80 lab=VDD}
@@ -160,7 +161,7 @@ C {lab_pin.sym} 4350 970 0 0 {name=l119 lab=PIN}
 C {lab_pin.sym} 4350 1030 0 0 {name=l120 lab=PLATE2}
 T {0.24 pF, one LSB after the off-state residue} 4370 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1400 0 0 {name=MPA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1370 0 1 {name=l125 lab=VDD}
+C {lab_pin.sym} 120 1370 0 1 {name=l125 lab=VDDC}
 C {lab_pin.sym} 80 1400 0 0 {name=l126 lab=CODE[3]}
 C {lab_pin.sym} 120 1430 0 1 {name=l127 lab=CODEB3}
 C {lab_pin.sym} 120 1400 0 1 {name=l128 lab=VDD}
@@ -222,7 +223,7 @@ C {lab_pin.sym} 6150 1370 0 0 {name=l189 lab=PIN}
 C {lab_pin.sym} 6150 1430 0 0 {name=l190 lab=PLATE3}
 T {0.24 pF, one LSB after the off-state residue} 6170 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1800 0 0 {name=MPA4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1770 0 1 {name=l195 lab=VDD}
+C {lab_pin.sym} 120 1770 0 1 {name=l195 lab=VDDC}
 C {lab_pin.sym} 80 1800 0 0 {name=l196 lab=CODE[4]}
 C {lab_pin.sym} 120 1830 0 1 {name=l197 lab=CODEB4}
 C {lab_pin.sym} 120 1800 0 1 {name=l198 lab=VDD}
@@ -315,3 +316,24 @@ C {sg13g2_pr/cap_cmim.sym} 6150 2200 0 0 {name=CU4_15 model=cap_cmim w=12.6u l=1
 C {lab_pin.sym} 6150 2170 0 0 {name=l307 lab=PIN}
 C {lab_pin.sym} 6150 2230 0 0 {name=l308 lab=PLATE4}
 T {0.24 pF, one LSB after the off-state residue} 6170 2190 0 0 0.2 0.2 {}
+T {Enable} 0 -1000 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -850 0 0 {name=MENP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -880 0 1 {name=l400 lab=VDD}
+C {lab_pin.sym} 80 -850 0 0 {name=l401 lab=EN}
+C {lab_pin.sym} 120 -820 0 1 {name=l402 lab=EN_N}
+C {lab_pin.sym} 120 -850 0 1 {name=l403 lab=VDD}
+T {minimum inverter} 160 -875 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -700 0 0 {name=MENN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -730 0 1 {name=l404 lab=EN_N}
+C {lab_pin.sym} 80 -700 0 0 {name=l405 lab=EN}
+C {lab_pin.sym} 120 -670 0 1 {name=l406 lab=VSS}
+C {lab_pin.sym} 120 -700 0 1 {name=l407 lab=VSS}
+T {minimum inverter} 160 -725 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -850 0 0 {name=MH l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -880 0 1 {name=l408 lab=VDD}
+C {lab_pin.sym} 580 -850 0 0 {name=l409 lab=EN_N}
+C {lab_pin.sym} 620 -820 0 1 {name=l410 lab=VDDC}
+C {lab_pin.sym} 620 -850 0 1 {name=l411 lab=VDD}
+T {supplies the five code inverters, so EN low
+takes every divider to VSS and the off plates
+with it. 2u drops under 5 mV at the 4 uA of code 0} 660 -875 0 0 0.2 0.2 {}

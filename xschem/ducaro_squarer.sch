@@ -9,6 +9,7 @@ C {ipin.sym} -700 -300 0 0 {name=p1 lab=IN}
 C {opin.sym} 1200 -300 0 0 {name=p2 lab=CLK}
 C {iopin.sym} 1200 -260 0 0 {name=p3 lab=VDD}
 C {iopin.sym} 1200 -220 0 0 {name=p4 lab=VSS}
+C {ipin.sym} -700 -260 0 0 {name=p5 lab=EN}
 C {sg13g2_pr/cap_cmim.sym} -620 0 0 0 {name=C1 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -620 -30 0 0 {name=l1 lab=A}
 C {lab_pin.sym} -620 30 0 0 {name=l2 lab=IN}
@@ -20,7 +21,7 @@ C {lab_pin.sym} -620 290 0 0 {name=l4 lab=A}
 T {10 x 50 um, about 1.5 Mohm, puts
 the input high-pass near 8 MHz} -580 235 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 -100 0 0 {name=M1P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -140 -130 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} -140 -130 0 1 {name=l5 lab=S1}
 C {lab_pin.sym} -180 -100 0 0 {name=l6 lab=A}
 C {lab_pin.sym} -140 -70 0 1 {name=l7 lab=B}
 C {lab_pin.sym} -140 -100 0 1 {name=l8 lab=VDD}
@@ -74,3 +75,30 @@ C {sg13g2_pr/cap_cpara.sym} 1340 200 0 0 {name=CW4 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 1340 170 0 0 {name=l35 lab=CLK}
 C {lab_pin.sym} 1340 230 0 0 {name=l36 lab=VSS}
 T {wire} 1380 175 0 0 0.2 0.2 {}
+T {Enable} -560 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -640 0 0 {name=MENP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -480 -670 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} -520 -640 0 0 {name=l38 lab=EN}
+C {lab_pin.sym} -480 -610 0 1 {name=l39 lab=EN_N}
+C {lab_pin.sym} -480 -640 0 1 {name=l40 lab=VDD}
+T {minimum inverter} -420 -665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 -520 0 0 {name=MENN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -480 -550 0 1 {name=l41 lab=EN_N}
+C {lab_pin.sym} -520 -520 0 0 {name=l42 lab=EN}
+C {lab_pin.sym} -480 -490 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} -480 -520 0 1 {name=l44 lab=VSS}
+T {minimum inverter} -420 -545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 -300 0 0 {name=MH l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -140 -330 0 1 {name=l45 lab=VDD}
+C {lab_pin.sym} -180 -300 0 0 {name=l46 lab=EN_N}
+C {lab_pin.sym} -140 -270 0 1 {name=l47 lab=S1}
+C {lab_pin.sym} -140 -300 0 1 {name=l48 lab=VDD}
+T {cuts the first stage while EN is low,
+4u drops under 10 mV at 20 uA} -70 -325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 300 0 0 {name=MPD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 270 0 1 {name=l49 lab=B}
+C {lab_pin.sym} 220 300 0 0 {name=l50 lab=EN_N}
+C {lab_pin.sym} 260 330 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 260 300 0 1 {name=l52 lab=VSS}
+T {holds B and A low while EN is low,
+so C is high and CLK low} 330 275 0 0 0.2 0.2 {}
