@@ -5,6 +5,16 @@
 * periods, with the source current im sin(wt) flowing out of XO into XI
 define rd_dipole(integ, window, im) 2 * integ / (window * im)
 
+* Xd from the same integral taken against cos(wt), negative for a
+* capacitive load
+define xd_dipole(integ, window, im) 2 * integ / (window * im)
+
+* Real part of rd + j xd with a capacitance of susceptance b across it
+define shunt_rd(rd, xd, b) rd / ((1 - b * xd)^2 + (b * rd)^2)
+
+* Series load capacitance of a reactance xd at w
+define load_cap(xd, w) -1 / (w * xd)
+
 * Peak swing from the extremes of one window
 define half_swing(high, low) (high - low) / 2
 

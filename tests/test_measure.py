@@ -1,5 +1,6 @@
 """Known answers of the bench measures in benches/measure.spice."""
 
+import math
 import os
 import re
 import subprocess
@@ -36,6 +37,18 @@ def test_rd_reads_sign_and_size():
     assert code == 0 and not errors(output)
     assert figure(output, "rd_positive") == pytest.approx(100, rel=0.01)
     assert figure(output, "rd_negative") == pytest.approx(-100, rel=0.01)
+
+
+def test_xd_reads_sign_and_size():
+    code, output = run_deck("xd_known.spice")
+    assert code == 0 and not errors(output)
+    w = 2 * math.pi * 40e6
+    assert figure(output, "xd_capacitive") == pytest.approx(-1 / (w * 5e-12), rel=0.01)
+    assert figure(output, "xd_inductive") == pytest.approx(w * 3.2e-6, rel=0.01)
+    assert figure(output, "cl_capacitive_pf") == pytest.approx(5, rel=0.01)
+    b = w * 2e-12
+    shunted = (complex(-50, -500) ** -1 + 1j * b) ** -1
+    assert figure(output, "rd_shunted") == pytest.approx(shunted.real, rel=1e-4)
 
 
 def test_frequency_offset_counts_rising_edges():

@@ -94,7 +94,7 @@ C {lab_pin.sym} -180 -300 0 0 {name=l46 lab=EN_N}
 C {lab_pin.sym} -140 -270 0 1 {name=l47 lab=S1}
 C {lab_pin.sym} -140 -300 0 1 {name=l48 lab=VDD}
 T {cuts the first stage while EN is low,
-4u drops under 10 mV at 20 uA} -70 -325 0 0 0.2 0.2 {}
+4u drops about 3 mV at tt} -70 -325 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 300 0 0 {name=MPD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 270 0 1 {name=l49 lab=B}
 C {lab_pin.sym} 220 300 0 0 {name=l50 lab=EN_N}
