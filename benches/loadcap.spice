@@ -123,6 +123,8 @@ let rt2 = 0
 let xd0 = 0
 let xd1 = 0
 let xd2 = 0
+let rt3 = 0
+let xd3 = 0
 let xd_rm = 0
 let v50 = 0
 let v10 = 0
@@ -145,7 +147,7 @@ while index < 2
   let im_now = bisect_im[index] * cl[code] / (cl[code] + c0 * 1e12)
   let v_now = v0
   let stage = 0
-  while stage < 4
+  while stage < 5
     alterparam idip = $&im_now
     alterparam vforce = $&v_now
     alterparam vctrl0 = $&v_now
@@ -197,11 +199,28 @@ while index < 2
         let xd_rm = line_root(xd2, rt2 + 50, xd1, rt1 + 50)
       end
       let cl_run[2 * index] = load_cap(xd_rm, omega) * 1e12
-      let v10 = line_root(v0, rt0 + 10, v50, rt2 + 10)
+
+      * Take the second point far enough from v50 for a usable slope
+      if abs(v50 - v0) > 0.03
+        let v10 = line_root(v0, rt0 + 10, v50, rt2 + 10)
+      else
+        let v10 = line_root(v1, rt1 + 10, v50, rt2 + 10)
+      end
       let v_now = v10
     end
     if stage = 3
-      let xd_rm = line_root(xd_run, rt_run + 10, xd2, rt2 + 10)
+      let rt3 = rt_run
+      let xd3 = xd_run
+      if abs(rt3 + 10) < 3
+        let xd_rm = line_root(xd3, rt3 + 10, xd2, rt2 + 10)
+        let cl_run[2 * index + 1] = load_cap(xd_rm, omega) * 1e12
+        let stage = 5
+      else
+        let v_now = line_root(v10, rt3 + 10, v50, rt2 + 10)
+      end
+    end
+    if stage = 4
+      let xd_rm = line_root(xd_run, rt_run + 10, xd3, rt3 + 10)
       let cl_run[2 * index + 1] = load_cap(xd_rm, omega) * 1e12
     end
     if (v_now < 0.05) or (v_now > 0.85)
