@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_RUN := build/signoff/ducaro.sim.xo/spec/xo/tt
 
-.PHONY: all netlists layouts layout-plots sim check test signoff converge kicks clean
+.PHONY: all netlists layouts layout-plots sim check test signoff converge kicks windup balance-mismatch crossings clean
 
 all: netlists layouts
 
@@ -69,3 +69,15 @@ converge: netlists
 # xo at tt with kicks of 0.90 and 1.10 of balance, run once outside CI
 kicks: netlists
 	tools/kicks.sh
+
+# Whole circuit at ff_hot started wound up, 150 us, run once outside CI
+windup: netlists
+	tools/windup.sh
+
+# balance at ff_hot with 10 mismatch samples, run once outside CI
+balance-mismatch: netlists
+	signoff sim signoff/ducaro.toml balance --corner ff_hot --samples 10 -j 3 --out build/balance_ff_hot
+
+# Shortest block benches at the crossings of the ranges, run once outside CI
+crossings: netlists
+	tools/crossings.sh

@@ -3,9 +3,22 @@ Ducaro dipole balance over code and Rm
 .include $ROOT/benches/ducaro_pins.spice
 .include $ROOT/benches/xi_centre.spice
 
+* Copies of the loop's current sources, biased from the balance run, for
+* their saturation voltage. Device names inside a drawn cell change with the
+* extraction, so the bench reads vdss from its own copies of the same sizes.
+Vcopy_gate_n copy_gate_n 0 0.45
+Vcopy_sink copy_sink 0 0.3
+Xcopy_sink copy_sink copy_gate_n 0 0 sg13_lv_nmos w=2u l=8u ng=1 m=1
+Vcopy_load copy_load 0 0.6
+Xcopy_load copy_load copy_gate_n 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
+Vcopy_top copy_top 0 {vdd}
+Vcopy_gate_p copy_gate_p 0 0.6
+Vcopy_tail copy_tail 0 0.6
+Xcopy_tail copy_tail copy_gate_p copy_top copy_top sg13_lv_pmos w=4u l=4u ng=1 m=1
+
 .control
 set noaskquit
-save xi xo xd.vctrl vforce#branch
+save xi xo vdd xd.vctrl vforce#branch xd.iref xd.xalc.vpk xd.xalc.vrep xd.xalc.vr9 xd.xalc.pb xd.xalc.cs xd.xalc.cs2
 + xd.xbank_xi.plate0 xd.xbank_xi.plate1 xd.xbank_xi.plate2 xd.xbank_xi.plate3 xd.xbank_xi.plate4
 + xd.xbank_xo.plate0 xd.xbank_xo.plate1 xd.xbank_xo.plate2 xd.xbank_xo.plate3 xd.xbank_xo.plate4
 let w = 2*pi*40e6
@@ -49,6 +62,10 @@ let amp_case = 0
 let im_case = 0
 let drive_case = 0
 let xi_high = 0.5
+let vds_source = vector(6)
+let vdsat_source = vector(6)
+let headroom_mv = vector(6)
+let headroom_min_mv = 0
 let xi_low = 0.5
 
 * Find the top of the VCTRL range with no swing
@@ -65,6 +82,39 @@ echo "dipole: VCTRL rests at $&vctrl_top V with no swing, reads Rd at $&v_low an
 let im_bal = bisect_im[0]
 let amp_bal = bisect_amp[0]
 echo "dipole: balance swing $&amp_bal V at Im $&im_bal A, code 16"
+
+* Read the current sources' headroom in the last balance run
+meas tran m_gate_n avg v(xd.iref) from=0.4u to=0.6u
+meas tran m_gate_p avg v(xd.xalc.pb) from=0.4u to=0.6u
+meas tran m_top avg v(vdd) from=0.4u to=0.6u
+meas tran m_sd min v(xd.xalc.vpk) from=0.4u to=0.6u
+meas tran m_sr min v(xd.xalc.vrep) from=0.4u to=0.6u
+meas tran m_s9 min v(xd.xalc.vr9) from=0.4u to=0.6u
+meas tran m_sp min v(xd.xalc.pb) from=0.4u to=0.6u
+meas tran m_cs max v(xd.xalc.cs) from=0.4u to=0.6u
+meas tran m_cs2 max v(xd.xalc.cs2) from=0.4u to=0.6u
+let vds_source[0] = m_sd
+let vds_source[1] = m_sr
+let vds_source[2] = m_s9
+let vds_source[3] = m_sp
+let vds_source[4] = m_top - m_cs
+let vds_source[5] = m_top - m_cs2
+alter vcopy_gate_n dc = $&m_gate_n
+alter vcopy_gate_p dc = $&m_gate_p
+alter vcopy_sink dc = $&m_sd
+alter vcopy_load dc = $&m_sp
+alter vcopy_tail dc = $&m_cs
+op
+let vdsat_source[0] = @n.xcopy_sink.nsg13_lv_nmos[vdss]
+let vdsat_source[1] = vdsat_source[0]
+let vdsat_source[2] = vdsat_source[0]
+let vdsat_source[3] = @n.xcopy_load.nsg13_lv_nmos[vdss]
+let vdsat_source[4] = abs(@n.xcopy_tail.nsg13_lv_pmos[vdss])
+let vdsat_source[5] = vdsat_source[4]
+let headroom_mv = (vds_source - vdsat_source) * 1e3
+echo "dipole: Vds of MSD MSR MS9 MSP MPT MPT2 $&vds_source V"
+echo "dipole: Vdsat $&vdsat_source V, headroom $&headroom_mv mV"
+let headroom_min_mv = vecmin(headroom_mv)
 
 * Read Rd at both ends of the VCTRL range, codes 0, 16 and 31, swing held at balance
 let index = 0
@@ -217,5 +267,6 @@ echo "amp_xi_min_mv = $&amp_xi_min_mv"
 echo "amp_xi_max_mv = $&amp_xi_max_mv"
 echo "drive_max_uw = $&drive_max_uw"
 echo "plate_max_v = $&plate_max_v"
+echo "headroom_min_mv = $&headroom_min_mv"
 .endc
 .end

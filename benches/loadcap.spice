@@ -1,6 +1,7 @@
 Load capacitance of the ducaro trim bank at 40 MHz
 
 .include $ROOT/benches/ducaro_pins.spice
+.include $ROOT/benches/xi_centre.spice
 
 * Drive the pins with a test current in place of the crystal. Its motional
 * branch is open and its C0 is set to zero below, so Z between XI and XO

@@ -93,6 +93,74 @@ that the ``xo`` search finds, VDDI sits at 0.95 V at ss_cold and 0.93 V at
 ss_hot, so MPS keeps 0.13 to 0.15 V across it at 1.08 V. That is above the 0.1 V or so that a device in weak
 inversion needs, with little to spare.
 
+**Negative resistance for the drawn core.** ``negres`` read -152 ohm at
+ss_hot, too thin for the extracted core, and the goal on the schematic was
+-200 ohm at every corner. Three attempts were run with ``negres`` (code 31,
+full current, schematic) and checked with ``dipole`` at ff_hot, where the
+drive peaks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - dipole ff_hot drive
+   * - MPS 600u, MB 2700u/3u, MP 280u/0.35u, MN 252u/0.5u, CCP and CCN 5.4 pF
+     - -313.4
+     - -271.0
+     - -220.6
+     - -356.7
+     - -284.0
+     - 198.1 uW
+   * - and MN 252u/0.35u, MP 210u/0.25u
+     - -305.5
+     - -268.9
+     - -225.2
+     - -328.2
+     - -279.0
+     - 191.3 uW
+   * - MPS 600u, MB 5400u/3u, MP 210u/0.35u, MN 168u/0.5u, CCP and CCN 3.75 pF
+     - -315.5
+     - -254.4
+     - -206.8
+     - -382.1
+     - -288.4
+     - 192.5 uW
+
+The first was dropped because its larger gate load on XI raised the
+motional current for a given swing, and the drive came within 1 % of
+200 uW. The second was dropped because the shorter inverter devices'
+output conductance raised the reactive part by 10 to 15 %, which lowers the
+running load capacitance. The third is the design. The bypass moved from
+10 um to 3 um fingers, because its channel resistance (70 to 100 ohm at
+ss_hot) is not in the quasi-static model, and its larger area adds Rneg
+without adding reactance.
+
+The filter clamp below then lowered VCTRL's resting level with no swing
+(0.69 V at ss_hot, 0.75 V at tt), and ``negres`` fell to -191 ohm at ss_hot
+and -298 ohm at tt. A weaker clamp pull-up (320 to 240 kohm) and a larger
+replica degeneration (53 to 93 kohm) moved ss_hot only to -195 ohm, because
+VCTRL's top is now set by the transconductor's output range, so the clamp was
+kept as designed. ss_hot stays short of the -200 ohm goal on the schematic,
+and is listed as ``negres_schematic_goal``.
+
+**Coupling gates on the bottom plate.** The MIMs that couple XI into GP and GN
+had the gates on their bottom plate, whose parasitic to the substrate loads
+the gate. The gates are now on the top plate. The kit's cap_cmim model has no
+bottom-plate parasitic, so the schematic figures did not move; the extraction
+sees it.
+
+**Static paths with EN low.** The VBP divider and the XO level-shift follower
+stayed on with EN low. A PMOS switch at the top of the divider and an NMOS in
+series with the follower's load now cut them. A switch at the bottom of the
+divider, tried first, started VBP from VDD and slowed the start. A small
+pull-up on PD keeps MPS off, because the mirror diode alone left PD 70 mV
+below VDD and MPS leaked about 2 uA at ff_hot.
+
 Amplitude loop
 --------------
 
@@ -153,6 +221,74 @@ through 1 ohm and reads the sign of the loop current into it. At ff_hot the
 extrapolated past them, so it now steps the source by 20 % until the sign
 changes. Every search ends the run with no figures when the sign never
 changes in its range, and the dipole's crossing search does the same.
+
+**Loop with EN low.** The set-point ladder stayed on, AMP_OK floated at its
+last level, and the sinks and tails relied on IREF being off. A PMOS switch
+at the top of the ladder, a pull-down on IREF, a pull-up on PB and a pull-down
+on the comparator output now hold every path off and AMP_OK low. The
+filter's discharge switches were narrowed to 0.3 um by 0.13 um, because on
+this kit a longer device leaks more, and the 1 um switch leaked 1.7 nA from
+the filter node at ff_hot.
+
+**Filter clamp.** Start-up from rest wound the filter node to the top of
+VCTRL. The clamp is a 1/13.3 replica of the amplifier's input device MC and
+its degeneration, loaded by a 320 kohm rppd pull-up, so its trip current
+follows the amplifier current at each corner. When the replica's current
+passes the pull-up's, a NAND turns on the filter's discharge switch. It
+sinks 50 nA at 0.53 V (ff_hot) to 0.63 V (ss_cold) on the filter node,
+against the highest balance VCTRL of 0.41 to 0.53 V (code 31, Rm 50). A clamp
+fed from a mirror of PB was rejected, because IREF rises 2.3 times from
+ss_cold to ff_hot and the clamp would sit near 0.56 V at every corner. The
+first NAND leaked 9.7 nA into the filter node at ff_hot. ``make windup``
+checks the clamp in the whole circuit.
+
+**AMP_OK threshold and hysteresis.** The comparator now rises at 264 mV at
+tt, about 80 % of the set point, and falls at 221 mV. MP4H is switched onto
+MP4 while AMP_OK is high. A 0.5 Mohm and 0.3 pF filter ahead of MP3 removes
+the 24 mV ripple of the hold node, which otherwise made AMP_OK rise and fall
+again 7 ns later. With the first ladder step the rise stayed near 303 mV.
+The comparator mirror stuck high at ss_cold with 1 by 2 um devices and
+moved to 8 by 4 um. Thresholds, read with VCTRL held and the dipole source
+ramped over 4 us each way (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rises at
+     - Falls at
+     - Lowest regulated swing
+   * - tt
+     - 263.9 mV
+     - 220.7 mV
+     - 332 mV
+   * - ss_cold
+     - 227.8 mV
+     - 185.2 mV
+     - 260.6 mV
+   * - ff_hot
+     - 307.4 mV
+     - 263.4 mV
+     - 360.4 mV
+
+The hysteresis is about 43 mV, more than the 15 to 30 mV aimed at, and
+shrinking MP4H barely moved it, so the filter's lag during the ramp is the
+likely cause.
+
+**Mismatch.** The transconductor's 1 by 8 um NMOS mirror gave a pair-input
+offset of about 12.7 mV (3 % to 4 % of swing). It is now 8 by 16 um, the
+sinks 2 by 8 um and the pair 8 um wide, which brings the estimate from the
+kit's mismatch coefficients to about 3.6 mV (1.1 %). The resized mirror moved
+the balance to 317 mV at tt, because the ladder had absorbed the old
+mirror's offset, and the ladder was reset twice. ``make balance-mismatch``
+runs ten samples at ff_hot.
+
+**Tail headroom.** At ss_cold the tail MPT sat at 0.126 V against a Vdsat of
+0.190 V. VB moved from 0.40 to 0.355 x VDD, and PB's diode and both tails
+were rebuilt from equal 4 um fingers. Scaling the tails by width alone had
+given them a Vth 61 mV below the diode's, so MPT carried 2.3 times its share
+in triode. The ``dipole`` bench now prints the least Vds - Vdsat of the
+sinks and tails at the balance (``source_headroom``).
 
 Whole circuit
 -------------
