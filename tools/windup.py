@@ -11,6 +11,7 @@ def edit(text):
         ("let ikick_now = 0.975 * im_bal", "let ikick_now = 0.6 * im_bal"),
         ("alterparam vctrl0=$&vctrl_bal", "alterparam vctrl0=$&vctrl_top\nalterparam vf0=$&vf_top"),
         ("v(xd.xalc.vf)={vctrl0}", "v(xd.xalc.vf)={vf0}"),
+        ("  alterparam vctrl0 = $&v_now", "  alterparam vctrl0 = $&v_now\n  alterparam vf0 = $&v_now"),
         (".param vctrl0=0.5", ".param vf0=0.5 vctrl0=0.5"),
         ("save xi xo clk ready vdd xd.vctrl", "save xi xo clk ready vdd xd.xalc.vf xxtal.m2 xd.vctrl"),
     ]
