@@ -211,8 +211,9 @@ while index < 3
         let im_b = 2 * im_case
         echo "dipole: code $&code, Rm $rm_now ohm is below the bottom of the range, finding the crossing"
       end
-      let seen_up = 0
-      let seen_down = 0
+      * The read at the balance swing already lies on one side of -Rm
+      let seen_up = short_low
+      let seen_down = short_high
       let step = 0
       while step < 4
         let im_case = (im_a + im_b) / 2

@@ -1,8 +1,8 @@
 Design notes
 ============
 
-These notes record each design failure met while building the first cut, with
-its cause and the change that fixed it. Figures are from schematic
+These notes record each design failure met while building and repairing the
+blocks, with its cause and the change that fixed it. Figures are from schematic
 simulations at tt (1.2 V, 27 C) unless a corner is named.
 
 Sustaining amplifier
@@ -373,6 +373,63 @@ microsecond each. One switch per bit in place of one per unit, switch gates
 driven from the code directly, the bias generator's eight mirror units as
 fingers of one device and the bypass as one device brought it to 20 s per
 microsecond.
+
+**Dipole source charge and the XI centre.** The dipole passes changed the
+forced VCTRL but not its start, and the source started at sin(0), which
+injects a net charge of Im/w into XI. XI settles through 200 kohm and the
+pin capacitance over several microseconds, much longer than a 0.6 us search
+run, and its drift couples into the gates and the detector. The source now
+ramps up over two whole periods, which injects no net charge, VCTRL's start
+is set with every forced level, and each run starts XI at the XO average of
+the run before (``benches/xi_centre.spice``). A 6 us dipole run at the tt
+balance (schematic) showed XO's average settled within 1.5 us while XI still
+crept toward it at 5 mV a microsecond, so the XO average is the right start.
+
+With these changes the searches read a higher balance at the warm and fast
+corners: 348 mV at tt against 331 mV before, and about 413 mV at ff_hot
+against 360 to 376 mV. ``xo`` at tt agrees with the new reading. Started
+from the new search, the whole circuit held 345 to 347 mV from 4 to 10 us
+(swing change 0.19 %, schematic, first-cut blocks), where the first cut's
+runs had crept from 318 mV toward 349 mV. The first cut's ff_hot drive of
+176.7 uW was therefore read about 10 % low. At ff_hot the loop now
+regulates 410 to 415 mV, and at code 31 with Rm 50 ohm the amplifier at the
+top of the VCTRL range balances Rm 50 ohm at about 400 mV, a drive of 213 to
+218 uW (``make balance-mismatch``, ten samples). Lowering the set point
+cannot fix it, because ss_cold regulates 260 mV and the set point scales
+with VDD: a 5 % lower ladder would take ss_cold below 250 mV. The spread
+between ss_cold and ff_hot (1.6 to 1) is wider than the drive and amplitude
+limits allow (1.53 to 1), and the set point needs a reference that does not
+scale with VDD. A weaker filter clamp, tried to limit the current at
+ff_hot, moved neither ``negres`` nor the current, because VCTRL's top is set
+by the transconductor's output range. ``drive`` at ff_hot stays listed.
+
+The XI centre in the dipole's balance runs still differs from the ``xo``
+run's by more than 20 mV at tt (about 0.41 V against 0.48 V), because XI has
+not settled in 0.6 us. This stays listed as ``dr21_xi_centre``.
+
+**Running load capacitance.** ``loadcap`` now reads cl_min and cl_max from
+the dipole source at the balance swing of codes 0 and 31, with VCTRL where
+Rd, with C0 put back across it, is -50 and -10 ohm, and C0 removed for the
+reactance read. The lowest figure is at code 0 with Rm 50 ohm and the
+highest at code 31 with Rm 10 ohm, where the amplifier runs at low current
+and its reactive part adds 0.1 to 0.2 pF to the EN-low figure. At tt, code
+16, the bench read 8.52 pF at the Rm 50 balance. ``xo`` at tt (176.2 ppm,
+8.16 pF after the trapezoidal step error of 20.6 ppm is added back) ran at
+VCTRL 0.44 V, short of its balance, and the bench interpolated to that
+VCTRL reads 8.13 pF, within 0.03 pF. Most of the first cut's 0.6 pF gap at
+tt was ``xo``'s unsettled VCTRL. With the repaired amplifier the running
+load spanned 6.24 pF (ff_cold, code 0) to 11.84 pF (ss_cold, code 31), and
+12.25 pF at the ss_cold_hv crossing, so the bank units shrank from 12.6 to
+12.1 um, which narrows the span by about 0.3 pF at code 31 and the trim
+range by 8 %.
+
+**Power-down.** The squarer's first stage and the bank's code inverters take
+their supply through PMOS headers that EN turns off, and EN low pulls the
+squarer's first inverter input low, so CLK rests low. The bank's off plates
+go to VSS with EN low rather than to VDD, because during the crystal's
+ring-down after EN falls a plate held at VDD would follow its pin to about
+1.7 V. The ``idle`` bench reads the supply from a transient with EN low at
+codes 0 and 31.
 
 Run times
 ---------

@@ -45,8 +45,8 @@ Findings
      - XI is AC-coupled into the follower. Follower and replica gates share
        VB, now 0.4 x VDD so that the PMOS transconductor tails keep their
        headroom as well.
-     - ``dipole`` at every corner. The ss_cold operating-point check of the
-       sinks is not built yet (``dr03_sink_headroom``).
+     - Project row source_headroom (``dipole``, every corner): the least
+       Vds - Vdsat of the loop's sinks and tails at the balance swing.
    * - DR-04
      - An off plate held at VDD follows the pin to 1.65 V and the off switch
        sees more than 1.5 V.
@@ -113,10 +113,98 @@ Findings
      - READY at 80 % after 64 cycles releases CLK below any squarer bench
        amplitude.
      - medium
-     - AMP_OK rises at 90 % of the set point. The squarer bench also runs
-       200 and 230 mV.
+     - AMP_OK rises at about 80 % of the set point with hysteresis (DR-19).
+       The squarer bench also runs 200 and 230 mV.
      - Project rows duty_200mv and duty_230mv (``squarer``). The 256-cycle
        count is in the logic, not built yet.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed once it ran, with short runs on a copy of the
+project. Each finding below names its fix and the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-15
+     - ``negres`` at ss_hot read -151.9 ohm on the schematic, 1 % inside a
+       row judged on the extracted core, and the coupling MIMs had the gates
+       on their bottom plate.
+     - high
+     - Larger starving device, inverter and bypass (3 um fingers), gates on
+       the MIM top plates (design notes, sustaining amplifier).
+     - ``negres`` at every corner, on the extracted core where the layout
+       is drawn. ss_hot reads -191 ohm on the schematic, short of the
+       -200 ohm goal (``negres_schematic_goal``).
+   * - DR-16
+     - ``loadcap`` read CL with EN low, while the crystal sees the running
+       circuit, so code 0 ran near 4.9 pF at ff_cold.
+     - high
+     - cl_min and cl_max come from the dipole source at the balance swing
+       with VCTRL at the Rm 50 and Rm 10 balance, codes 0 and 31. The bank
+       units shrank from 12.6 to 12.1 um to fit the running spread.
+     - ``loadcap`` at every corner. The running read was checked once
+       against the ``xo`` frequency at tt (design notes, load bank).
+   * - DR-17
+     - With EN low the macro drew 27 uA at tt and 106 uA at ff_hot, CLK
+       rested high and AMP_OK floated.
+     - high
+     - EN cuts the amplifier's divider and follower, the loop's ladder, the
+       squarer's first stage and the bank dividers, and holds CLK and AMP_OK
+       low.
+     - Project rows idd_off (tt, at most 1 uA), idd_off_corners (printed),
+       clk_off and amp_ok_off, from the ``idle`` transient.
+   * - DR-18
+     - Start-up from rest winds the filter to the top of VCTRL, and the
+       swing overshoots past 200 uW at ff_hot.
+     - high
+     - The filter node is clamped by a replica of the amplifier's input
+       device, a little above the highest balance current.
+     - ``make windup`` (ff_hot, code 16, started wound up at 0.6 of
+       balance), recorded in the design notes. The model's start from rest
+       is not built yet.
+   * - DR-19
+     - AMP_OK never rose in the whole circuit, because its threshold sat
+       within 5 % of the regulated swing with no hysteresis.
+     - high
+     - The threshold rises at about 80 % of the set point (264 mV at tt) and
+       falls about 43 mV lower, and EN low holds it low.
+     - Project row amp_ok_high (``xo``, every corner). READY and CLK need
+       the logic (pending).
+   * - DR-20
+     - At full current the amplifier's real part is negative at the third
+       overtone.
+     - medium
+     - Left to the model's start-up section.
+     - Not built yet (pending).
+   * - DR-21
+     - The dipole passes changed vforce but not vctrl0, and the source
+       started at sin(0), injecting charge into XI.
+     - medium
+     - vctrl0 is set with every vforce, the source ramps up over two whole
+       periods, and each run starts XI at the XO average of the run before.
+     - ``dipole`` and ``bisect`` logs print the XI centre (design notes,
+       benches).
+   * - DR-22
+     - The drive at ff_hot was 6 % of swing from its limit and the
+       transconductor's 1 by 8 um mirror dominated mismatch.
+     - medium
+     - The mirror is 8 by 16 um, the sinks 2 by 8 um and the pair 8 um wide.
+     - ``make balance-mismatch`` (ten samples at ff_hot), recorded in the
+       design notes.
+   * - DR-23
+     - ``held`` cannot see a slow envelope limit cycle, and RZ moves the PI
+       zero from 1.5 to 3.5 kHz over the corners.
+     - medium
+     - The model takes RZ and CZ at each corner.
+     - Not built yet (pending ``xo_settling``, ``model_pm_rm10``).
 
 Second review
 -------------
