@@ -106,7 +106,6 @@ T {Below 0.35 VDD, XO pushes\nMP into triode} 2250 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2650 400 0 0 {name=RBP model=rhigh w=0.5e-6 l=18.5e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 2650 370 0 0 {name=l53 lab=VBP}
 C {lab_pin.sym} 2650 430 0 0 {name=l54 lab=GP}
-T {Wire loads} 340 600 0 0 0.4 0.4 {}
 T {Power-down} 340 1200 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 1300 0 0 {name=MENF w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 1270 0 1 {name=l67 lab=GB_FOOT}
@@ -137,21 +136,3 @@ C {lab_pin.sym} 2630 1300 0 0 {name=l76 lab=EN}
 C {lab_pin.sym} 2670 1330 0 1 {name=l77 lab=PD}
 C {lab_pin.sym} 2670 1300 0 1 {name=l78 lab=VDD}
 T {pulls PD to VDD with EN low.\nThe diode alone leaves MPS\nleaking 2 uA at ff_hot} 2700 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 850 700 0 0 {name=CWXI model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 850 670 0 0 {name=l55 lab=XI}
-C {lab_pin.sym} 850 730 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 700 0 0 {name=CWXO model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1300 670 0 0 {name=l57 lab=XO}
-C {lab_pin.sym} 1300 730 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1750 700 0 0 {name=CWDI model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1750 670 0 0 {name=l59 lab=VDDI}
-C {lab_pin.sym} 1750 730 0 0 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2200 700 0 0 {name=CWGN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2200 670 0 0 {name=l61 lab=GN}
-C {lab_pin.sym} 2200 730 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2650 700 0 0 {name=CWGP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2650 670 0 0 {name=l63 lab=GP}
-C {lab_pin.sym} 2650 730 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 1000 0 0 {name=CWPD model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 970 0 0 {name=l65 lab=PD}
-C {lab_pin.sym} 400 1030 0 0 {name=l66 lab=VSS}
