@@ -211,19 +211,6 @@ C {lab_pin.sym} 1770 1570 0 1 {name=l131 lab=VF}
 C {lab_pin.sym} 1730 1600 0 0 {name=l132 lab=GOFF}
 C {lab_pin.sym} 1770 1630 0 1 {name=l133 lab=VSS}
 C {lab_pin.sym} 1770 1600 0 1 {name=l134 lab=VSS}
-T {Wire loads} 2140 1500 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 2650 1600 0 0 {name=CWV model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2650 1570 0 0 {name=l135 lab=VCTRL}
-C {lab_pin.sym} 2650 1630 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 1900 0 0 {name=CWDG model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 1870 0 0 {name=l137 lab=DG}
-C {lab_pin.sym} 400 1930 0 0 {name=l138 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 850 1900 0 0 {name=CWPK model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 850 1870 0 0 {name=l139 lab=VPK}
-C {lab_pin.sym} 850 1930 0 0 {name=l140 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 1900 0 0 {name=CWOK model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 1870 0 0 {name=l141 lab=AMP_OK}
-C {lab_pin.sym} 1300 1930 0 0 {name=l142 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 3100 700 0 0 {name=RS1 model=rhigh w=0.5e-6 l=368e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 3100 670 0 0 {name=l201 lab=CS}
 C {lab_pin.sym} 3100 730 0 0 {name=l202 lab=S1}
