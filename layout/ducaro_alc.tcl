@@ -103,10 +103,11 @@ proc paintbox {layer x1 y1 x2 y2} {
 }
 
 # Paint a square contact with its metal pads
-proc via {type x y {half 0.15}} {
+proc via {type x y {half 0.15} {padx 0.05}} {
   set pad [expr {$half + 0.05}]
+  set side [expr {$half + $padx}]
   foreach layer [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5} via5 {metal5 metal6}} $type] {
-    paintbox $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    paintbox $layer [expr {$x - $side}] [expr {$y - $pad}] [expr {$x + $side}] [expr {$y + $pad}]
   }
   paintbox $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
@@ -195,6 +196,18 @@ for {set c 0} {$c < [llength $downnets]} {incr c} {
   foreach net [lindex $downnets $c] {lappend order "$net/down"}
   lappend channels $order
 }
+# Paint a substrate or well tie and add its pin
+proc tie {ispmos x y row} {
+  global pins
+  if {$ispmos} {
+    paintbox nsubdiffcont $x [expr {$y + 0.5}] [expr {$x + 1.0}] [expr {$y + 1.5}]
+    lappend pins [list VDD [expr {$x + 0.5}] [expr {$y + 1.0}] up $row m1]
+  } else {
+    paintbox psubdiffcont $x [expr {$y + 0.5}] [expr {$x + 1.0}] [expr {$y + 1.5}]
+    lappend pins [list VSS [expr {$x + 0.5}] [expr {$y + 1.0}] up $row m1]
+  }
+}
+
 # Pins: {net x y dir row layer}
 set pins {}
 set rowtops {}
@@ -208,8 +221,17 @@ set rowindex 0
 foreach row $rows {
   set x $x0
   set top_y $rowy
+  set ispmos [string match *pmos* [lindex $row 0 1]]
+  set lasttap -100.0
   foreach device $row {
     lassign $device inst gen params nets
+
+    # Tie the substrate or the well at least every 12 um
+    if {$x - $lasttap > 12.0} {
+      tie $ispmos [expr {$x + 0.5}] $rowy $rowindex
+      set lasttap $x
+      set x [expr {$x + 2.5}]
+    }
     set params [concat $params {viagate 0 guard 0}]
     set b [place $inst $gen $x $rowy $params]
     set x [expr {[lindex $b 2] + $gap}]
@@ -217,27 +239,25 @@ foreach row $rows {
     foreach {name lx ly cy} [childlabels $inst] {
       set net [dict get $nets [string index $name 0]]
       if {[string index $name 0] eq "G"} {
+        paintbox metal1 [expr {$lx - 0.13}] [expr {$ly - 0.08}] [expr {$lx + 0.13}] [expr {$ly + 0.3}]
         lappend pins [list $net $lx [expr {2 * $cy - $ly}] down $rowindex gate]
       } else {
-        lappend pins [list $net $lx $ly up $rowindex m1]
+        set outward [expr {$name eq "D" ? -0.2 : ($name eq "S" ? 0.2 : 0.0)}]
+        paintbox metal1 [expr {$lx - 0.15 + min($outward, 0)}] [expr {$ly - 0.1}] [expr {$lx + 0.15 + max($outward, 0)}] [expr {$ly + 0.1}]
+        lappend pins [list $net $lx $ly up $rowindex m2]
       }
 
       # Add the last drain of an even finger count, which carries no label
       if {$name eq "D0" && [dict exists $params nf] && [dict get $params nf] % 2 == 0} {
         set xlast [expr {[lindex $b 0] + [lindex $b 2] - $lx}]
-        lappend pins [list $net $xlast $ly up $rowindex m1]
+        lappend pins [list $net $xlast $ly up $rowindex m2]
       }
     }
   }
 
-  # Tie the substrate or the well at the row's right end
-  if {[string match *pmos* [lindex $row 0 1]]} {
+  tie $ispmos [expr {$x + 0.5}] $rowy $rowindex
+  if {$ispmos} {
     paintbox nwell [expr {$x0 - 1.0}] [expr {$rowy - 0.5}] [expr {$x + 3.0}] [expr {$top_y + 0.5}]
-    paintbox nsubdiffcont [expr {$x + 0.5}] [expr {$rowy + 0.5}] [expr {$x + 1.5}] [expr {$rowy + 1.5}]
-    lappend pins [list VDD [expr {$x + 1.0}] [expr {$rowy + 1.0}] up $rowindex m1]
-  } else {
-    paintbox psubdiffcont [expr {$x + 0.5}] [expr {$rowy + 0.5}] [expr {$x + 1.5}] [expr {$rowy + 1.5}]
-    lappend pins [list VSS [expr {$x + 1.0}] [expr {$rowy + 1.0}] up $rowindex m1]
   }
   lappend rowbottoms $rowy
   lappend rowtops $top_y
@@ -249,7 +269,9 @@ puts "ducaro_alc: MOS rows placed"
 
 # Join two resistor ends on metal1
 proc joinends {xa xb y} {
-  paintbox metal1 [expr {min($xa, $xb) - 0.25}] [expr {$y - 0.25}] [expr {max($xa, $xb) + 0.25}] [expr {$y + 0.25}]
+  foreach layer {metal1 metal2} {
+    paintbox $layer [expr {min($xa, $xb) - 0.25}] [expr {$y - 0.25}] [expr {max($xa, $xb) + 0.25}] [expr {$y + 0.25}]
+  }
 }
 
 # Place one straight resistor piece and return {xtop ytop xbottom ybottom}
@@ -268,14 +290,12 @@ set rb1 [piece RS2_1 rhigh [expr {$x + 2 * $respitch}] $rowy 184]
 set ra1 [piece RS1_1 rhigh [expr {$x + 3 * $respitch}] $rowy 184]
 lassign $ra0 xt yt xb yb
 lassign $ra1 xt1 yt1 xb1 yb1
-via via1 $xt $yt
-via via1 $xt1 $yt1
 paintbox metal2 [expr {$xt - 0.2}] $yt [expr {$xt + 0.2}] [expr {$yt + 1.2}]
 paintbox metal2 [expr {$xt1 - 0.2}] $yt1 [expr {$xt1 + 0.2}] [expr {$yt1 + 1.2}]
 paintbox metal2 [expr {$xt - 0.2}] [expr {$yt + 0.8}] [expr {$xt1 + 0.2}] [expr {$yt + 1.2}]
-lappend pins [list CS $xb $yb down $rowindex m1] [list S1 $xb1 $yb1 down $rowindex m1]
+lappend pins [list CS $xb $yb down $rowindex m2] [list S1 $xb1 $yb1 down $rowindex m2]
 joinends [lindex $rb0 0] [lindex $rb1 0] [lindex $rb0 1]
-lappend pins [list CS [lindex $rb0 2] [lindex $rb0 3] down $rowindex m1] [list S2 [lindex $rb1 2] [lindex $rb1 3] down $rowindex m1]
+lappend pins [list CS [lindex $rb0 2] [lindex $rb0 3] down $rowindex m2] [list S2 [lindex $rb1 2] [lindex $rb1 3] down $rowindex m2]
 set x [expr {$x + 4 * $respitch}]
 set restop [expr {$rowy + 186}]
 
@@ -288,7 +308,7 @@ foreach chain $chains {
     set ends [piece ${name}_$k $gen $x $rowy $part]
     set restop [expr {max($restop, [lindex $ends 1] + 1)}]
     if {$k == 0} {
-      lappend pins [list $first [lindex $ends 2] [lindex $ends 3] down $rowindex m1]
+      lappend pins [list $first [lindex $ends 2] [lindex $ends 3] down $rowindex m2]
     } elseif {$k % 2} {
       joinends [lindex $previous 0] [lindex $ends 0] [lindex $ends 1]
     } else {
@@ -298,9 +318,9 @@ foreach chain $chains {
     set x [expr {$x + $respitch}]
   }
   if {$count % 2} {
-    lappend pins [list $last [lindex $previous 0] [lindex $previous 1] up $rowindex m1]
+    lappend pins [list $last [lindex $previous 0] [lindex $previous 1] up $rowindex m2]
   } else {
-    lappend pins [list $last [lindex $previous 2] [lindex $previous 3] down $rowindex m1]
+    lappend pins [list $last [lindex $previous 2] [lindex $previous 3] down $rowindex m2]
   }
   set x [expr {$x + $respitch}]
 }
@@ -362,7 +382,7 @@ foreach pin $pins {
     via via1 $px $py
   }
   paintbox metal2 [expr {$px - 0.15}] [expr {min($py, $ty)}] [expr {$px + 0.15}] [expr {max($py, $ty)}]
-  via via2 $px $ty
+  via via2 $px $ty 0.15 0.0
   lappend span($channel,$net/$dir) $px
 }
 puts "ducaro_alc: pins dropped"
