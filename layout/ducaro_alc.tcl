@@ -334,6 +334,7 @@ puts "ducaro_alc: resistors placed"
 # Capacitors in one row, each plate brought down through a via stack
 set x $x0
 set captop $rowy
+set walls {}
 foreach cap $caps {
   lassign $cap inst size topnet bottomnet
   set b [place $inst sg13g2::cap_cmim $x $rowy [list w $size l $size lmax 60 wmax 60]]
@@ -351,7 +352,15 @@ foreach cap $caps {
   foreach type {via4 via3 via2} {via $type $xs $stacky}
   lappend pins [list $bottomnet $xs $stacky down $rowindex m2]
   set x [expr {[lindex $b 2] + 3.0}]
+
+  # Wall XI off from the loop's nodes with a grounded metal2 strip
+  if {$inst eq "CB"} {
+    lappend walls [expr {$x - 1.5}]
+  }
   set captop [expr {max($captop, [lindex $b 3])}]
+}
+foreach xw $walls {
+  lappend pins [list VSS $xw $captop down $rowindex m2]
 }
 lappend rowbottoms $rowy
 lappend rowtops $captop
@@ -396,7 +405,7 @@ foreach key [lsort [array names span]] {
   dict lappend netchannels $net [list $channel $dir]
 }
 dict for {net list} $netchannels {
-  if {[llength $list] > 1 || [lsearch $ports $net] >= 0} {
+  if {[llength $list] > 1 || ([lsearch $ports $net] >= 0 && $net ne "XI")} {
     dict set column $net $nextcolumn
     set nextcolumn [expr {$nextcolumn - $track}]
   }
@@ -425,13 +434,19 @@ dict for {net list} $netchannels {
 }
 puts "ducaro_alc: tracks drawn"
 
-# Label the ports on their metal4 columns
+# Label the ports on their metal4 columns, and XI on its own short track
 foreach net $ports {
-  set cx [dict get $column $net]
   lassign [lindex [dict get $netchannels $net] 0] channel dir
   set ty [tracky $channel $net/$dir]
+  if {[dict exists $column $net]} {
+    set cx [dict get $column $net]
+    set layer metal4
+  } else {
+    set cx [lindex $span($channel,$net/$dir) 0]
+    set layer metal3
+  }
   box [expr {$cx - 0.2}]um [expr {$ty - 0.2}]um [expr {$cx + 0.2}]um [expr {$ty + 0.2}]um
-  label $net FreeSans 0.3 0 0 0 center metal4
+  label $net FreeSans 0.3 0 0 0 center $layer
   port make
 }
 
