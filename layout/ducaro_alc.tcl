@@ -85,10 +85,11 @@ set chains {
   {RZ rhigh 1470 8 VCTRL VF}
 }
 
-# Capacitors {name width top-net bottom-net}
+# Capacitors {name width top-net bottom-net}, the XI coupling one first and
+# nearest the DG column, since DG's wiring load divides the detector's input
 set caps {
-  {CZ1 58 VF VSS} {CZ2 58 VF VSS} {CZ3 58 VF VSS} {CH 36 VPK VSS}
-  {CF 14 VPKF VSS} {CR 10 VREP VSS} {CR9 10 VR9 VSS} {CB 20 VB VSS} {CD 20 XI DG}
+  {CD 20 XI DG} {CB 20 VB VSS} {CR 10 VREP VSS} {CR9 10 VR9 VSS} {CF 14 VPKF VSS}
+  {CH 36 VPK VSS} {CZ1 58 VF VSS} {CZ2 58 VF VSS} {CZ3 58 VF VSS}
 }
 
 set ports {XI VCTRL AMP_OK IREF EN VDD VSS}
@@ -353,9 +354,9 @@ foreach cap $caps {
   lappend pins [list $bottomnet $xs $stacky down $rowindex m2]
   set x [expr {[lindex $b 2] + 3.0}]
 
-  # Wall XI off from the loop's nodes with a grounded metal2 strip
-  if {$inst eq "CB"} {
-    lappend walls [expr {$x - 1.5}]
+  # Wall XI off from the loop's nodes with grounded metal2 strips
+  if {$inst eq "CD"} {
+    lappend walls [expr {$x0 - 1.5}] [expr {$x - 1.5}]
   }
   set captop [expr {max($captop, [lindex $b 3])}]
 }
