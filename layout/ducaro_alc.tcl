@@ -9,7 +9,7 @@ puts "ducaro_alc: placing devices"
 # Rows from the bottom, each a list of {instance generator parameters terminal-nets}
 # MOS terminals map D, G and S, and every finger of a terminal takes its net.
 # The generator's w is the width of one finger.
-# Followers, transconductor pair and sinks are split into halves that the
+# Followers and the transconductor pair are split into halves that the
 # match merges again as parallel devices.
 set nmos sg13g2::sg13_lv_nmos
 set pmos sg13g2::sg13_lv_pmos
@@ -268,7 +268,7 @@ foreach row $rows {
 }
 puts "ducaro_alc: MOS rows placed"
 
-# Join two resistor ends on metal1
+# Join two resistor ends on metal1 and metal2
 proc joinends {xa xb y} {
   foreach layer {metal1 metal2} {
     paintbox $layer [expr {min($xa, $xb) - 0.25}] [expr {$y - 0.25}] [expr {max($xa, $xb) + 0.25}] [expr {$y + 0.25}]
@@ -333,6 +333,8 @@ set rowy [expr {$restop + $height}]
 puts "ducaro_alc: resistors placed"
 
 # Capacitors in one row, each plate brought down through a via stack
+# Raise the generator's 30 um limit, because the match compares area and
+# perimeter and no set of smaller plates gives both of a 58 um one.
 set x $x0
 set captop $rowy
 set walls {}
