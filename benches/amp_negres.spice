@@ -1,17 +1,16 @@
 Ducaro amplifier negative resistance
 
-* supply, enable and the resting control level
-Vdd vdd_drive 0 {vdd}
-Rdd vdd_drive vdd 1k
+* supply, enable and the lowest resting control level over the corners
+Vdd vdd 0 {vdd}
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
-Vctrl vctrl_drive 0 0.75
+Vctrl vctrl_drive 0 0.69
 Rctrl vctrl_drive vctrl 100k
 
 * amplifier with the bank at code 31 on both pins and the crystal's C0
 Xamp xi xo vctrl en vdd 0 ducaro_amp
-Xbankxi xi 0 cap_cmim w=118e-6 l=118e-6 m=1
-Xbankxo xo 0 cap_cmim w=118e-6 l=118e-6 m=1
+Xbankxi xi 0 cap_cmim w=115e-6 l=115e-6 m=1
+Xbankxo xo 0 cap_cmim w=115e-6 l=115e-6 m=1
 C0 xi xo 2p
 
 * test current in place of the motional branch
