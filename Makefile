@@ -10,6 +10,7 @@ BLOCKS := ducaro_amp ducaro_alc ducaro_bias ducaro_bank ducaro_squarer
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 DRAWN := $(patsubst layout/%.tcl,%,$(filter-out layout/wiring.tcl,$(wildcard layout/*.tcl)))
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_RUN := build/signoff/ducaro.sim.xo/spec/xo/tt
@@ -28,7 +29,7 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@ names a missing symbol"; exit 1; }
 
-layouts: $(LAYOUTS)
+layouts: $(LAYOUTS) $(MERGED)
 
 # Draw one cell in Magic, then add the resistor markers that Magic leaves out
 build/gds/%.gds: layout/%.tcl $(wildcard layout/wiring.tcl) tools/gds_markers.py
@@ -37,6 +38,13 @@ build/gds/%.gds: layout/%.tcl $(wildcard layout/wiring.tcl) tools/gds_markers.py
 	  || { tail -20 $*.log; echo "magic failed on $<"; exit 1; }
 	@! grep -q '^Error' build/layout/$*.log || { grep '^Error' build/layout/$*.log; exit 1; }
 	$(PYTHON) tools/gds_markers.py build/layout/$*.gds $@
+
+# Extract a drawn cell and merge its parallel fingers, which Magic writes one
+# device each and which would slow every whole-circuit run about twenty times
+build/merged/%.spice: build/gds/%.gds build/xschem/%.spice tools/merge_fingers.py
+	@mkdir -p build/merged
+	signoff extract -D merged= signoff/$*.toml $*
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
 # Layout pictures for the documents
 layout-plots: $(LAYOUTS)

@@ -431,6 +431,141 @@ ring-down after EN falls a plate held at VDD would follow its pin to about
 1.7 V. The ``idle`` bench reads the supply from a transient with EN low at
 codes 0 and 31.
 
+Layout
+------
+
+``ducaro_amp`` (308 by 211 um) and ``ducaro_alc`` (349 by 383 um) are drawn by
+``layout/ducaro_amp.tcl`` and ``layout/ducaro_alc.tcl`` from the kit's Magic
+device generators, and ``make layouts`` writes their GDS under ``build/gds``.
+Magic leaves EXTBlock out of rppd and rhigh and nSD out of rhigh, so
+``tools/gds_markers.py`` adds them around each resistor body as the kit's
+PCells draw them. ``make layout-plots`` remakes ``doc/ducaro_amp_layout.png``
+and ``doc/ducaro_alc_layout.png`` with ``tools/plot_layout.py``.
+
+In the amplifier the starving mirror is one row of 10 um by 0.5 um fingers,
+MPS in four 15-finger blocks with MPD's three fingers between them,
+symmetric about the row's centre. The bypass is a block of 10 rows of 54
+fingers with a 3 um Metal3 VDDI spine. XI leaves on Metal5 at the left edge
+and XO on Metal4 at the right, and VCTRL enters at the top, away from both.
+In the loop the followers are placed dummy, MD, MR, MR9, MR9, MR, MD, dummy,
+the pair and its degeneration resistors are ABBA, and the sinks are equal
+units in one row. The XI coupling capacitor is walled off by grounded Metal2
+down to the VSS track. The loop's layout is loose, VF and VPK run on long
+Metal4 columns, and there is no substrate ring between XI and the loop
+nodes, so it stays listed as ``alc_layout_compaction``.
+
+**Generator widths.** Called directly, ``magic::gencell`` takes a MOS ``w``
+per finger, not in total, so the first PB diode and tail came out 8 and 4
+times too wide. ``cap_cmim`` clamps w and l to 30 um unless its limits are
+raised, and no set of smaller plates matches a 58 um plate in both area and
+perimeter, so the scripts raise the limit. The kit's DRC deck accepts the
+larger plates.
+
+**Shorts through the generators' straps.** The MOS generator puts Via1 and a
+Metal2 strip on every source and drain finger by default, so Metal2 straps
+joined drain and source, and LVS saw XO, VDD and VSS shorted. Every MOS is
+now placed with ``viasrc 0 viadrn 0``. A via pad on the gate contact of a
+minimum-length device touched its source and drain and shorted VCTRL, EN,
+VDD and VSS, so gates step down on a Metal1 stub first.
+
+**DRC.** The generators' small Metal2 stubs failed M2.d and M2.b until the
+gates were covered, wide risers left M3.b notches beside their via rows, and
+one tie at each row's end broke the 20 um tie-distance rules LU.a and LU.b,
+so ties are placed every 12 um.
+
+**Extracted detector input.** The wiring on DG loads the XI coupling
+capacitor and divides the detector's input, which raises the set point.
+With CD at the far end of the capacitor row DG carried 47 fF and the
+``alc_balance`` set point rose from 346.9 to 392.2 mV at tt. With CD beside
+the DG column DG carries 36 fF and the extracted set point is 375.1 mV at tt
+and 278.7 mV at ss_cold, against 346.9 and 263.4 mV on the schematic.
+
+**Amplifier block bench.** The first ``amp_negres`` fed VDD through 1 kohm,
+which dropped most of the supply at 1 mA, and read -117 ohm at ss_hot. VDD is
+now a plain source, VCTRL sits at 0.69 V (the lowest resting level over the
+corners, at ss_hot), and each pin carries about 20 pF of MIM as the bank
+does at code 31.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once, outside CI, at six
+crossings of the ranges (``benches/crossings.toml``): slow MOS at 1.32 V and
+-40 C (ss_cold_hv), fast MOS at 1.08 V and 105 C (ff_hot_lv), slow MOS with
+bcs passives at -40 and 105 C, and fast MOS with wcs passives at -40 and
+105 C. The run was on the schematic, after the amplifier and loop repairs and
+before the bank units shrank and the core was drawn. ``balance`` gives codes
+0 and 31 at Rm 50 ohm, ``loadcap`` the running load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - negres (ohm)
+     - CL code 0 to 31 (pF)
+     - Duty (%)
+     - Bias start (us)
+     - EN low (uA)
+     - Swing (mV)
+     - Drive (uW)
+   * - ss_cold_hv
+     - -305.2
+     - 7.73 to 12.25
+     - 50.46 to 50.64
+     - 0.20
+     - 0.001
+     - 371
+     - 166
+   * - ff_hot_lv
+     - -225.9
+     - no figure
+     - 50.59 to 50.92
+     - 0.09
+     - 0.61
+     - 315
+     - 128
+   * - ss_bcs_cold
+     - -292.0
+     - 6.26 to 9.69
+     - 50.44 to 50.84
+     - 0.40
+     - 0.0003
+     - 304 to 306
+     - 84
+   * - ss_bcs_hot
+     - -248.4
+     - 6.21 to 9.72
+     - 50.48 to 50.76
+     - 0.35
+     - 0.07
+     - 342 to 343
+     - 108
+   * - ff_wcs_cold
+     - -328.9
+     - 7.71 to 12.43
+     - 50.47 to 50.67
+     - 0.03
+     - 0.01
+     - 371 to 374
+     - 174
+   * - ff_wcs_hot
+     - -251.4
+     - no figure
+     - 50.17 to 50.48
+     - 0.03
+     - 0.67
+     - 367 to 370
+     - 174
+
+Two crossings missed a row. The running load at code 31 with Rm 10 ohm
+passed 12 pF at ss_cold_hv and ff_wcs_cold, both with wcs capacitors at
+-40 C, which led to the smaller bank units above (about 0.3 pF less at
+code 31). At ff_hot_lv and ff_wcs_hot ``loadcap`` found no VCTRL that gives
+Rd of -10 ohm at code 0 inside its range, because the straight-line step
+through two reads at 0.40 and 0.46 V lands outside 0.05 to 0.85 V there, so
+the bench gave no figure. Both stay listed. The run took about 35 minutes on
+two workers.
+
 Run times
 ---------
 
