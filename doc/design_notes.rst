@@ -290,6 +290,38 @@ given them a Vth 61 mV below the diode's, so MPT carried 2.3 times its share
 in triode. The ``dipole`` bench now prints the least Vds - Vdsat of the
 sinks and tails at the balance (``source_headroom``).
 
+**Set point with the drawn detector.** The extracted DG load raised the
+``alc_balance`` set point by 4 to 8 %, so the ladder was lowered from
+VRG - VB = 0.2315 to 0.208 x VDD (R1 436.8 um, R2 84.7 um) to hold the
+whole-circuit balance near its schematic value. In the CI run of that commit
+(``dipole``, extracted core) the balance is 328 to 344 mV at tt, 228 to
+231 mV at ss_cold, 275 to 281 mV at ss_hot, 370 to 390 mV at ff_cold and 380
+to 396 mV at ff_hot, with a drive of 200.1 uW at ff_hot, code 31, Rm 50 ohm.
+ss_cold fell further than the block bench predicted and now misses amp_low,
+while ff_hot's drive sits at its limit. Three settings of the ladder have now
+been run (0.2315 x VDD on the schematic: ss_cold 260 mV and ff_hot drive
+213 to 218 uW; the same on the extracted block bench: set point up 4 to 8 %;
+0.208 x VDD extracted: ss_cold 228 mV and drive 200.1 uW), and none fits
+both rows, because the set point scales with VDD while the detector's
+deficit grows toward the hot, fast corner. The fix is a set point that does
+not scale with VDD, and both rows stay listed.
+
+**Mismatch at ff_hot.** ``make balance-mismatch`` ran ``balance`` at ff_hot
+with ten mismatch samples, on the schematic after the loop repairs and before
+the core was drawn. Eight samples regulated 400.9 to 415.2 mV at codes 0 and
+31, a spread of 3.5 %, with a drive of 204 to 218 uW. Two samples found no
+balance at code 31 between 1 and 3 mA, so the search range of the shared
+bisection is too narrow at ff_hot, and those samples gave no figure.
+
+**Wound-up start.** ``make windup`` builds the ff_hot ``xo`` deck, starts the
+filter node and VCTRL at their resting level with no swing and the motional
+current at 0.6 of balance, and runs 150 us. Both runs so far stopped in the
+deck's own balance search, which saw the loop current keep its sign up to
+2.76 mA, while the ``xo`` bench's search at ff_hot found 413 mV at VCTRL
+0.53 V. The edited deck starts the filter node at its own level during the
+search, and the cause was not found. The run stays listed as
+``dr18_windup_run``.
+
 Whole circuit
 -------------
 

@@ -7,11 +7,11 @@ loop with a PI filter regulates the swing at XI, a beta multiplier biases the
 loop, a 5-bit MIM bank on each pin trims the load capacitance, and a
 self-biased squarer turns the sine into the clock.
 
-This is the first cut: every analog block is drawn as a transistor schematic,
-and the whole circuit oscillates, regulated, on the crystal model. CI runs
-every transistor bench at the five corners and the mismatch samples, and all
-of them are met on the schematic. The layout of the core, the model and the
-logic are not done yet, and each stands in `signoff/pending`.
+Every analog block is a transistor schematic, and the amplifier
+(`ducaro_amp`) and the amplitude loop (`ducaro_alc`) are drawn in Magic and
+simulated from their extraction in every whole-circuit bench. CI runs every
+transistor bench at the five corners and the mismatch samples. The rows that
+are not met yet, the model and the logic stand in `signoff/pending`.
 
 ```
             VDD                                   EN      TRIM[4:0]
@@ -37,12 +37,12 @@ logic are not done yet, and each stands in `signoff/pending`.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | XI, XO | analog | crystal pins; XI is the amplifier input |
-| EN | input | high runs the oscillator; low stops the amplifier, loop and bias |
+| EN | input | high runs the oscillator; low cuts every static path and holds CLK and READY low |
 | RST_N | input | reserved for the logic, not connected yet |
 | TRIM[4:0] | input | load code; TRIM[k] high switches in 2^k units on both pins |
 | TRIM_WE | input | reserved for the logic, not connected yet |
 | CLK | output | squared clock, rated load 100 fF |
-| READY | output | the loop's AMP_OK: high above about 91 % of the set point swing (0.30 V at tt) |
+| READY | output | the loop's AMP_OK until the logic exists: rises at about 80 % of the set point swing, with hysteresis |
 
 ## Results
 
@@ -105,15 +105,36 @@ whole-circuit run at tt. `make sim` remakes it (in `build/`) with
 
 ## Commands
 
-You need the tools of this machine's image (xschem, ngspice, and `signoff`,
-the project's sign-off command) and Python 3 with the packages in
+You need the tools of this machine's image (xschem, ngspice, Magic, KLayout's
+Python module, and `signoff`, the project's sign-off command) and Python 3 with the packages in
 `requirements.txt`.
 
 ```
-make          # netlist every schematic into build/xschem
-make sim      # the whole circuit on the crystal at tt: figures and build/xo_tt.png
-make check    # build, signoff run on every configuration in signoff/, and pytest
+make                   # netlist every schematic, draw and extract the core
+make sim               # the whole circuit on the crystal at tt: figures and build/xo_tt.png
+make check             # build, signoff run on every configuration in signoff/, and pytest
+make layout-plots      # doc/ducaro_amp_layout.png and doc/ducaro_alc_layout.png
+make crossings         # shortest block benches at the crossings of the ranges
+make balance-mismatch  # balance at ff_hot with 10 mismatch samples
+make windup            # whole circuit at ff_hot started with the filter wound up
+make converge kicks    # xo at three time steps, and with kicks of 0.90 and 1.10
 ```
+
+The longer targets run outside CI, and `doc/design_notes.rst` records their
+results. The layout pictures are generated files, made by
+`tools/plot_layout.py` from the GDS that `make layouts` writes.
+
+The drawn cells are built by `layout/ducaro_amp.tcl` and
+`layout/ducaro_alc.tcl` through Magic and the kit's device generators.
+`tools/gds_markers.py` adds the resistor marker layers that Magic leaves out,
+and `tools/merge_fingers.py` merges the parallel fingers of the extracted
+netlist that `signoff extract` writes, so that the whole-circuit runs keep
+their speed. Each drawn cell has a configuration of kind analog
+(`signoff/ducaro_amp.toml`, `signoff/ducaro_alc.toml`) with its own bench.
+
+![ducaro_amp layout](doc/ducaro_amp_layout.png)
+
+![ducaro_alc layout](doc/ducaro_alc_layout.png)
 
 CI runs `.ci/run`, which installs what it needs and calls `make check`.
 `signoff` judges the design against the locked specification in
