@@ -46,56 +46,35 @@ are not met yet, the model and the logic stand in `signoff/pending`.
 
 ## Results
 
-Figures from the whole `signoff run signoff/ducaro.toml` that `.ci/run` made
-on a fresh clone of commit 8b0fe4b on 2026-12-23, on the schematic netlists
-with estimated wire loads, worst over the corners (tt, ss_cold, ss_hot,
-ff_cold, ff_hot) unless a row names fewer. None is from an extracted layout or
-from the model yet.
+Figures from single-corner runs of the final benches (`signoff sim`), on the
+extracted netlists of `ducaro_amp` and `ducaro_alc` and the schematics of the
+other blocks, worst over the five corners (tt, ss_cold, ss_hot, ff_cold,
+ff_hot) unless a row names fewer. The `dipole` figures come from the
+`.ci/run` of commit cc1b56a+1 (the commit that lowered the ladder) on a fresh
+clone. The rows marked open stand in `signoff/pending` with their reasons.
+No figure comes from the model yet.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| Small-signal Rneg, code 31 | at most -150 ohm | -151.9 ohm | ss_hot | `negres` | schematic |
-| Regulated swing at XI, lowest | at least 250 mV | 276.5 mV | ss_cold | `dipole` | schematic |
-| Regulated swing at XI, highest | at most 450 mV | 375.9 mV | ff_hot | `dipole` | schematic |
-| Drive level | at most 200 uW | 176.7 uW | ff_hot | `dipole` | schematic |
-| Swing under mismatch, lowest | at least 250 mV | 306.6 mV | tt, 10 samples | `balance` | schematic |
-| Swing under mismatch, highest | at most 450 mV | 347.1 mV | tt, 10 samples | `balance` | schematic |
-| Drive under mismatch | at most 200 uW | 111.2 uW | tt, 10 samples | `balance` | schematic |
-| Load capacitance, code 0 | at least 6 pF | 6.24 pF | ff_cold | `loadcap` | schematic |
-| Load capacitance, code 31 | at most 12 pF | 11.55 pF | ff_hot | `loadcap` | schematic |
-| Load capacitance monotonic | 1 | 1 | every corner, 30 samples | `loadcap` | schematic |
-| Largest code step | at most 0.25 pF | 0.152 pF | ff_hot | `loadcap` | schematic |
-| Clock duty, 250 to 450 mV | 45 to 55 % | 50.68 to 51.12 % | ff_hot | `squarer` | schematic |
-| Clock duty under mismatch | 45 to 55 % | 49.81 to 51.52 % | tt, 30 samples | `squarer` | schematic |
-| Supply current | at most 1.5 mA | 0.336 mA | tt | `xo` | schematic |
-| Clock above series resonance, tt (clock_tt) | 0 to 500 ppm | 176.2 ppm | tt | `xo` | schematic |
-| Swing change, tt (held_tt) | at most 2 % | 0.83 % | tt | `xo` | schematic |
-| Clock above series resonance | 0 to 500 ppm | 148.4 to 214.2 ppm | ss_cold to ff_cold | `xo` | schematic |
-| Swing change, last 2 us | at most 2 % | 1.08 % | ff_cold | `xo` | schematic |
-| Bias start-up | at most 5 us | 0.43 us | ss_cold | `bias` | schematic |
-| Squarer start-up | at most 5 us | 0.021 us | ss_cold | `squarer` | schematic |
-| Loop phase margin | at least 45 deg | not built | | `model` | model |
-| Trim residue | at most 4 ppm | not built | | `model` | model |
-| Model against transistors | at most 10 % | not built | | `model` | model |
-| Logic bench, reset test, flow | 0 failures, no negative slack | not built | | `logic`, `flow` | |
-| Phase-noise floor (stretch) | at most -145 dBc/Hz | not built | | `noise` | |
+| Small-signal Rneg, code 31 | at most -150 ohm | -196 ohm (schematic -191) | ss_hot | `negres` | extracted |
+| Regulated swing at XI, lowest | at least 250 mV | 228 mV, open | ss_cold | `dipole` | extracted |
+| Regulated swing at XI, highest | at most 450 mV | 396 mV | ff_hot | `dipole` | extracted |
+| Drive level | at most 200 uW | 200.1 uW, open | ff_hot | `dipole` | extracted |
+| Load capacitance, code 0 (running) | at least 6 pF | 6.24 pF | ff_cold | `loadcap` | schematic core |
+| Load capacitance, code 31 (running) | at most 12 pF | 11.53 pF | ss_cold | `loadcap` | schematic core |
+| Largest code step | at most 0.25 pF | 0.136 pF | ss_cold | `loadcap` | schematic core |
+| Supply current with EN low | at most 1 uA at tt | 0.007 uA (0.67 uA at ff_hot) | tt | `idle` | extracted |
+| Loop source headroom | at least 50 mV | 4.6 mV, open | ss_hot | `dipole` | extracted |
+| Amplifier alone, Rneg | at most -150 ohm | -208 ohm | ss_hot | `amp_negres` | extracted |
+| Loop alone, set point | 250 to 450 mV | 231 mV, open | ss_cold | `alc_balance` | extracted |
+| Loop phase margin, trim residue, model agreement | | not built | | `model` | model |
+| Logic bench, reset test, flow | | not built | | `logic`, `flow` | |
 
-Project rows, not in the specification:
-
-| Row | Limit | Worst figure | Corner | Bench |
-|---|---|---|---|---|
-| Off plate voltage, 450 mV on the pins | at most 1.5 V | 1.095 V | ff_cold | `loadcap` |
-| Off switch Vds, 450 mV on the pins | at most 1.5 V | 1.095 V | ff_cold | `loadcap` |
-| Off plate voltage, running at balance | at most 1.5 V | 1.323 V | ff_hot | `dipole` |
-| VCTRL inside its range, last 2 us | at least 50 mV | 250 mV | ss_cold | `xo` |
-| Clock duty at 200 mV | 45 to 55 % | 51.36 % | ff_hot | `squarer` |
-| Clock duty at 230 mV | 45 to 55 % | 51.20 % | ff_hot | `squarer` |
-
-Every transistor row above is met on the schematic at every corner, but the
-specification asks for the core extracted, which is not drawn yet. The dipole
-reads codes 0, 16 and 31 rather than all 32, and the whole-circuit swing is
-still moving slowly toward its balance at the end of the 10 us run. All three
-stand in `signoff/pending`, with the reasons given in `doc/design_notes.rst`.
+The `loadcap` figures are from runs on the schematic core after the bank
+units shrank, before the core was drawn. The schematic and extracted figures
+of `negres` at tt are -298 and -297 ohm. The `xo` figures on the extracted
+core are in the CI log, and `doc/design_notes.rst` records the runs outside
+CI (crossings, mismatch at ff_hot, the ladder attempts).
 
 `doc/xo_tt.png` shows XI, XO and CLK for the last 50 ns of the 10 us
 whole-circuit run at tt. `make sim` remakes it (in `build/`) with
