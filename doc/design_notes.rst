@@ -601,38 +601,32 @@ two workers.
 Run times
 ---------
 
-Wall time of each tt run in the ``.ci/run`` of commit 8b0fe4b on a fresh clone,
-with eight runs at once on 8 cores and one ngspice thread a run. ``balance``
-gives the time of one mismatch sample.
+The extracted core first simulated about twenty times slower than the
+schematic, because Magic writes each of the amplifier's 669 fingers as a
+device of its own. ``tools/merge_fingers.py`` merges parallel fingers into one
+device with their summed width and junctions and keeps every extracted
+capacitor, and the ``dipole`` search runs took about 35 s each with eight
+runs at once, as on the schematic. ``loadcap`` now reads the running load and
+takes 5 to 5.7 minutes a run, and its 30 mismatch samples at tt dominate the
+whole run. The ``.ci/run`` of the final benches had not finished its
+``loadcap`` samples after 45 minutes on 8 cores, so a whole run takes longer
+than the 30 minutes aimed at, and the long benches allow 20 minutes a run.
+The first cut's run times, with eight runs at once on 8 cores:
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Time
-     - Architecture budget
    * - ``negres``
      - under 1 s
-     - 10 s
-   * - ``loadcap``
-     - 13 s
-     - 60 s
    * - ``squarer``
      - 11 s
-     - 45 s
    * - ``bias``
      - 2 s
-     - 15 s
    * - ``xo``
      - 4.5 min
-     - 5 min
    * - ``dipole``
      - 3.3 min
-     - 6 min
    * - ``balance``
-     - 2.6 min
-     - 2 min
-
-``balance`` is over its budget because each of its twelve points needs 0.6 us
-of the whole circuit at about 20 s a microsecond. The spec check of that run
-took 11.4 minutes.
+     - 2.6 min a sample
