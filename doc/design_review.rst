@@ -176,8 +176,9 @@ project. Each finding below names its fix and the bench or run that covers it.
      - high
      - The threshold rises at about 80 % of the set point (264 mV at tt) and
        falls about 43 mV lower, and EN low holds it low.
-     - Project row amp_ok_high (``xo``, every corner). READY and CLK need
-       the logic (pending).
+     - Project row amp_ok_high (``xo``, every corner), expected to miss at
+       ss_cold since the ladder was lowered (pending). READY and CLK need the
+       logic (pending).
    * - DR-20
      - At full current the amplifier's real part is negative at the third
        overtone.
