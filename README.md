@@ -50,7 +50,7 @@ Figures from single-corner runs of the final benches (`signoff sim`), on the
 extracted netlists of `ducaro_amp` and `ducaro_alc` and the schematics of the
 other blocks, worst over the five corners (tt, ss_cold, ss_hot, ff_cold,
 ff_hot) unless a row names fewer. The `dipole` figures come from the
-`.ci/run` of commit cc1b56a+1 (the commit that lowered the ladder) on a fresh
+`.ci/run` of commit 11eaacb (the commit that lowered the ladder) on a fresh
 clone. The rows marked open stand in `signoff/pending` with their reasons.
 No figure comes from the model yet.
 
