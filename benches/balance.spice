@@ -14,6 +14,9 @@ let bisect_codes[1] = 31
 .include $ROOT/benches/bisect.spice
 
 .control
+if bisect_ok = 0
+  quit 1
+end
 let amp_xi_min_mv = vecmin(bisect_amp) * 1e3
 let amp_xi_max_mv = vecmax(bisect_amp) * 1e3
 let drive_max_uw = drive_level(vecmax(bisect_im), 50) * 1e6

@@ -2,7 +2,7 @@
 
 * The bench sets bisect_count and the first bisect_count entries of
 * bisect_codes, a vector of two or more because ngspice cannot index a vector
-* of one, and reads bisect_im and bisect_amp after this block. VCTRL is held mid-range, because a free VCTRL runs to
+* of one, and reads bisect_ok, bisect_im and bisect_amp after this block. VCTRL is held mid-range, because a free VCTRL runs to
 * a rail before its direction can be read, and the sign of the loop current
 * into it tells on which side of the balance the swing lies.
 .control
@@ -21,12 +21,13 @@ let amp_run = 0
 let push_run = 0
 let seen_up = 0
 let seen_down = 0
+let bisect_ok = 1
 alterparam rforce=1
 alterparam vforce=0.45
 alterparam vctrl0=0.45
 
 * Bisect the source amplitude at each code
-while bisect_index < bisect_count
+while (bisect_index < bisect_count) and (bisect_ok > 0)
   let bisect_code = bisect_codes[bisect_index]
   foreach bit 0 1 2 3 4
     let bisect_level = code_bit(bisect_code, $bit)
@@ -61,10 +62,10 @@ while bisect_index < bisect_count
     let bisect_step = bisect_step + 1
   end
 
-  * Stop when the balance lies outside 1 to 3 mA
+  * No figures when the balance lies outside 1 to 3 mA
   if (seen_up = 0) or (seen_down = 0)
     echo "bisect: code $&bisect_code has no balance between 1 and 3 mA, no figures"
-    quit 1
+    let bisect_ok = 0
   end
   let bisect_im[bisect_index] = (im_lo + im_hi) / 2
   let bisect_amp[bisect_index] = amp_run * bisect_im[bisect_index] / im_now

@@ -79,6 +79,9 @@ echo "dipole: VCTRL rests at $&vctrl_top V with no swing, reads Rd at $&v_low an
 .include $ROOT/benches/bisect.spice
 
 .control
+if bisect_ok = 0
+  quit 1
+end
 let im_bal = bisect_im[0]
 let amp_bal = bisect_amp[0]
 echo "dipole: balance swing $&amp_bal V at Im $&im_bal A, code 16"

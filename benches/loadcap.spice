@@ -8,9 +8,18 @@ Load capacitance of the ducaro trim bank at 40 MHz
 * holds only what the crystal sees as its load.
 Itest xo xi dc 0 ac 1
 
+* Twin devices: equal in a corner run, apart in a mismatch sample. A sample
+* is judged on monotonic alone, so it leaves out the running read, which
+* takes about 5 minutes a run.
+Vtwin twin_g 0 0.6
+Vtwin_a twin_a 0 0.6
+Vtwin_b twin_b 0 0.6
+Xtwin_a twin_a twin_g 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+Xtwin_b twin_b twin_g 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+
 .control
 set noaskquit
-save xi xo vforce#branch
+save xi xo vforce#branch vtwin_a#branch vtwin_b#branch
 + xd.xbank_xi.plate0 xd.xbank_xi.plate1 xd.xbank_xi.plate2 xd.xbank_xi.plate3 xd.xbank_xi.plate4
 + xd.xbank_xo.plate0 xd.xbank_xo.plate1 xd.xbank_xo.plate2 xd.xbank_xo.plate3 xd.xbank_xo.plate4
 alterparam cshunt=0
@@ -22,6 +31,7 @@ let plate_ratio = vector(10)
 let plate_max = 0
 let vds_max = 0
 let worst_code = 0
+let twin_apart = 0
 set plates = ( xd.xbank_xi.plate0 xd.xbank_xi.plate1 xd.xbank_xi.plate2 xd.xbank_xi.plate3 xd.xbank_xi.plate4 xd.xbank_xo.plate0 xd.xbank_xo.plate1 xd.xbank_xo.plate2 xd.xbank_xo.plate3 xd.xbank_xo.plate4 )
 
 let code = 0
@@ -36,6 +46,9 @@ while code < 32
   alterparam enable=1
   reset
   op
+  if code = 0
+    let twin_apart = abs(i(vtwin_a) - i(vtwin_b)) > 1e-6 * abs(i(vtwin_a))
+  end
   let index = 0
   foreach plate $plates
     let plate_dc[index] = v($plate)
@@ -90,15 +103,28 @@ while code < 32
   let code = code + 1
 end
 
-* Find the balance swing at codes 0 and 31 with C0 in place
+* Figures of the 32 codes
 let steps = cl[1,31] - cl[0,30]
 let cl_off_min = cl[0]
 let cl_off_max = cl[31]
 let monotonic = vecmin(steps) gt 0
 let step_max = vecmax(steps)
+echo "highest off plate at code $&worst_code"
+echo "cl_off_min_pf = $&cl_off_min"
+echo "cl_off_max_pf = $&cl_off_max"
+echo "monotonic = $&monotonic"
+echo "step_max_pf = $&step_max"
+echo "plate_max_v = $&plate_max"
+echo "switch_vds_max_v = $&vds_max"
+
+* Find the balance swing at codes 0 and 31 with C0 in place
 alterparam enable=1
 alterparam cshunt=2e-12
 let bisect_count = 2
+if twin_apart
+  echo "loadcap: mismatch sample, running read left out"
+  let bisect_count = 0
+end
 let bisect_codes = vector(2)
 let bisect_codes[1] = 31
 .endc
@@ -110,6 +136,7 @@ setplot const
 let c0 = 2e-12
 let v0 = 0.40
 let v1 = 0.46
+let v_step = 0.12
 let cl_run = vector(4) * 0 - 1
 let rd_run = 0
 let xd_run = 0
@@ -118,27 +145,38 @@ let amp_run = 0
 let amp_bal = 0
 let im_now = 0
 let v_now = 0
+let v_next = 0
 let rt0 = 0
 let rt1 = 0
-let rt2 = 0
 let xd0 = 0
 let xd1 = 0
-let xd2 = 0
-let rt3 = 0
-let xd3 = 0
 let xd_rm = 0
 let v50 = 0
-let v10 = 0
+let f_now = 0
+let f_prev = 0
+let v_prev = 0
+let xd_prev = 0
+let lo_v = 0
+let lo_f = 0
+let hi_v = 0
+let hi_f = 0
+let have_lo = 0
+let have_hi = 0
+let found10 = 0
 let stage = 0
 let index = 0
 let code = 0
 let level = 0
+let running_ok = bisect_ok
 
 * Read the running load at the VCTRL that balances Rm 50 and Rm 10. C0 is
 * removed so that Xd is the load alone, and the Rm condition is judged on
 * Rd with C0 put back across it, which is what the motional branch sees.
+* Two runs at 0.40 and 0.46 V give the line to Rm 50; from the Rm 50 point
+* secant steps of at most v_step, kept inside a bracket once one is found,
+* look for Rm 10, whose Rd flattens as the starving device cuts off.
 alterparam cshunt=0
-while index < 2
+while (index < bisect_count) and (running_ok > 0)
   let code = bisect_codes[index]
   foreach bit 0 1 2 3 4
     let level = code_bit(code, $bit)
@@ -148,7 +186,10 @@ while index < 2
   let im_now = bisect_im[index] * cl[code] / (cl[code] + c0 * 1e12)
   let v_now = v0
   let stage = 0
-  while stage < 5
+  let found10 = 0
+  let have_lo = 0
+  let have_hi = 0
+  while (stage < 8) and (found10 = 0) and (running_ok > 0)
     alterparam idip = $&im_now
     alterparam vforce = $&v_now
     alterparam vctrl0 = $&v_now
@@ -168,94 +209,113 @@ while index < 2
     let rt_run = shunt_rd(rd_run, xd_run, omega * c0)
     echo "loadcap: code $&code, Im $&im_now A, VCTRL $&v_now V, swing $&amp_run V, Rd $&rd_run ohm, Xd $&xd_run ohm, Rd with C0 $&rt_run ohm"
     if (amp_run < 0.1) or (amp_run > 0.6)
-      echo "loadcap: code $&code, swing out of range, no figures"
-      quit 1
+      echo "loadcap: code $&code, swing out of range, no running figures"
+      let running_ok = 0
     end
 
     * Check that the load is capacitive
     if xd_run >= 0
-      echo "loadcap: code $&code, Xd is not capacitive, no figures"
-      quit 1
+      echo "loadcap: code $&code, Xd is not capacitive, no running figures"
+      let running_ok = 0
     end
 
-    * Step to the VCTRL of Rm 50, then of Rm 10, and read Xd at exactly -Rm
-    * on the line through the two nearest reads
-    if stage = 0
-      let rt0 = rt_run
-      let xd0 = xd_run
-      let v_now = v1
-    end
-    if stage = 1
-      let rt1 = rt_run
-      let xd1 = xd_run
-      let v50 = line_root(v0, rt0 + 50, v1, rt1 + 50)
-      let v_now = v50
-    end
-    if stage = 2
-      let rt2 = rt_run
-      let xd2 = xd_run
-      if abs(rt0 + 50) < abs(rt1 + 50)
-        let xd_rm = line_root(xd2, rt2 + 50, xd0, rt0 + 50)
-      else
-        let xd_rm = line_root(xd2, rt2 + 50, xd1, rt1 + 50)
+    if running_ok > 0
+      if stage = 0
+        let rt0 = rt_run
+        let xd0 = xd_run
+        let v_next = v1
       end
-      let cl_run[2 * index] = load_cap(xd_rm, omega) * 1e12
+      if stage = 1
+        let rt1 = rt_run
+        let xd1 = xd_run
+        let v50 = line_root(v0, rt0 + 50, v1, rt1 + 50)
+        let v_next = v50
+      end
 
-      * Take the second point far enough from v50 for a usable slope
-      if abs(v50 - v0) > 0.03
-        let v10 = line_root(v0, rt0 + 10, v50, rt2 + 10)
-      else
-        let v10 = line_root(v1, rt1 + 10, v50, rt2 + 10)
+      * Rm 50: Xd at exactly -50 ohm on the line through the nearer read
+      if stage = 2
+        if abs(rt0 + 50) < abs(rt1 + 50)
+          let xd_rm = line_root(xd_run, rt_run + 50, xd0, rt0 + 50)
+        else
+          let xd_rm = line_root(xd_run, rt_run + 50, xd1, rt1 + 50)
+        end
+        let cl_run[2 * index] = load_cap(xd_rm, omega) * 1e12
+
+        * First Rm 10 step on the line to the farther of the first two reads
+        if abs(v50 - v0) > 0.03
+          let v_prev = v0
+          let f_prev = rt0 + 10
+          let xd_prev = xd0
+        else
+          let v_prev = v1
+          let f_prev = rt1 + 10
+          let xd_prev = xd1
+        end
       end
-      let v_now = v10
-    end
-    if stage = 3
-      let rt3 = rt_run
-      let xd3 = xd_run
-      if abs(rt3 + 10) < 3
-        let xd_rm = line_root(xd3, rt3 + 10, xd2, rt2 + 10)
-        let cl_run[2 * index + 1] = load_cap(xd_rm, omega) * 1e12
-        let stage = 5
-      else
-        let v_now = line_root(v10, rt3 + 10, v50, rt2 + 10)
+
+      * Rm 10: done within 3 ohm, else the next secant step
+      if stage >= 2
+        let f_now = rt_run + 10
+        if (stage >= 3) and (abs(f_now) < 3)
+          let xd_rm = line_root(xd_run, f_now, xd_prev, f_prev)
+          let cl_run[2 * index + 1] = load_cap(xd_rm, omega) * 1e12
+          let found10 = 1
+        else
+          if f_now < 0
+            let lo_v = v_now
+            let lo_f = f_now
+            let have_lo = 1
+          else
+            let hi_v = v_now
+            let hi_f = f_now
+            let have_hi = 1
+          end
+          if have_lo * have_hi > 0
+            let v_next = line_root(lo_v, lo_f, hi_v, hi_f)
+          else
+            let v_next = line_root(v_now, f_now, v_prev, f_prev)
+          end
+          let v_next = max(v_now - v_step, min(v_now + v_step, v_next))
+          if have_lo * have_hi > 0
+            if (v_next <= min(lo_v, hi_v)) or (v_next >= max(lo_v, hi_v))
+              let v_next = (lo_v + hi_v) / 2
+            end
+          end
+          let v_prev = v_now
+          let f_prev = f_now
+          let xd_prev = xd_run
+        end
       end
+      let v_now = v_next
+      if (found10 = 0) and ((v_now < 0.05) or (v_now > 0.85))
+        echo "loadcap: code $&code, the VCTRL for Rm is outside 0.05 to 0.85 V, no running figures"
+        let running_ok = 0
+      end
+      let im_now = im_now * amp_bal / amp_run
     end
-    if stage = 4
-      let xd_rm = line_root(xd_run, rt_run + 10, xd3, rt3 + 10)
-      let cl_run[2 * index + 1] = load_cap(xd_rm, omega) * 1e12
-    end
-    if (v_now < 0.05) or (v_now > 0.85)
-      echo "loadcap: code $&code, the VCTRL for Rm is outside 0.05 to 0.85 V, no figures"
-      quit 1
-    end
-    let im_now = im_now * amp_bal / amp_run
     let stage = stage + 1
+  end
+  if (found10 = 0) and (running_ok > 0)
+    echo "loadcap: code $&code, no Rm 10 balance in 8 runs, no running figures"
+    let running_ok = 0
   end
   let index = index + 1
 end
 
-* report the figures
-if vecmin(cl_run) < 0
-  echo "loadcap: a running read is missing, no figures"
-  quit 1
+* Running figures, left out in a mismatch sample; a corner run that misses
+* them has no cl_min_pf or cl_max_pf, which fails its rows
+if (bisect_count = 2) and (running_ok > 0)
+  let cl_min = min(cl_run[0], cl_run[1])
+  let cl_max = max(cl_run[2], cl_run[3])
+  let cl_0_50 = cl_run[0]
+  let cl_0_10 = cl_run[1]
+  let cl_31_50 = cl_run[2]
+  let cl_31_10 = cl_run[3]
+  echo "loadcap: running CL at code 0, Rm 50 and 10: $&cl_0_50 and $&cl_0_10 pF"
+  echo "loadcap: running CL at code 31, Rm 50 and 10: $&cl_31_50 and $&cl_31_10 pF"
+  echo "cl_min_pf = $&cl_min"
+  echo "cl_max_pf = $&cl_max"
 end
-let cl_min = min(cl_run[0], cl_run[1])
-let cl_max = max(cl_run[2], cl_run[3])
-let cl_0_50 = cl_run[0]
-let cl_0_10 = cl_run[1]
-let cl_31_50 = cl_run[2]
-let cl_31_10 = cl_run[3]
-echo "loadcap: running CL at code 0, Rm 50 and 10: $&cl_0_50 and $&cl_0_10 pF"
-echo "loadcap: running CL at code 31, Rm 50 and 10: $&cl_31_50 and $&cl_31_10 pF"
-echo "highest off plate at code $&worst_code"
-echo "cl_min_pf = $&cl_min"
-echo "cl_max_pf = $&cl_max"
-echo "cl_off_min_pf = $&cl_off_min"
-echo "cl_off_max_pf = $&cl_off_max"
-echo "monotonic = $&monotonic"
-echo "step_max_pf = $&step_max"
-echo "plate_max_v = $&plate_max"
-echo "switch_vds_max_v = $&vds_max"
 .endc
 
 .end
