@@ -47,7 +47,7 @@ while code < 32
   reset
   op
   if code = 0
-    let twin_apart = abs(i(vtwin_a) - i(vtwin_b)) > 1e-6 * abs(i(vtwin_a))
+    let twin_apart = abs(i(vtwin_a) - i(vtwin_b)) gt 1e-6 * abs(i(vtwin_a))
   end
   let index = 0
   foreach plate $plates

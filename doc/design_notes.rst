@@ -455,6 +455,22 @@ load spanned 6.24 pF (ff_cold, code 0) to 11.84 pF (ss_cold, code 31), and
 12.1 um, which narrows the span by about 0.3 pF at code 31 and the trim
 range by 8 %.
 
+**Running read at ff_hot.** The ``.ci/run`` of commit 6deb7b8 failed every
+``loadcap`` row at ff_hot. The straight-line step from the Rm 50 balance to
+the Rm 10 balance at code 0 landed below 0.05 V, because Rd flattens as the
+starving device cuts off, and the bench stopped before it printed any
+figure. cl_monotonic failed with the rest, so the planted bank fault could
+catch nothing. The Rm 10 search now takes secant steps of at most 0.12 V
+from the Rm 50 point and stays inside a bracket once it has one, and the
+figures of the 32 codes are printed before the running read, so a running
+read that fails fails only cl_low and cl_high. At ff_hot the search reaches
+-8.8 ohm at VCTRL 0.16 V (code 0) in two steps, and the other corners give
+the figures they gave before. A mismatch sample leaves out the running
+read, because its row judges monotonic alone, and two equal bench devices
+tell a sample from a corner run, because their currents differ only under
+mismatch. That run also took 106 minutes, most of it the 30 samples'
+running reads.
+
 **Power-down.** The squarer's first stage and the bank's code inverters take
 their supply through PMOS headers that EN turns off, and EN low pulls the
 squarer's first inverter input low, so CLK rests low. The bank's off plates
