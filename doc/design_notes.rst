@@ -275,6 +275,12 @@ The hysteresis is about 43 mV, more than the 15 to 30 mV aimed at, and
 shrinking MP4H barely moved it, so the filter's lag during the ramp is the
 likely cause.
 
+On the drawn core with the lowered ladder, ``xo`` holds AMP_OK at its
+highest level over its last 2 us at every corner, at least 99.99 % of VDD,
+with ss_cold at 252 mV after 10 us (``signoff sim`` runs of commit
+4af1159, extracted core), so the miss expected there from the
+schematic thresholds above did not happen.
+
 **Mismatch.** The transconductor's 1 by 8 um NMOS mirror gave a pair-input
 offset of about 12.7 mV (3 % to 4 % of swing). It is now 8 by 16 um, the
 sinks 2 by 8 um and the pair 8 um wide, which brings the estimate from the
@@ -445,15 +451,30 @@ Rd, with C0 put back across it, is -50 and -10 ohm, and C0 removed for the
 reactance read. The lowest figure is at code 0 with Rm 50 ohm and the
 highest at code 31 with Rm 10 ohm, where the amplifier runs at low current
 and its reactive part adds 0.1 to 0.2 pF to the EN-low figure. At tt, code
-16, the bench read 8.52 pF at the Rm 50 balance. ``xo`` at tt (176.2 ppm,
-8.16 pF after the trapezoidal step error of 20.6 ppm is added back) ran at
-VCTRL 0.44 V, short of its balance, and the bench interpolated to that
-VCTRL reads 8.13 pF, within 0.03 pF. Most of the first cut's 0.6 pF gap at
-tt was ``xo``'s unsettled VCTRL. With the repaired amplifier the running
+16, the bench read 8.52 pF at the Rm 50 balance. That was first compared with
+the first cut's ``xo`` frequency (176.2 ppm, 8.16 pF), which no longer
+described the repaired amplifier. With the repaired amplifier the running
 load spanned 6.24 pF (ff_cold, code 0) to 11.84 pF (ss_cold, code 31), and
 12.25 pF at the ss_cold_hv crossing, so the bank units shrank from 12.6 to
 12.1 um, which narrows the span by about 0.3 pF at code 31 and the trim
 range by 8 %.
+
+**Running load against the xo frequency.** On the drawn core ``xo`` at tt,
+code 16, reads 141.8, 202.6 and 218.3 ppm at largest steps of 125, 62.5 and
+31.25 ps (hand runs of the commit 4af1159 deck), so the zero-step offset is
+about 223.5 ppm and the motional branch sees 8.95 pF, a load of 6.95 pF
+beside C0. The dipole read at the ``xo`` run's VCTRL (0.44 V), with C0 in
+place and held 2.4 us until XI, XO and the amplifier's bias filter settle,
+gives -68.9 ohm and -j401 ohm, a load of 7.92 pF. The real part agrees with
+the ``xo`` swing's growth (0.45 % in 2 us is about 18 ohm of net negative
+resistance), but the load differs by about 1 pF. At ff_cold the same
+comparison gives 6.60 pF from ``xo`` (212.2 ppm at 62.5 ps, with the same
+step error added back) against 7.47 pF
+from the dipole read. C0 put back by calculation or left in place reads the
+same, and the settling moves the read by only 0.1 pF, so neither explains
+the gap. It stays open as ``dr16_xo_frequency``, and until it is found the
+``loadcap`` code 0 figures may be about 0.9 pF high, which would take ff_cold
+below 6 pF.
 
 **Running read at ff_hot.** The ``.ci/run`` of commit 6deb7b8 failed every
 ``loadcap`` row at ff_hot. The straight-line step from the Rm 50 balance to
@@ -605,14 +626,49 @@ before the bank units shrank and the core was drawn. ``balance`` gives codes
      - 367 to 370
      - 174
 
-Two crossings missed a row. The running load at code 31 with Rm 10 ohm
-passed 12 pF at ss_cold_hv and ff_wcs_cold, both with wcs capacitors at
--40 C, which led to the smaller bank units above (about 0.3 pF less at
-code 31). At ff_hot_lv and ff_wcs_hot ``loadcap`` found no VCTRL that gives
-Rd of -10 ohm at code 0 inside its range, because the straight-line step
-through two reads at 0.40 and 0.46 V lands outside 0.05 to 0.85 V there, so
-the bench gave no figure. Both stay listed. The run took about 35 minutes on
-two workers.
+Two crossings missed a row in that run. The running load at code 31 with
+Rm 10 ohm passed 12 pF at ss_cold_hv and ff_wcs_cold, both with wcs
+capacitors at -40 C, which led to the smaller bank units above (about
+0.3 pF less at code 31). At ff_hot_lv and ff_wcs_hot ``loadcap`` found no
+VCTRL for Rm 10 ohm inside its range, the same failure as at ff_hot below.
+The run took about 35 minutes on two workers.
+
+``CROSSING_BENCHES=loadcap make crossings`` then reran ``loadcap`` alone at
+the six crossings on the drawn core, after the bank shrink and the bracketed
+Rm 10 search (commit 4af1159). Every row is met, and the highest running
+load, 11.98 pF at ff_wcs_cold, is 0.02 pF inside the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - CL code 0 (pF)
+     - CL code 31 (pF)
+     - Largest step (pF)
+   * - ss_cold_hv
+     - 7.72
+     - 11.80
+     - 0.136
+   * - ff_hot_lv
+     - 7.73
+     - 11.56
+     - 0.137
+   * - ss_bcs_cold
+     - 6.27
+     - 9.39
+     - 0.116
+   * - ss_bcs_hot
+     - 6.22
+     - 9.45
+     - 0.119
+   * - ff_wcs_cold
+     - 7.72
+     - 11.98
+     - 0.136
+   * - ff_wcs_hot
+     - 7.77
+     - 11.70
+     - 0.133
 
 Run times
 ---------

@@ -150,8 +150,9 @@ project. Each finding below names its fix and the bench or run that covers it.
      - cl_min and cl_max come from the dipole source at the balance swing
        with VCTRL at the Rm 50 and Rm 10 balance, codes 0 and 31. The bank
        units shrank from 12.6 to 12.1 um to fit the running spread.
-     - ``loadcap`` at every corner. The running read was checked once
-       against the ``xo`` frequency at tt (design notes, load bank).
+     - ``loadcap`` at every corner. Checked against the ``xo`` frequency at
+       tt and ff_cold: the frequency implies about 1 pF less load than the
+       dipole read, a gap that stays open (``dr16_xo_frequency``).
    * - DR-17
      - With EN low the macro drew 27 uA at tt and 106 uA at ff_hot, CLK
        rested high and AMP_OK floated.
@@ -176,9 +177,9 @@ project. Each finding below names its fix and the bench or run that covers it.
      - high
      - The threshold rises at about 80 % of the set point (264 mV at tt) and
        falls about 43 mV lower, and EN low holds it low.
-     - Project row amp_ok_high (``xo``, every corner), expected to miss at
-       ss_cold since the ladder was lowered (pending). READY and CLK need the
-       logic (pending).
+     - Project row amp_ok_high (``xo``, every corner), met at all five
+       corners on the drawn core (lowest 99.99 % of VDD). READY and CLK need
+       the logic (pending).
    * - DR-20
      - At full current the amplifier's real part is negative at the third
        overtone.

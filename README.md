@@ -46,23 +46,23 @@ are not met yet, the model and the logic stand in `signoff/pending`.
 
 ## Results
 
-Figures from single-corner runs of the final benches (`signoff sim`), on the
-extracted netlists of `ducaro_amp` and `ducaro_alc` and the schematics of the
-other blocks, worst over the five corners (tt, ss_cold, ss_hot, ff_cold,
-ff_hot) unless a row names fewer. The `dipole` figures come from the
-`.ci/run` of commit 11eaacb (the commit that lowered the ladder) on a fresh
-clone. The rows marked open stand in `signoff/pending` with their reasons.
-No figure comes from the model yet.
+Figures from single-corner runs of the final benches (`signoff sim`, commit
+4af1159), on the extracted netlists of `ducaro_amp` and `ducaro_alc` and the
+schematics of the other blocks, worst over the five corners (tt, ss_cold,
+ss_hot, ff_cold, ff_hot) unless a row names fewer. The rows marked open
+stand in `signoff/pending` with their reasons. No figure comes from the
+model yet.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| Small-signal Rneg, code 31 | at most -150 ohm | -196 ohm (schematic -191) | ss_hot | `negres` | extracted |
+| Small-signal Rneg, code 31 | at most -150 ohm | -195.9 ohm | ss_hot | `negres` | extracted |
 | Regulated swing at XI, lowest | at least 250 mV | 228 mV, open | ss_cold | `dipole` | extracted |
 | Regulated swing at XI, highest | at most 450 mV | 396 mV | ff_hot | `dipole` | extracted |
 | Drive level | at most 200 uW | 200.1 uW, open | ff_hot | `dipole` | extracted |
-| Load capacitance, code 0 (running) | at least 6 pF | 6.24 pF | ff_cold | `loadcap` | schematic core |
-| Load capacitance, code 31 (running) | at most 12 pF | 11.53 pF | ss_cold | `loadcap` | schematic core |
-| Largest code step | at most 0.25 pF | 0.136 pF | ss_cold | `loadcap` | schematic core |
+| Load capacitance, code 0 (running) | at least 6 pF | 6.24 pF | ff_cold | `loadcap` | extracted |
+| Load capacitance, code 31 (running) | at most 12 pF | 11.82 pF | ff_hot | `loadcap` | extracted |
+| Largest code step | at most 0.25 pF | 0.137 pF | ss_hot | `loadcap` | extracted |
+| AMP_OK over the last 2 us | at least 90 % of VDD | 99.99 % | every corner | `xo` | extracted |
 | Supply current with EN low | at most 1 uA at tt | 0.007 uA (0.67 uA at ff_hot) | tt | `idle` | extracted |
 | Loop source headroom | at least 50 mV | 4.6 mV, open | ss_hot | `dipole` | extracted |
 | Amplifier alone, Rneg | at most -150 ohm | -208 ohm | ss_hot | `amp_negres` | extracted |
@@ -70,11 +70,30 @@ No figure comes from the model yet.
 | Loop phase margin, trim residue, model agreement | | not built | | `model` | model |
 | Logic bench, reset test, flow | | not built | | `logic`, `flow` | |
 
-The `loadcap` figures are from runs on the schematic core after the bank
-units shrank, before the core was drawn. The schematic and extracted figures
-of `negres` at tt are -298 and -297 ohm. The `xo` figures on the extracted
-core are in the CI log, and `doc/design_notes.rst` records the runs outside
-CI (crossings, mismatch at ff_hot, the ladder attempts).
+The running load capacitance is read with the dipole source, and the `xo`
+frequency at tt and ff_cold implies about 0.9 pF less than that read. The
+gap is not explained yet and stays open (`dr16_xo_frequency`), so the
+code 0 figure at ff_cold may sit below 6 pF in the running oscillator.
+
+Schematic and extracted core side by side. `negres` is at code 31, `dipole`
+gives the regulated swing over codes 0, 16 and 31 and Rm 10 to 50 ohm, and
+`xo` the swing at XI after 10 us of the whole circuit on the crystal, which
+is still settling (`xo_settling`).
+
+| Corner | `negres` schematic | `negres` extracted | `dipole` schematic | `dipole` extracted | `xo` schematic | `xo` extracted |
+|---|---|---|---|---|---|---|
+| tt | -304.8 ohm | -307.4 ohm | 308 to 323 mV | 328 to 344 mV | 319 mV | 340 mV |
+| ss_cold | -249.8 ohm | -250.2 ohm | 219 to 221 mV | 228 to 231 mV | 240 mV | 252 mV |
+| ss_hot | -196.9 ohm | -195.9 ohm | 261 to 266 mV | 275 to 281 mV | 277 mV | 288 mV |
+| ff_cold | -384.1 ohm | -395.9 ohm | 338 to 358 mV | 370 to 390 mV | 352 mV | 381 mV |
+| ff_hot | -272.2 ohm | -273.8 ohm | 353 to 369 mV | 380 to 396 mV | 360 mV | 382 mV |
+
+The drawn loop regulates 3 % to 7 % higher than its schematic, because the
+wiring on the detector's input divides the signal that it sees, which raises
+the set point. The drive at ff_hot is
+175.5 uW on the schematic and 200.1 uW extracted. `doc/design_notes.rst`
+records the runs outside CI (crossings, mismatch at ff_hot, the ladder
+attempts, the wound-up start).
 
 `doc/xo_tt.png` shows XI, XO and CLK for the last 50 ns of the 10 us
 whole-circuit run at tt. `make sim` remakes it (in `build/`) with
