@@ -79,7 +79,7 @@ kicks: netlists
 	tools/kicks.sh
 
 # Whole circuit at ff_hot started wound up, 150 us, run once outside CI
-windup: netlists
+windup: netlists layouts
 	tools/windup.sh
 
 # balance at ff_hot with 10 mismatch samples, run once outside CI

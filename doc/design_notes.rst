@@ -313,14 +313,93 @@ the core was drawn. Eight samples regulated 400.9 to 415.2 mV at codes 0 and
 balance at code 31 between 1 and 3 mA, so the search range of the shared
 bisection is too narrow at ff_hot, and those samples gave no figure.
 
-**Wound-up start.** ``make windup`` builds the ff_hot ``xo`` deck, starts the
-filter node and VCTRL at their resting level with no swing and the motional
-current at 0.6 of balance, and runs 150 us. Both runs so far stopped in the
-deck's own balance search, which saw the loop current keep its sign up to
-2.76 mA, while the ``xo`` bench's search at ff_hot found 413 mV at VCTRL
-0.53 V. The edited deck starts the filter node at its own level during the
-search, and the cause was not found. The run stays listed as
-``dr18_windup_run``.
+**Wound-up start.** ``make windup`` runs the ``xo`` bench at ff_hot as it
+stands and takes the balance from its search, which finds 395.8 mV at a
+motional current of 2.409 mA and VCTRL 0.459 V, a drive of 145 uW. It then builds a deck of its
+own on the same netlist, in which the amplifier and the loop are the
+extracted cells from ``build/merged``, at code 16 with Rm 50 ohm. An
+operating point with EN high and no swing gives the start, VCTRL at 0.739 V
+and the filter node VF at the clamp, 0.535 V. The motional current starts at
+0.6 of balance, and the run uses ``method=trap`` with a largest step of
+62.5 ps on one thread. Every 5 us it prints the swing and drive over the last
+0.5 us, VCTRL, VF and AMP_OK, and at the end the peak swing and drive over
+0.5 us windows against the 450 mV and 200 uW limits.
+
+The two earlier runs stopped in a balance search inside the edited deck. That
+deck started VF at the netlist's default of 0.5 V while the search held VCTRL
+at 0.40 V, and RZ carried the difference into the held node. At 2.76 mA the
+loop current read +0.7 nA with VF at 0.5 V against -32.7 nA with VF at
+0.40 V, so its sign never changed within the search's range. The later edit
+that kept VF with VCTRL looked for an indented line, which signoff does not
+write, so the script stopped before any run. The deck now saves its nodes
+after ngspice's ``reset``, because the reset drops the ``save`` list, and the
+first run kept every node and grew by about 140 MB a microsecond.
+
+The run takes about a minute a microsecond on this machine, so 150 us takes
+about two and a half hours after the 14-minute ``xo`` run, and no run has
+finished yet. The first one reached 70 us before it was stopped for memory,
+and the run with the saves after the reset gives the same figures at 10, 15
+and 20 us. Up to 70 us the extracted core gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Swing
+     - VCTRL
+     - VF
+     - Drive
+     - AMP_OK
+   * - 10 us
+     - 240 mV
+     - 0.709 V
+     - 0.533 V
+     - 64 uW
+     - low
+   * - 20 us
+     - 262 mV
+     - 0.694 V
+     - 0.533 V
+     - 74 uW
+     - low
+   * - 30 us
+     - 281 mV
+     - 0.675 V
+     - 0.532 V
+     - 84 uW
+     - low
+   * - 40 us
+     - 298 mV
+     - 0.652 V
+     - 0.532 V
+     - 93 uW
+     - low
+   * - 50 us
+     - 313 mV
+     - 0.630 V
+     - 0.531 V
+     - 101 uW
+     - low
+   * - 60 us
+     - 326 mV
+     - 0.610 V
+     - 0.530 V
+     - 108 uW
+     - high
+   * - 70 us
+     - 336 mV
+     - 0.592 V
+     - 0.529 V
+     - 114 uW
+     - high
+
+The swing rises toward the balance from below, by 5 to 6 mV every 5 us at
+70 us, while VCTRL falls from the top by about 10 mV every 5 us and the clamp
+holds VF within 5 mV of its resting level. AMP_OK rises between 55 and 60 us,
+at 319 to 326 mV. At 70 us the swing is 336 mV and the drive 114 uW, both
+still rising and within the 450 mV and 200 uW limits. The run has not yet
+reached the balance, the overshoot past it or the settled swing, so it stays
+listed as ``dr18_windup_run``.
 
 Whole circuit
 -------------

@@ -168,8 +168,11 @@ project. Each finding below names its fix and the bench or run that covers it.
      - The filter node is clamped by a replica of the amplifier's input
        device, a little above the highest balance current.
      - ``make windup`` (ff_hot, code 16, started wound up at 0.6 of
-       balance), recorded in the design notes. The model's start from rest
-       is not built yet.
+       balance, extracted core), recorded in the design notes. Up to 70 us
+       the swing rises from below to 336 mV (114 uW) against a balance of
+       396 mV (145 uW), with VF held at the clamp. The overshoot and the
+       settled swing are not reached yet. The model's start from rest is not
+       built yet.
    * - DR-19
      - AMP_OK never rose in the whole circuit, because its threshold sat
        within 5 % of the regulated swing with no hysteresis.
