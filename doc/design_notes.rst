@@ -757,11 +757,17 @@ schematic, because Magic writes each of the amplifier's 669 fingers as a
 device of its own. ``tools/merge_fingers.py`` merges parallel fingers into one
 device with their summed width and junctions and keeps every extracted
 capacitor, and the ``dipole`` search runs took about 35 s each with eight
-runs at once, as on the schematic. ``loadcap`` now reads the running load and
-takes 5 to 5.7 minutes a run, and its 30 mismatch samples at tt dominate the
-whole run. The ``.ci/run`` of the final benches had not finished its
-``loadcap`` samples after 45 minutes on 8 cores, so a whole run takes longer
-than the 30 minutes aimed at, and the long benches allow 20 minutes a run.
+runs at once, as on the schematic. ``loadcap`` reads the running load and
+takes 5 to 5.7 minutes a run. The ``.ci/run`` of commit 6deb7b8 took 106
+minutes. Its 30 mismatch samples each ran the 5-minute running read, which
+their row does not use, so a sample now reads the 32 codes alone in about a
+minute.
+The ``.ci/run`` of commit aa5d9b9 on a fresh clone took 63 minutes on 8
+cores: 46 minutes for the spec section, 16 minutes for the planted bank
+fault, which reruns ``loadcap`` with its running read at every corner, and
+under a minute for the two drawn cells. That is still over the 30 minutes
+aimed at, and the long benches allow 20 minutes a run.
+
 The first cut's run times, with eight runs at once on 8 cores:
 
 .. list-table::
