@@ -540,20 +540,22 @@ range by 8 %.
 
 **Running load against the xo frequency.** On the drawn core ``xo`` at tt,
 code 16, reads 141.8, 202.6 and 218.3 ppm at largest steps of 125, 62.5 and
-31.25 ps (hand runs of the commit 4af1159 deck), so the zero-step offset is
-about 223.5 ppm and the motional branch sees 8.95 pF, a load of 6.95 pF
-beside C0. The dipole read at the ``xo`` run's VCTRL (0.44 V), with C0 in
-place and held 2.4 us until XI, XO and the amplifier's bias filter settle,
-gives -68.9 ohm and -j401 ohm, a load of 7.92 pF. The real part agrees with
-the ``xo`` swing's growth (0.45 % in 2 us is about 18 ohm of net negative
-resistance), but the load differs by about 1 pF. At ff_cold the same
-comparison gives 6.60 pF from ``xo`` (212.2 ppm at 62.5 ps, with the same
-step error added back) against 7.47 pF
-from the dipole read. C0 put back by calculation or left in place reads the
-same, and the settling moves the read by only 0.1 pF, so neither explains
-the gap. It stays open as ``dr16_xo_frequency``, and until it is found the
-``loadcap`` code 0 figures may be about 0.9 pF high, which would take ff_cold
-below 6 pF.
+31.25 ps, which taken alone implies about 6.95 pF of load, against 7.92 pF
+from the dipole read at the ``xo`` run's VCTRL (0.44 V) with C0 in place
+(hand runs of the commit 4af1159 decks). The impedance that the motional
+branch sees in the ``xo`` run itself, from the fundamental of XI - XO and of
+the motional current over the last 40 cycles, is -66.1 - j397.7 ohm at every
+step, a load of 8.00 pF, which agrees with the dipole read. The motional
+current's own zero crossings give 179.8 ppm at 62.5 ps, which is what a
+linear oscillator with the same crystal and -66 - j398 ohm gives at that
+step (200 ppm without the step error). ``xo`` counts the zero crossings of
+XI - XO instead, and those run about 23 ppm fast at every step, because the
+waveform's DC level and shape still drift while XI settles, so the crossings
+move against the fundamental (its phase drifts 0.039 rad over 7 us against
+the crossings' frequency). The ``loadcap`` figures therefore stand, and the
+``xo`` frequency figure reads about 23 ppm high at tt. The ``xo`` bench must
+count the motional current's crossings, which stays open as
+``xo_frequency_read``.
 
 **Running read at ff_hot.** The ``.ci/run`` of commit 6deb7b8 failed every
 ``loadcap`` row at ff_hot. The straight-line step from the Rm 50 balance to

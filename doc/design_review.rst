@@ -150,9 +150,10 @@ project. Each finding below names its fix and the bench or run that covers it.
      - cl_min and cl_max come from the dipole source at the balance swing
        with VCTRL at the Rm 50 and Rm 10 balance, codes 0 and 31. The bank
        units shrank from 12.6 to 12.1 um to fit the running spread.
-     - ``loadcap`` at every corner. Checked against the ``xo`` frequency at
-       tt and ff_cold: the frequency implies about 1 pF less load than the
-       dipole read, a gap that stays open (``dr16_xo_frequency``).
+     - ``loadcap`` at every corner. Checked against the running ``xo`` at
+       tt: the motional branch sees 8.00 pF there against the dipole read's
+       7.92 pF. The ``xo`` frequency figure itself reads about 23 ppm high
+       (``xo_frequency_read``).
    * - DR-17
      - With EN low the macro drew 27 uA at tt and 106 uA at ff_hot, CLK
        rested high and AMP_OK floated.

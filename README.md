@@ -70,10 +70,11 @@ model yet.
 | Loop phase margin, trim residue, model agreement | | not built | | `model` | model |
 | Logic bench, reset test, flow | | not built | | `logic`, `flow` | |
 
-The running load capacitance is read with the dipole source, and the `xo`
-frequency at tt and ff_cold implies about 0.9 pF less than that read. The
-gap is not explained yet and stays open (`dr16_xo_frequency`), so the
-code 0 figure at ff_cold may sit below 6 pF in the running oscillator.
+The running load capacitance is read with the dipole source. At tt the
+impedance that the motional branch sees in the whole-circuit `xo` run gives
+8.00 pF against the dipole read's 7.92 pF at the same code and VCTRL. The
+`xo` frequency figure reads about 23 ppm high, because it counts the zero
+crossings of XI - XO while XI still settles (`xo_frequency_read`).
 
 Schematic and extracted core side by side. `negres` is at code 31, `dipole`
 gives the regulated swing over codes 0, 16 and 31 and Rm 10 to 50 ohm, and
