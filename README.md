@@ -46,8 +46,8 @@ are not met yet, the model and the logic stand in `signoff/pending`.
 
 ## Results
 
-Figures from single-corner runs of the final benches (`signoff sim`, commit
-4af1159), on the extracted netlists of `ducaro_amp` and `ducaro_alc` and the
+The table's figures come from the `.ci/run` of commit aa5d9b9 on a fresh
+clone, on the extracted netlists of `ducaro_amp` and `ducaro_alc` and the
 schematics of the other blocks, worst over the five corners (tt, ss_cold,
 ss_hot, ff_cold, ff_hot) unless a row names fewer. The rows marked open
 stand in `signoff/pending` with their reasons. No figure comes from the
@@ -72,11 +72,14 @@ model yet.
 
 The running load capacitance is read with the dipole source. At tt the
 impedance that the motional branch sees in the whole-circuit `xo` run gives
-8.00 pF against the dipole read's 7.92 pF at the same code and VCTRL. The
-`xo` frequency figure reads about 23 ppm high, because it counts the zero
-crossings of XI - XO while XI still settles (`xo_frequency_read`).
+8.00 pF against the dipole read's 7.92 pF at the same code and VCTRL (hand
+runs of the commit 4af1159 decks, extracted core). The `xo` frequency figure
+at tt reads about 23 ppm high, because it counts the zero crossings of
+XI - XO while XI still settles (`xo_frequency_read`).
 
-Schematic and extracted core side by side. `negres` is at code 31, `dipole`
+Schematic and extracted core side by side, from single-corner `signoff sim`
+runs of commit 4af1159, whose `negres`, `dipole` and `xo` decks and circuits
+aa5d9b9 keeps unchanged. `negres` is at code 31, `dipole`
 gives the regulated swing over codes 0, 16 and 31 and Rm 10 to 50 ohm, and
 `xo` the swing at XI after 10 us of the whole circuit on the crystal, which
 is still settling (`xo_settling`).
@@ -89,7 +92,7 @@ is still settling (`xo_settling`).
 | ff_cold | -384.1 ohm | -395.9 ohm | 338 to 358 mV | 370 to 390 mV | 352 mV | 381 mV |
 | ff_hot | -272.2 ohm | -273.8 ohm | 353 to 369 mV | 380 to 396 mV | 360 mV | 382 mV |
 
-The drawn loop regulates 3 % to 7 % higher than its schematic, because the
+The drawn loop regulates 4 % to 9 % higher than its schematic, because the
 wiring on the detector's input divides the signal that it sees, which raises
 the set point. The drive at ff_hot is
 175.5 uW on the schematic and 200.1 uW extracted. `doc/design_notes.rst`
