@@ -22,12 +22,13 @@ Cok AMP_OK 0 20f
 Rforce VCTRL vforce 1
 Vforce vforce 0 0.45
 
-.ic v(XI)={xdc} v(xalc.vf)=0.45 v(xalc.vpk)=0.47
+.param vpk0=0.47
+.ic v(XI)={xdc} v(xalc.vf)=0.45 v(xalc.vpk)={vpk0}
 .option method=gear reltol=1e-4
 
 .control
 set noaskquit
-save xi vforce#branch
+save xi vforce#branch xalc.vrep
 let amp_lo = 1
 let amp_hi = 3
 let amp_now = 0
@@ -36,16 +37,25 @@ let push = 0
 let seen_up = 0
 let seen_down = 0
 let step = 0
+let vpk_start = 0
+
+* Start VPK at the replica level and read the loop current after 0.8 us.
+* The transconductor's mirror settles over about a microsecond, and a start
+* far from balance biases the early loop current by tens of mV of swing.
+op
+let vpk_start = v(xalc.vrep)
+alterparam vpk0=$&vpk_start
+echo "alc_balance: VPK starts at the replica level, $&vpk_start V"
 
 * Bisect the source amplitude for the sign change of the loop current
 while step < 6
   let amp_now = (amp_lo + amp_hi) / 2
   alterparam amp=$&amp_now
   reset
-  tran 125p 0.6u 0 125p
-  meas tran push avg i(vforce) from=0.4u to=0.6u
-  meas tran xmax max v(xi) from=0.4u to=0.6u
-  meas tran xmin min v(xi) from=0.4u to=0.6u
+  tran 125p 1u 0 125p
+  meas tran push avg i(vforce) from=0.8u to=1u
+  meas tran xmax max v(xi) from=0.8u to=1u
+  meas tran xmin min v(xi) from=0.8u to=1u
   let swing = half_swing(xmax, xmin)
   echo "alc_balance: source $&amp_now V, XI swing $&swing V, loop current into VCTRL $&push A"
   if push > 0

@@ -5,7 +5,7 @@ Ducaro balance swing at codes 0 and 31
 
 .control
 set noaskquit
-save xi xo vforce#branch
+save xi xo vforce#branch xd.xalc.vrep
 let bisect_count = 2
 let bisect_codes = vector(2)
 let bisect_codes[1] = 31

@@ -22,9 +22,18 @@ let push_run = 0
 let seen_up = 0
 let seen_down = 0
 let bisect_ok = 1
+let bisect_vpk = 0
 alterparam rforce=1
 alterparam vforce=0.45
 alterparam vctrl0=0.45
+
+* Start VPK at the replica level and read the loop current after 0.8 us.
+* The transconductor's mirror settles over about a microsecond, and a start
+* far from balance biases the early loop current by tens of mV of swing.
+op
+let bisect_vpk = v(xd.xalc.vrep)
+alterparam vpk0=$&bisect_vpk
+echo "bisect: VPK starts at the replica level, $&bisect_vpk V"
 
 * Bisect the source amplitude at each code
 while (bisect_index < bisect_count) and (bisect_ok > 0)
@@ -42,12 +51,12 @@ while (bisect_index < bisect_count) and (bisect_ok > 0)
     let im_now = (im_lo + im_hi) / 2
     alterparam idip=$&im_now
     reset
-    tran 62.5p 0.6u 0 62.5p
-    meas tran push_avg avg i(vforce) from=0.4u to=0.6u
-    meas tran xmax max v(xi) from=0.4u to=0.6u
-    meas tran xmin min v(xi) from=0.4u to=0.6u
-    meas tran xi_centre avg v(xi) from=0.4u to=0.6u
-    meas tran xo_centre avg v(xo) from=0.4u to=0.6u
+    tran 62.5p 1u 0 62.5p
+    meas tran push_avg avg i(vforce) from=0.8u to=1u
+    meas tran xmax max v(xi) from=0.8u to=1u
+    meas tran xmin min v(xi) from=0.8u to=1u
+    meas tran xi_centre avg v(xi) from=0.8u to=1u
+    meas tran xo_centre avg v(xo) from=0.8u to=1u
     alterparam xi0=$&xo_centre
     let amp_run = half_swing(xmax, xmin)
     let push_run = push_avg

@@ -8,9 +8,9 @@ Ducaro dipole balance over code and Rm
 * extraction, so the bench reads vdss from its own copies of the same sizes.
 Vcopy_gate_n copy_gate_n 0 0.45
 Vcopy_sink copy_sink 0 0.3
-Xcopy_sink copy_sink copy_gate_n 0 0 sg13_lv_nmos w=2u l=8u ng=1 m=1
+Xcopy_sink copy_sink copy_gate_n 0 0 sg13_lv_nmos w=16u l=8u ng=4 m=1
 Vcopy_load copy_load 0 0.6
-Xcopy_load copy_load copy_gate_n 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
+Xcopy_load copy_load copy_gate_n 0 0 sg13_lv_nmos w=14u l=8u ng=4 m=1
 Vcopy_top copy_top 0 {vdd}
 Vcopy_gate_p copy_gate_p 0 0.6
 Vcopy_tail copy_tail 0 0.6

@@ -19,7 +19,7 @@ Xtwin_b twin_b twin_g 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
 .control
 set noaskquit
-save xi xo vforce#branch vtwin_a#branch vtwin_b#branch
+save xi xo vforce#branch vtwin_a#branch vtwin_b#branch xd.xalc.vrep
 + xd.xbank_xi.plate0 xd.xbank_xi.plate1 xd.xbank_xi.plate2 xd.xbank_xi.plate3 xd.xbank_xi.plate4
 + xd.xbank_xo.plate0 xd.xbank_xo.plate1 xd.xbank_xo.plate2 xd.xbank_xo.plate3 xd.xbank_xo.plate4
 alterparam cshunt=0

@@ -5,7 +5,7 @@ Ducaro whole circuit on the crystal
 
 .control
 set noaskquit
-save xi xo clk ready vdd xd.vctrl xd.xalc.vpk vforce#branch vdd#branch
+save xi xo clk ready vdd xd.vctrl xd.xalc.vpk xd.xalc.vrep vforce#branch vdd#branch
 let w = 2*pi*40e6
 let rm_run = 50
 let im0 = 1.6e-3
@@ -17,6 +17,7 @@ let vctrl_bal = 0
 let vpk_bal = 0
 let ikick_now = 0
 let vctrl_top = 0
+let vpk_start = 0
 let stage = 0
 let run = 0
 let factor = 1
@@ -34,7 +35,13 @@ let rd_b = 0
 * Find the top of the VCTRL range with no swing
 op
 let vctrl_top = v(xd.vctrl)
+let vpk_start = v(xd.xalc.vrep)
 echo "xo: VCTRL rests at $&vctrl_top V with no swing"
+
+* Start VPK at the replica level and read the loop current after 0.8 us.
+* The transconductor's mirror settles over about a microsecond, and a start
+* far from balance biases the early loop current by tens of mV of swing.
+alterparam vpk0 = $&vpk_start
 
 * Search the balance with the dipole source and VCTRL held. Stage 0 steps
 * the source by 20 % until the loop current changes sign, stage 1 reads Rd
@@ -47,15 +54,15 @@ while stage < 4
   alterparam vforce = $&v_now
   alterparam vctrl0 = $&v_now
   reset
-  tran 62.5p 0.6u 0 62.5p
-  meas tran xmax max v(xi) from=0.4u to=0.6u
-  meas tran xmin min v(xi) from=0.4u to=0.6u
-  meas tran dpk avg v(xd.xalc.vpk) from=0.4u to=0.6u
-  meas tran iota avg i(vforce) from=0.4u to=0.6u
-  meas tran xo_centre avg v(xo) from=0.4u to=0.6u
+  tran 62.5p 1u 0 62.5p
+  meas tran xmax max v(xi) from=0.8u to=1u
+  meas tran xmin min v(xi) from=0.8u to=1u
+  meas tran dpk avg v(xd.xalc.vpk) from=0.8u to=1u
+  meas tran iota avg i(vforce) from=0.8u to=1u
+  meas tran xo_centre avg v(xo) from=0.8u to=1u
   alterparam xi0=$&xo_centre
   let vprod = (v(xi) - v(xo)) * sin(w * time)
-  meas tran integ integ vprod from=0.4u to=0.6u
+  meas tran integ integ vprod from=0.8u to=1u
   let a_now = half_swing(xmax, xmin)
   let d_now = iota
   let pk_now = dpk

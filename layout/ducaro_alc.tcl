@@ -17,11 +17,11 @@ set rows {}
 
 # Sinks and logic NMOS
 lappend rows [list \
-  [list MB $nmos {w 1 l 4} {D IREF G IREF S VSS}] \
-  [list MSD $nmos {w 2 l 8} {D VPK G IREF S VSS}] \
-  [list MSR $nmos {w 2 l 8} {D VREP G IREF S VSS}] \
-  [list MS9 $nmos {w 2 l 8} {D VR9 G IREF S VSS}] \
-  [list MSP $nmos {w 1 l 4} {D PB G IREF S VSS}] \
+  [list MB $nmos {w 4 l 8 nf 4} {D IREF G IREF S VSS}] \
+  [list MSD $nmos {w 4 l 8 nf 4} {D VPK G IREF S VSS}] \
+  [list MSR $nmos {w 4 l 8 nf 4} {D VREP G IREF S VSS}] \
+  [list MS9 $nmos {w 4 l 8 nf 4} {D VR9 G IREF S VSS}] \
+  [list MSP $nmos {w 3.5 l 8 nf 4} {D PB G IREF S VSS}] \
   [list MIR $nmos {w 0.5 l 0.13} {D IREF G ENB S VSS}] \
   [list MI1N $nmos {w 2 l 0.5} {D CMPB G CMP S VSS}] \
   [list MI2N $nmos {w 0.5 l 0.13} {D AMP_OK G CMPB S VSS}] \

@@ -13,34 +13,35 @@ C {ipin.sym} 0 -400 0 0 {name=p_EN lab=EN}
 C {iopin.sym} 0 -350 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} 0 -300 0 0 {name=p_VSS lab=VSS}
 T {Current sinks} 340 -600 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 -500 0 0 {name=MB w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -500 0 0 {name=MB w=16u l=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 -530 0 1 {name=l1 lab=IREF}
 C {lab_pin.sym} 830 -500 0 0 {name=l2 lab=IREF}
 C {lab_pin.sym} 870 -470 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 870 -500 0 1 {name=l4 lab=VSS}
-T {takes IREF, about 1.9 uA} 900 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -500 0 0 {name=MSD w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {takes IREF, about 1.9 uA. W/L 2 in 4 um\nfingers keeps the sinks near weak inversion} 900 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -500 0 0 {name=MSD w=16u l=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -530 0 1 {name=l5 lab=VPK}
 C {lab_pin.sym} 1280 -500 0 0 {name=l6 lab=IREF}
 C {lab_pin.sym} 1320 -470 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 1320 -500 0 1 {name=l8 lab=VSS}
-T {detector sink, 1:1. 2 by 8 um halves\nthe offset of the detector pair} 1350 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -500 0 0 {name=MSR w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {detector sink, 1:1. Vdsat 0.16 V at ss_hot\nagainst 0.28 V at W/L 0.25} 1350 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -500 0 0 {name=MSR w=16u l=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 -530 0 1 {name=l9 lab=VREP}
 C {lab_pin.sym} 1730 -500 0 0 {name=l10 lab=IREF}
 C {lab_pin.sym} 1770 -470 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 1770 -500 0 1 {name=l12 lab=VSS}
 T {replica sink, 1:1} 1800 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -500 0 0 {name=MS9 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -500 0 0 {name=MS9 w=16u l=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -530 0 1 {name=l13 lab=VR9}
 C {lab_pin.sym} 2180 -500 0 0 {name=l14 lab=IREF}
 C {lab_pin.sym} 2220 -470 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 2220 -500 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2650 -500 0 0 {name=MSP w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 -500 0 0 {name=MSP w=14u l=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2670 -530 0 1 {name=l17 lab=PB}
 C {lab_pin.sym} 2630 -500 0 0 {name=l18 lab=IREF}
 C {lab_pin.sym} 2670 -470 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 2670 -500 0 1 {name=l20 lab=VSS}
+T {7/8 of MB, since at 0.7 V it carries\n1.14 times the diode current} 2700 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MPB w=32u l=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 380 -200 0 0 {name=l22 lab=PB}
@@ -62,7 +63,7 @@ T {VRG - VB = 0.208 VDD. It counts the detector\ndeficit and the drawn DG load, 
 C {sg13g2_pr/rhigh.sym} 2650 -200 0 0 {name=R4 model=rhigh w=0.5e-6 l=355e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 2650 -230 0 0 {name=l31 lab=VB}
 C {lab_pin.sym} 2650 -170 0 0 {name=l32 lab=VSS}
-T {VB at 0.355 VDD. At ss_cold it leaves the\nsinks 100 mV and MPT 75 mV above Vdsat} 2700 -160 0 0 0.2 0.2 {}
+T {VB at 0.355 VDD. Higher takes the tails\nout of saturation at 1.08 V} 2700 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=CB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 70 0 0 {name=l33 lab=VB}
 C {lab_pin.sym} 400 130 0 0 {name=l34 lab=VSS}
