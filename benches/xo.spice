@@ -5,7 +5,6 @@ Ducaro whole circuit on the crystal
 
 .control
 set noaskquit
-save xi xo clk ready vdd xd.vctrl xd.xalc.vpk vforce#branch vdd#branch
 let w = 2*pi*40e6
 let rm_run = 50
 let im0 = 1.6e-3
@@ -32,6 +31,9 @@ let rd_a = 0
 let rd_b = 0
 
 * Find the top of the VCTRL range with no swing
+* Give the save list after every reset, because reset drops it and the run
+* would then keep every node.
+save xd.vctrl
 op
 let vctrl_top = v(xd.vctrl)
 echo "xo: VCTRL rests at $&vctrl_top V with no swing"
@@ -47,6 +49,7 @@ while stage < 4
   alterparam vforce = $&v_now
   alterparam vctrl0 = $&v_now
   reset
+  save xi xo xd.xalc.vpk vforce#branch
   tran 62.5p 0.6u 0 62.5p
   meas tran xmax max v(xi) from=0.4u to=0.6u
   meas tran xmin min v(xi) from=0.4u to=0.6u
@@ -116,11 +119,12 @@ end
 * Run the whole circuit on the crystal for 10 us
 alterparam rforce=1e12
 alterparam idip=0
-alterparam rm=50
+alterparam rm=$&rm_run
 alterparam ikick=$&ikick_now
 alterparam vctrl0=$&vctrl_bal
 alterparam vpk0=$&vpk_bal
 reset
+save xi xo xxtal.m2 clk ready vdd xd.vctrl vdd#branch
 echo "xo: 10 us with the motional current started at 0.975 of balance"
 tran 62.5p 10u 0 62.5p
 
@@ -144,16 +148,30 @@ if vecmin(swing) < 0.05
 end
 
 * Read the frequency over the last 2 us
+* Count the motional current's crossings, because XI's DC level still
+* settles through the 200 kohm feedback resistor and moves the crossings
+* of XI - XO. The XI - XO reading is printed beside it.
 let ta = -1
 let tb = -1
-let vdiff = v(xi) - v(xo)
-meas tran ta when vdiff=0 rise=1 td=8u
-meas tran tb when vdiff=0 rise=80 td=8u
+let imot = (v(xxtal.m2) - v(xo)) / rm_run
+meas tran ta when imot=0 rise=1 td=8u
+meas tran tb when imot=0 rise=80 td=8u
 if (ta < 8u) or (tb < ta)
   echo "xo: no oscillation in the last 2 us, no figures"
   quit 1
 end
 let freq_offset_ppm = offset_ppm(ta, tb, 80, 40e6)
+let ta_pins = -1
+let tb_pins = -1
+let vdiff = v(xi) - v(xo)
+meas tran ta_pins when vdiff=0 rise=1 td=8u
+meas tran tb_pins when vdiff=0 rise=80 td=8u
+if (ta_pins < 8u) or (tb_pins < ta_pins)
+  echo "xo: frequency offset $&freq_offset_ppm ppm from the motional current, no XI - XO reading"
+else
+  let pins_ppm = offset_ppm(ta_pins, tb_pins, 80, 40e6)
+  echo "xo: frequency offset $&freq_offset_ppm ppm from the motional current, $&pins_ppm ppm from XI - XO"
+end
 
 * Read supply current and VCTRL
 meas tran idd avg vdd#branch from=8u to=10u
