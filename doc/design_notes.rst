@@ -557,6 +557,34 @@ the crossings' frequency). The ``loadcap`` figures therefore stand, and the
 count the motional current's crossings, which stays open as
 ``xo_frequency_read``.
 
+``xo`` now counts the rising zero crossings of the motional current,
+(v(xxtal.m2) - v(xo)) / Rm, over the same 80 periods of the last 2 us, and
+prints the XI - XO reading beside it in its log. Single-corner ``signoff
+sim`` runs of commit 6834a79 on the extracted core, at a largest step of
+62.5 ps, give the following readings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Motional current
+     - XI - XO
+   * - tt
+     - 179.8 ppm
+     - 202.6 ppm
+   * - ff_cold
+     - 195.5 ppm
+     - 212.2 ppm
+
+The XI - XO reading and the swing at 10 us (340 mV at tt, 381 mV at
+ff_cold) match the earlier runs, and every ``xo`` row passes at both
+corners. Each run took about 12.5 minutes on one core.
+
+In ngspice a ``reset`` drops the save list given before it, so every run of
+the bench after the first ``reset`` had kept all nodes. The bench now gives
+its save list after each ``reset``, and each run keeps only the nodes that
+it reads.
+
 **Running read at ff_hot.** The ``.ci/run`` of commit 6deb7b8 failed every
 ``loadcap`` row at ff_hot. The straight-line step from the Rm 50 balance to
 the Rm 10 balance at code 0 landed below 0.05 V, because Rd flattens as the
