@@ -52,6 +52,7 @@ while step < 6
   let amp_now = (amp_lo + amp_hi) / 2
   alterparam amp=$&amp_now
   reset
+  save xi vforce#branch
   tran 125p 1u 0 125p
   meas tran push avg i(vforce) from=0.8u to=1u
   meas tran xmax max v(xi) from=0.8u to=1u

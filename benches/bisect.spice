@@ -35,6 +35,9 @@ let bisect_vpk = v(xd.xalc.vrep)
 alterparam vpk0=$&bisect_vpk
 echo "bisect: VPK starts at the replica level, $&bisect_vpk V"
 
+* Give the save list after every reset, because reset drops it and the run
+* would then keep every node.
+
 * Bisect the source amplitude at each code
 while (bisect_index < bisect_count) and (bisect_ok > 0)
   let bisect_code = bisect_codes[bisect_index]
@@ -51,6 +54,7 @@ while (bisect_index < bisect_count) and (bisect_ok > 0)
     let im_now = (im_lo + im_hi) / 2
     alterparam idip=$&im_now
     reset
+    save xi xo vdd vforce#branch xd.iref xd.xalc.pb xd.xalc.vpk xd.xalc.vrep xd.xalc.vr9 xd.xalc.cs xd.xalc.cs2
     tran 62.5p 1u 0 62.5p
     meas tran push_avg avg i(vforce) from=0.8u to=1u
     meas tran xmax max v(xi) from=0.8u to=1u

@@ -87,15 +87,15 @@ let amp_bal = bisect_amp[0]
 echo "dipole: balance swing $&amp_bal V at Im $&im_bal A, code 16"
 
 * Read the current sources' headroom in the last balance run
-meas tran m_gate_n avg v(xd.iref) from=0.4u to=0.6u
-meas tran m_gate_p avg v(xd.xalc.pb) from=0.4u to=0.6u
-meas tran m_top avg v(vdd) from=0.4u to=0.6u
-meas tran m_sd min v(xd.xalc.vpk) from=0.4u to=0.6u
-meas tran m_sr min v(xd.xalc.vrep) from=0.4u to=0.6u
-meas tran m_s9 min v(xd.xalc.vr9) from=0.4u to=0.6u
-meas tran m_sp min v(xd.xalc.pb) from=0.4u to=0.6u
-meas tran m_cs max v(xd.xalc.cs) from=0.4u to=0.6u
-meas tran m_cs2 max v(xd.xalc.cs2) from=0.4u to=0.6u
+meas tran m_gate_n avg v(xd.iref) from=0.8u to=1u
+meas tran m_gate_p avg v(xd.xalc.pb) from=0.8u to=1u
+meas tran m_top avg v(vdd) from=0.8u to=1u
+meas tran m_sd min v(xd.xalc.vpk) from=0.8u to=1u
+meas tran m_sr min v(xd.xalc.vrep) from=0.8u to=1u
+meas tran m_s9 min v(xd.xalc.vr9) from=0.8u to=1u
+meas tran m_sp min v(xd.xalc.pb) from=0.8u to=1u
+meas tran m_cs max v(xd.xalc.cs) from=0.8u to=1u
+meas tran m_cs2 max v(xd.xalc.cs2) from=0.8u to=1u
 let vds_source[0] = m_sd
 let vds_source[1] = m_sr
 let vds_source[2] = m_s9
@@ -145,6 +145,7 @@ while index < 3
     end
     alterparam idip=$&im_code
     reset
+    save xi xo xd.xbank_xi.plate0 xd.xbank_xi.plate1 xd.xbank_xi.plate2 xd.xbank_xi.plate3 xd.xbank_xi.plate4 xd.xbank_xo.plate0 xd.xbank_xo.plate1 xd.xbank_xo.plate2 xd.xbank_xo.plate3 xd.xbank_xo.plate4
     tran 62.5p 0.6u 0 62.5p
     meas tran xmax max v(xi) from=0.4u to=0.6u
     meas tran xmin min v(xi) from=0.4u to=0.6u
@@ -222,6 +223,7 @@ while index < 3
         let im_case = (im_a + im_b) / 2
         alterparam idip=$&im_case
         reset
+        save xi xo
         tran 62.5p 0.6u 0 62.5p
         meas tran xmax max v(xi) from=0.4u to=0.6u
         meas tran xmin min v(xi) from=0.4u to=0.6u

@@ -18,6 +18,7 @@ foreach code 0 31
     alterparam code$bit = $&level
   end
   reset
+  save vdd#branch clk ready
   tran 1n 2u 0 10n
   let idd_avg = 1
   let clk_high = -1

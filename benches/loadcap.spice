@@ -194,6 +194,7 @@ while (index < bisect_count) and (running_ok > 0)
     alterparam vforce = $&v_now
     alterparam vctrl0 = $&v_now
     reset
+    save xi xo
     tran 62.5p 0.6u 0 62.5p
     let xmax = 0
     let xmin = 1

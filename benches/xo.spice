@@ -180,6 +180,24 @@ else
   echo "xo: frequency offset $&freq_offset_ppm ppm from the motional current, $&pins_ppm ppm from XI - XO"
 end
 
+* Read the load that the motional branch sees from the fundamentals of
+* XI - XO and the motional current over the counted periods
+let c0_bench = 2p
+let w_run = 2 * pi * 79 / (tb - ta)
+let v_cos = vdiff * cos(w_run * time)
+let v_sin = vdiff * sin(w_run * time)
+let i_cos = imot * cos(w_run * time)
+let i_sin = imot * sin(w_run * time)
+meas tran vc_int integ v_cos from=$&ta to=$&tb
+meas tran vs_int integ v_sin from=$&ta to=$&tb
+meas tran ic_int integ i_cos from=$&ta to=$&tb
+meas tran is_int integ i_sin from=$&ta to=$&tb
+let i_norm = ic_int * ic_int + is_int * is_int
+let r_seen = -(vc_int * ic_int + vs_int * is_int) / i_norm
+let x_seen = -(vc_int * is_int - vs_int * ic_int) / i_norm
+let cl_seen_pf = 1e12 * (1 / (w_run * abs(x_seen)) - c0_bench)
+echo "xo: the motional branch sees $&r_seen ohm and $&x_seen ohm reactance, a running load of $&cl_seen_pf pF besides C0"
+
 * Read supply current and VCTRL
 meas tran idd avg vdd#branch from=8u to=10u
 meas tran vcmax max v(xd.vctrl) from=8u to=10u

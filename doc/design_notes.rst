@@ -309,8 +309,63 @@ been run (0.2315 x VDD on the schematic: ss_cold 260 mV and ff_hot drive
 213 to 218 uW; the same on the extracted block bench: set point up 4 to 8 %;
 0.208 x VDD extracted: ss_cold 228 mV and drive 200.1 uW), and none fits
 both rows, because the set point scales with VDD while the detector's
-deficit grows toward the hot, fast corner. The fix is a set point that does
-not scale with VDD, and both rows stay listed.
+deficit grows toward the hot, fast corner. At the time the fix looked like a
+set point that does not scale with VDD. The next note shows that the spread
+came from the way the loop current was read.
+
+**Loop current read before the loop settles.** Every balance search held
+VCTRL, started the detector's hold node VPK at 0.47 V and read the loop
+current into VCTRL over 0.4 to 0.6 us. The transconductor's NMOS mirror
+(8 by 16 um at about 0.1 uA) settles with a time constant near 0.8 us, and a
+detector start far from its level steers the pair hard at first, so the
+early current read the swing as too high. At ss_cold VPK settles near
+0.26 V, far below the start, and ``alc_balance`` read a set point of 188 mV
+where held runs of 2 to 4 us on the same extracted block settle at about
+299 mV. At ff_hot VPK settles near 0.52 V, close to the start, and the read
+was only a few mV low. This is why the loop seemed to regulate 228 mV at
+ss_cold while ``xo`` climbed past 252 mV, and why the spread between ss_cold
+and ff_hot looked too wide for a set point that scales with VDD. Each search
+(``alc_balance``, ``bisect``, and the ``xo`` search) now starts VPK at the
+replica's level from an operating point, where the pair is balanced, and
+reads the loop current over 0.8 to 1 us. On the extracted block at ss_cold,
+tt and ff_hot the held runs settle at 299, 349 and 381 mV, and the new read
+gives 295, 346 and 379 mV.
+
+With the true spread the ladder had room to come down, and VRG - VB moved
+from 0.208 to 0.200 x VDD (R1 445 um, R2 81.4 um, R3 118.6 um), which keeps
+AMP_OK's share of the set point. ``dipole`` on the extracted core, run one
+corner at a time with ``signoff sim`` on this change, gives these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ladder
+     - ss_cold swing
+     - ff_hot swing
+     - ff_hot drive
+   * - 0.208 x VDD
+     - 299.6 to 307.8 mV
+     - 369.2 to 385.3 mV
+     - 190.2 uW
+   * - 0.200 x VDD
+     - 289.3 to 296.6 mV
+     - 358.4 to 374.0 mV
+     - 180.1 uW
+
+The amp_low, drive and alc_setpoint rows are met at every corner, and the
+second ladder leaves about 16 % over the low swing limit and 10 % under the
+drive limit.
+
+**Sink headroom.** At ss_hot the detector sink MSD and the AMP_OK replica's
+sink MS9 (2 by 8 um at 2.3 uA) sat 5 to 16 mV above their Vdsat of 0.28 V,
+because W/L 0.25 put them in strong inversion, and raising VB would take the
+headroom from the tails at 1.08 V. The diode MB and the three sinks are now
+16 by 8 um in four fingers, which brings Vdsat to 0.16 V at ss_hot and
+0.10 V at ss_cold. MSP, which feeds PB, first took the same size, but at its
+0.7 V drain it carried 1.14 times the diode's current and left the tail MPT
+only 38 mV above Vdsat at ss_hot, so it is 14 by 8 um. With both changes
+``dipole`` reads a least headroom of 98 mV at ss_cold (MS9) and 63 mV at
+ss_hot (MPT), on the extracted core, and source_headroom is met.
 
 **Mismatch at ff_hot.** ``make balance-mismatch`` ran ``balance`` at ff_hot
 with ten mismatch samples, on the schematic after the loop repairs and before

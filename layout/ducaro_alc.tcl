@@ -76,9 +76,9 @@ lappend rows [list \
 set chains {
   {RL rppd 615 4 VDD CLD}
   {RCL rppd 102.5 1 CLS VSS}
-  {R1 rhigh 436.8 3 VLT VRG}
-  {R2 rhigh 84.7 1 VRG VR9G}
-  {R3 rhigh 123.5 1 VR9G VB}
+  {R1 rhigh 445 3 VLT VRG}
+  {R2 rhigh 81.4 1 VRG VR9G}
+  {R3 rhigh 118.6 1 VR9G VB}
   {R4 rhigh 355 2 VB VSS}
   {RD rhigh 36.8 1 VB DG}
   {RF rhigh 184 1 VPK VPKF}

@@ -49,17 +49,17 @@ C {lab_pin.sym} 420 -170 0 1 {name=l23 lab=PB}
 C {lab_pin.sym} 420 -200 0 1 {name=l24 lab=VDD}
 T {tails get 1/8 and 1/2 of it in whole 4 um fingers,\nbecause Vth moves by 60 mV between 5 and 32 um widths.\nW/L 1 keeps the tail Vdsat near 0.1 V at ss_cold} 450 -160 0 0 0.2 0.2 {}
 T {Set point ladder} 790 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/rhigh.sym} 1300 -200 0 0 {name=R1 model=rhigh w=0.5e-6 l=436.8e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1300 -200 0 0 {name=R1 model=rhigh w=0.5e-6 l=445e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 1300 -230 0 0 {name=l25 lab=VLT}
 C {lab_pin.sym} 1300 -170 0 0 {name=l26 lab=VRG}
-C {sg13g2_pr/rhigh.sym} 1750 -200 0 0 {name=R2 model=rhigh w=0.5e-6 l=84.7e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1750 -200 0 0 {name=R2 model=rhigh w=0.5e-6 l=81.4e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 1750 -230 0 0 {name=l27 lab=VRG}
 C {lab_pin.sym} 1750 -170 0 0 {name=l28 lab=VR9G}
-T {VRG - VR9G = 0.085 VDD puts the\nAMP_OK rise near 80% to 85% of the set point} 1800 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2200 -200 0 0 {name=R3 model=rhigh w=0.5e-6 l=123.5e-6 b=0 m=1 body=VSS spiceprefix=X}
+T {VRG - VR9G = 0.081 VDD puts the\nAMP_OK rise near 80% to 85% of the set point} 1800 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2200 -200 0 0 {name=R3 model=rhigh w=0.5e-6 l=118.6e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 2200 -230 0 0 {name=l29 lab=VR9G}
 C {lab_pin.sym} 2200 -170 0 0 {name=l30 lab=VB}
-T {VRG - VB = 0.208 VDD. It counts the detector\ndeficit and the drawn DG load, about 350 mV at tt} 2250 -160 0 0 0.2 0.2 {}
+T {VRG - VB = 0.200 VDD. It counts the detector\ndeficit and the drawn DG load, about 335 mV at tt} 2250 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2650 -200 0 0 {name=R4 model=rhigh w=0.5e-6 l=355e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 2650 -230 0 0 {name=l31 lab=VB}
 C {lab_pin.sym} 2650 -170 0 0 {name=l32 lab=VSS}
