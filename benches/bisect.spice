@@ -30,6 +30,8 @@ alterparam vctrl0=0.45
 * Start VPK at the replica level and read the loop current after 0.8 us.
 * The transconductor's mirror settles over about a microsecond, and a start
 * far from balance biases the early loop current by tens of mV of swing.
+* Reset first, so that the operating point takes the bench's last alterparam.
+reset
 op
 let bisect_vpk = v(xd.xalc.vrep)
 alterparam vpk0=$&bisect_vpk

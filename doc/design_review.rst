@@ -23,10 +23,12 @@ Findings
        body effect, so a set point of 0.275 x VDD regulates 452 to 462 mV at
        ff_hot and fails amp_high and drive.
      - high
-     - The set point ladder counts the deficit. It was calibrated in the whole
-       circuit at tt to VRG - VB = 0.211 x VDD, which balances at 331 mV.
-     - ``dipole`` at every corner: 277 mV at ss_cold, 376 mV and 177 uW at
-       ff_hot, on the schematic.
+     - The set point ladder counts the deficit and the drawn detector's
+       input load, at VRG - VB = 0.200 x VDD. The balance searches start the
+       detector at the replica's level and read the loop current after the
+       transconductor settles.
+     - ``dipole`` at every corner, extracted core, and ``alc_balance`` on
+       the drawn loop alone (design notes, loop current read).
    * - DR-02
      - Tail current sources degenerate the inverter, and a four-high stack
        does not fit 1.08 V.
@@ -43,10 +45,11 @@ Findings
        ss_cold.
      - high
      - XI is AC-coupled into the follower. Follower and replica gates share
-       VB, now 0.4 x VDD so that the PMOS transconductor tails keep their
-       headroom as well.
+       VB at 0.355 x VDD so that the PMOS transconductor tails keep their
+       headroom, and the sinks are 16 by 8 um, near weak inversion.
      - Project row source_headroom (``dipole``, every corner): the least
-       Vds - Vdsat of the loop's sinks and tails at the balance swing.
+       Vds - Vdsat of the loop's sinks and tails at the balance swing, met
+       on the extracted core.
    * - DR-04
      - An off plate held at VDD follows the pin to 1.65 V and the off switch
        sees more than 1.5 V.
@@ -149,11 +152,11 @@ project. Each finding below names its fix and the bench or run that covers it.
      - high
      - cl_min and cl_max come from the dipole source at the balance swing
        with VCTRL at the Rm 50 and Rm 10 balance, codes 0 and 31. The bank
-       units shrank from 12.6 to 12.1 um to fit the running spread.
-     - ``loadcap`` at every corner. Checked against the running ``xo`` at
-       tt: the motional branch sees 8.00 pF there against the dipole read's
-       7.92 pF. The ``xo`` frequency figure itself reads about 23 ppm high
-       (``xo_frequency_read``).
+       units shrank from 12.6 to 11.9 um to fit the running spread.
+     - ``loadcap`` at every corner. ``xo`` counts the motional current's
+       crossings and prints the load that the motional branch sees, which
+       was checked against the dipole read at code 16 at tt and ff_hot
+       (design notes).
    * - DR-17
      - With EN low the macro drew 27 uA at tt and 106 uA at ff_hot, CLK
        rested high and AMP_OK floated.
@@ -196,8 +199,9 @@ project. Each finding below names its fix and the bench or run that covers it.
      - medium
      - vctrl0 is set with every vforce, the source ramps up over two whole
        periods, and each run starts XI at the XO average of the run before.
-     - ``dipole`` and ``bisect`` logs print the XI centre (design notes,
-       benches).
+     - ``dipole`` and ``bisect`` logs print the XI centre. It is within
+       2 mV of the ``xo`` run's at tt but 22 mV away at ff_hot and 86 mV at
+       ss_cold, so the 20 mV check is not met (pending ``dr21_xi_centre``).
    * - DR-22
      - The drive at ff_hot was 6 % of swing from its limit and the
        transconductor's 1 by 8 um mirror dominated mismatch.

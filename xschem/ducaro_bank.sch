@@ -54,7 +54,7 @@ C {sg13g2_pr/cap_cpara.sym} 2500 275 0 0 {name=CP0 model=cparasitic C=3f spicepr
 C {lab_pin.sym} 2500 245 0 0 {name=l31 lab=PLATE0}
 C {lab_pin.sym} 2500 305 0 0 {name=l32 lab=VSS}
 T {wire estimate, 3 fF per unit} 2520 265 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 200 0 0 {name=CU0_0 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 200 0 0 {name=CU0_0 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 170 0 0 {name=l33 lab=PIN}
 C {lab_pin.sym} 3000 230 0 0 {name=l34 lab=PLATE0}
 T {0.22 pF, a span that keeps the running load inside 6 to 12 pF at every corner} 3020 190 0 0 0.2 0.2 {}
@@ -96,20 +96,20 @@ C {sg13g2_pr/cap_cpara.sym} 2500 675 0 0 {name=CP1 model=cparasitic C=6f spicepr
 C {lab_pin.sym} 2500 645 0 0 {name=l63 lab=PLATE1}
 C {lab_pin.sym} 2500 705 0 0 {name=l64 lab=VSS}
 T {wire estimate, 3 fF per unit} 2520 665 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 600 0 0 {name=CU1_0 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 600 0 0 {name=CU1_0 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 570 0 0 {name=l65 lab=PIN}
 C {lab_pin.sym} 3000 630 0 0 {name=l66 lab=PLATE1}
-T {0.24 pF, one LSB after the off-state residue} 3020 590 0 0 0.2 0.2 {}
+T {0.23 pF, one LSB after the off-state residue} 3020 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2980 750 0 0 {name=MS1_0 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3000 720 0 1 {name=l67 lab=PLATE1}
 C {lab_pin.sym} 2960 750 0 0 {name=l68 lab=CODE[1]}
 C {lab_pin.sym} 3000 780 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 3000 750 0 1 {name=l70 lab=VSS}
 T {4 fingers, about 50 ohm for 2 units} 3040 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3450 600 0 0 {name=CU1_1 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3450 600 0 0 {name=CU1_1 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 3450 570 0 0 {name=l71 lab=PIN}
 C {lab_pin.sym} 3450 630 0 0 {name=l72 lab=PLATE1}
-T {0.24 pF, one LSB after the off-state residue} 3470 590 0 0 0.2 0.2 {}
+T {0.23 pF, one LSB after the off-state residue} 3470 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1000 0 0 {name=MPA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 970 0 1 {name=l77 lab=VDDC}
 C {lab_pin.sym} 80 1000 0 0 {name=l78 lab=CODE[2]}
@@ -138,28 +138,28 @@ C {sg13g2_pr/cap_cpara.sym} 2500 1075 0 0 {name=CP2 model=cparasitic C=12f spice
 C {lab_pin.sym} 2500 1045 0 0 {name=l99 lab=PLATE2}
 C {lab_pin.sym} 2500 1105 0 0 {name=l100 lab=VSS}
 T {wire estimate, 3 fF per unit} 2520 1065 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 1000 0 0 {name=CU2_0 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 1000 0 0 {name=CU2_0 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 970 0 0 {name=l101 lab=PIN}
 C {lab_pin.sym} 3000 1030 0 0 {name=l102 lab=PLATE2}
-T {0.24 pF, one LSB after the off-state residue} 3020 990 0 0 0.2 0.2 {}
+T {0.23 pF, one LSB after the off-state residue} 3020 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2980 1150 0 0 {name=MS2_0 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3000 1120 0 1 {name=l103 lab=PLATE2}
 C {lab_pin.sym} 2960 1150 0 0 {name=l104 lab=CODE[2]}
 C {lab_pin.sym} 3000 1180 0 1 {name=l105 lab=VSS}
 C {lab_pin.sym} 3000 1150 0 1 {name=l106 lab=VSS}
 T {8 fingers, about 25 ohm for 4 units} 3040 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3450 1000 0 0 {name=CU2_1 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3450 1000 0 0 {name=CU2_1 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 3450 970 0 0 {name=l107 lab=PIN}
 C {lab_pin.sym} 3450 1030 0 0 {name=l108 lab=PLATE2}
-T {0.24 pF, one LSB after the off-state residue} 3470 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3900 1000 0 0 {name=CU2_2 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 3470 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3900 1000 0 0 {name=CU2_2 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 3900 970 0 0 {name=l113 lab=PIN}
 C {lab_pin.sym} 3900 1030 0 0 {name=l114 lab=PLATE2}
-T {0.24 pF, one LSB after the off-state residue} 3920 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4350 1000 0 0 {name=CU2_3 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 3920 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4350 1000 0 0 {name=CU2_3 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 4350 970 0 0 {name=l119 lab=PIN}
 C {lab_pin.sym} 4350 1030 0 0 {name=l120 lab=PLATE2}
-T {0.24 pF, one LSB after the off-state residue} 4370 990 0 0 0.2 0.2 {}
+T {0.23 pF, one LSB after the off-state residue} 4370 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1400 0 0 {name=MPA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1370 0 1 {name=l125 lab=VDDC}
 C {lab_pin.sym} 80 1400 0 0 {name=l126 lab=CODE[3]}
@@ -184,44 +184,44 @@ C {sg13g2_pr/cap_cpara.sym} 2500 1475 0 0 {name=CP3 model=cparasitic C=24f spice
 C {lab_pin.sym} 2500 1445 0 0 {name=l145 lab=PLATE3}
 C {lab_pin.sym} 2500 1505 0 0 {name=l146 lab=VSS}
 T {wire estimate, 3 fF per unit} 2520 1465 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 1400 0 0 {name=CU3_0 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 1400 0 0 {name=CU3_0 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 1370 0 0 {name=l147 lab=PIN}
 C {lab_pin.sym} 3000 1430 0 0 {name=l148 lab=PLATE3}
-T {0.24 pF, one LSB after the off-state residue} 3020 1390 0 0 0.2 0.2 {}
+T {0.23 pF, one LSB after the off-state residue} 3020 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2980 1550 0 0 {name=MS3_0 l=0.13u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3000 1520 0 1 {name=l149 lab=PLATE3}
 C {lab_pin.sym} 2960 1550 0 0 {name=l150 lab=CODE[3]}
 C {lab_pin.sym} 3000 1580 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 3000 1550 0 1 {name=l152 lab=VSS}
 T {16 fingers, about 12.5 ohm for 8 units} 3040 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3450 1400 0 0 {name=CU3_1 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3450 1400 0 0 {name=CU3_1 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 3450 1370 0 0 {name=l153 lab=PIN}
 C {lab_pin.sym} 3450 1430 0 0 {name=l154 lab=PLATE3}
-T {0.24 pF, one LSB after the off-state residue} 3470 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3900 1400 0 0 {name=CU3_2 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 3470 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3900 1400 0 0 {name=CU3_2 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 3900 1370 0 0 {name=l159 lab=PIN}
 C {lab_pin.sym} 3900 1430 0 0 {name=l160 lab=PLATE3}
-T {0.24 pF, one LSB after the off-state residue} 3920 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4350 1400 0 0 {name=CU3_3 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 3920 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4350 1400 0 0 {name=CU3_3 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 4350 1370 0 0 {name=l165 lab=PIN}
 C {lab_pin.sym} 4350 1430 0 0 {name=l166 lab=PLATE3}
-T {0.24 pF, one LSB after the off-state residue} 4370 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4800 1400 0 0 {name=CU3_4 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 4370 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4800 1400 0 0 {name=CU3_4 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 4800 1370 0 0 {name=l171 lab=PIN}
 C {lab_pin.sym} 4800 1430 0 0 {name=l172 lab=PLATE3}
-T {0.24 pF, one LSB after the off-state residue} 4820 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5250 1400 0 0 {name=CU3_5 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 4820 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5250 1400 0 0 {name=CU3_5 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 5250 1370 0 0 {name=l177 lab=PIN}
 C {lab_pin.sym} 5250 1430 0 0 {name=l178 lab=PLATE3}
-T {0.24 pF, one LSB after the off-state residue} 5270 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5700 1400 0 0 {name=CU3_6 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 5270 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5700 1400 0 0 {name=CU3_6 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 5700 1370 0 0 {name=l183 lab=PIN}
 C {lab_pin.sym} 5700 1430 0 0 {name=l184 lab=PLATE3}
-T {0.24 pF, one LSB after the off-state residue} 5720 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6150 1400 0 0 {name=CU3_7 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 5720 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6150 1400 0 0 {name=CU3_7 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 6150 1370 0 0 {name=l189 lab=PIN}
 C {lab_pin.sym} 6150 1430 0 0 {name=l190 lab=PLATE3}
-T {0.24 pF, one LSB after the off-state residue} 6170 1390 0 0 0.2 0.2 {}
+T {0.23 pF, one LSB after the off-state residue} 6170 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1800 0 0 {name=MPA4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1770 0 1 {name=l195 lab=VDDC}
 C {lab_pin.sym} 80 1800 0 0 {name=l196 lab=CODE[4]}
@@ -246,76 +246,76 @@ C {sg13g2_pr/cap_cpara.sym} 2500 1875 0 0 {name=CP4 model=cparasitic C=48f spice
 C {lab_pin.sym} 2500 1845 0 0 {name=l215 lab=PLATE4}
 C {lab_pin.sym} 2500 1905 0 0 {name=l216 lab=VSS}
 T {wire estimate, 3 fF per unit} 2520 1865 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 1800 0 0 {name=CU4_0 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 1800 0 0 {name=CU4_0 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 1770 0 0 {name=l217 lab=PIN}
 C {lab_pin.sym} 3000 1830 0 0 {name=l218 lab=PLATE4}
-T {0.24 pF, one LSB after the off-state residue} 3020 1790 0 0 0.2 0.2 {}
+T {0.23 pF, one LSB after the off-state residue} 3020 1790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2980 1950 0 0 {name=MS4_0 l=0.13u w=96u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3000 1920 0 1 {name=l219 lab=PLATE4}
 C {lab_pin.sym} 2960 1950 0 0 {name=l220 lab=CODE[4]}
 C {lab_pin.sym} 3000 1980 0 1 {name=l221 lab=VSS}
 C {lab_pin.sym} 3000 1950 0 1 {name=l222 lab=VSS}
 T {32 fingers, about 6.25 ohm for 16 units} 3040 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3450 1800 0 0 {name=CU4_1 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3450 1800 0 0 {name=CU4_1 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 3450 1770 0 0 {name=l223 lab=PIN}
 C {lab_pin.sym} 3450 1830 0 0 {name=l224 lab=PLATE4}
-T {0.24 pF, one LSB after the off-state residue} 3470 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3900 1800 0 0 {name=CU4_2 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 3470 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3900 1800 0 0 {name=CU4_2 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 3900 1770 0 0 {name=l229 lab=PIN}
 C {lab_pin.sym} 3900 1830 0 0 {name=l230 lab=PLATE4}
-T {0.24 pF, one LSB after the off-state residue} 3920 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4350 1800 0 0 {name=CU4_3 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 3920 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4350 1800 0 0 {name=CU4_3 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 4350 1770 0 0 {name=l235 lab=PIN}
 C {lab_pin.sym} 4350 1830 0 0 {name=l236 lab=PLATE4}
-T {0.24 pF, one LSB after the off-state residue} 4370 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4800 1800 0 0 {name=CU4_4 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 4370 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4800 1800 0 0 {name=CU4_4 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 4800 1770 0 0 {name=l241 lab=PIN}
 C {lab_pin.sym} 4800 1830 0 0 {name=l242 lab=PLATE4}
-T {0.24 pF, one LSB after the off-state residue} 4820 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5250 1800 0 0 {name=CU4_5 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 4820 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5250 1800 0 0 {name=CU4_5 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 5250 1770 0 0 {name=l247 lab=PIN}
 C {lab_pin.sym} 5250 1830 0 0 {name=l248 lab=PLATE4}
-T {0.24 pF, one LSB after the off-state residue} 5270 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5700 1800 0 0 {name=CU4_6 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 5270 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5700 1800 0 0 {name=CU4_6 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 5700 1770 0 0 {name=l253 lab=PIN}
 C {lab_pin.sym} 5700 1830 0 0 {name=l254 lab=PLATE4}
-T {0.24 pF, one LSB after the off-state residue} 5720 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6150 1800 0 0 {name=CU4_7 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 5720 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6150 1800 0 0 {name=CU4_7 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 6150 1770 0 0 {name=l259 lab=PIN}
 C {lab_pin.sym} 6150 1830 0 0 {name=l260 lab=PLATE4}
-T {0.24 pF, one LSB after the off-state residue} 6170 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 2200 0 0 {name=CU4_8 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 6170 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 2200 0 0 {name=CU4_8 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 2170 0 0 {name=l265 lab=PIN}
 C {lab_pin.sym} 3000 2230 0 0 {name=l266 lab=PLATE4}
-T {0.24 pF, one LSB after the off-state residue} 3020 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3450 2200 0 0 {name=CU4_9 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 3020 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3450 2200 0 0 {name=CU4_9 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 3450 2170 0 0 {name=l271 lab=PIN}
 C {lab_pin.sym} 3450 2230 0 0 {name=l272 lab=PLATE4}
-T {0.24 pF, one LSB after the off-state residue} 3470 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3900 2200 0 0 {name=CU4_10 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 3470 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3900 2200 0 0 {name=CU4_10 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 3900 2170 0 0 {name=l277 lab=PIN}
 C {lab_pin.sym} 3900 2230 0 0 {name=l278 lab=PLATE4}
-T {0.24 pF, one LSB after the off-state residue} 3920 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4350 2200 0 0 {name=CU4_11 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 3920 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4350 2200 0 0 {name=CU4_11 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 4350 2170 0 0 {name=l283 lab=PIN}
 C {lab_pin.sym} 4350 2230 0 0 {name=l284 lab=PLATE4}
-T {0.24 pF, one LSB after the off-state residue} 4370 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4800 2200 0 0 {name=CU4_12 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 4370 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4800 2200 0 0 {name=CU4_12 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 4800 2170 0 0 {name=l289 lab=PIN}
 C {lab_pin.sym} 4800 2230 0 0 {name=l290 lab=PLATE4}
-T {0.24 pF, one LSB after the off-state residue} 4820 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5250 2200 0 0 {name=CU4_13 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 4820 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5250 2200 0 0 {name=CU4_13 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 5250 2170 0 0 {name=l295 lab=PIN}
 C {lab_pin.sym} 5250 2230 0 0 {name=l296 lab=PLATE4}
-T {0.24 pF, one LSB after the off-state residue} 5270 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5700 2200 0 0 {name=CU4_14 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 5270 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5700 2200 0 0 {name=CU4_14 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 5700 2170 0 0 {name=l301 lab=PIN}
 C {lab_pin.sym} 5700 2230 0 0 {name=l302 lab=PLATE4}
-T {0.24 pF, one LSB after the off-state residue} 5720 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6150 2200 0 0 {name=CU4_15 model=cap_cmim w=12.1u l=12.1u m=1 spiceprefix=X}
+T {0.23 pF, one LSB after the off-state residue} 5720 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6150 2200 0 0 {name=CU4_15 model=cap_cmim w=11.9u l=11.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 6150 2170 0 0 {name=l307 lab=PIN}
 C {lab_pin.sym} 6150 2230 0 0 {name=l308 lab=PLATE4}
-T {0.24 pF, one LSB after the off-state residue} 6170 2190 0 0 0.2 0.2 {}
+T {0.23 pF, one LSB after the off-state residue} 6170 2190 0 0 0.2 0.2 {}
 T {Enable} 0 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -850 0 0 {name=MENP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -880 0 1 {name=l400 lab=VDD}
