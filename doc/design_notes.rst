@@ -356,6 +356,55 @@ The amp_low, drive and alc_setpoint rows are met at every corner, and the
 second ladder leaves about 16 % over the low swing limit and 10 % under the
 drive limit.
 
+The first runs of ``loadcap`` with the new start read its running load at a
+swing about 12 % too high, because the bench had switched EN low for its
+32-code read and its ``alterparam`` back to EN high takes effect only at the
+next ``reset``. The bisection's operating point therefore saw EN low and
+started VPK at 36 mV. ``bisect`` now resets before its operating point.
+
+**Bank span for the running spread.** With the searches' new start, the
+running load at code 31 read 12.06 pF at the ff_wcs_cold crossing and code 0
+read 6.09 pF at ss_bcs_hot, a spread of 5.96 pF inside a 6 pF window. Those
+two figures came from the ``loadcap`` runs that still had the EN-low start
+above, but they showed that the span left no room. The bank unit shrank from
+12.1 to 11.9 um, which takes about 3 % off every step and the trim range.
+Single ``loadcap`` runs with ``signoff sim`` on the extracted core (commit
+58a2602) give the following running figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CL code 0 (pF)
+     - CL code 31 (pF)
+   * - tt
+     - 6.96
+     - 10.54
+   * - ff_cold
+     - 6.23
+     - 9.77
+   * - ff_hot
+     - 8.14
+     - 11.65
+   * - ss_bcs_hot
+     - 6.28
+     - 9.37
+   * - ff_wcs_cold
+     - 7.73
+     - 11.81
+   * - ff_wcs_hot
+     - 7.80
+     - 11.53
+   * - ss_cold_hv
+     - 7.72
+     - 11.68
+   * - ss_bcs_cold
+     - 6.26
+     - 9.34
+
+``loadcap`` was not rerun at the ff_hot_lv crossing, and ``balance`` was not
+rerun at any crossing after the bank unit changed (``crossings_rerun``).
+
 **Sink headroom.** At ss_hot the detector sink MSD and the AMP_OK replica's
 sink MS9 (2 by 8 um at 2.3 uA) sat 5 to 16 mV above their Vdsat of 0.28 V,
 because W/L 0.25 put them in strong inversion, and raising VB would take the
@@ -363,9 +412,10 @@ headroom from the tails at 1.08 V. The diode MB and the three sinks are now
 16 by 8 um in four fingers, which brings Vdsat to 0.16 V at ss_hot and
 0.10 V at ss_cold. MSP, which feeds PB, first took the same size, but at its
 0.7 V drain it carried 1.14 times the diode's current and left the tail MPT
-only 38 mV above Vdsat at ss_hot, so it is 14 by 8 um. With both changes
-``dipole`` reads a least headroom of 98 mV at ss_cold (MS9) and 63 mV at
-ss_hot (MPT), on the extracted core, and source_headroom is met.
+only 38 mV above Vdsat at ss_hot, so it is 14 by 8 um. In the ``.ci/run``
+of commit 58a2602 ``dipole`` reads a least headroom of 99.0 mV at ss_cold
+(MS9) and 71.3 mV at ss_hot (MPT), on the extracted core, and
+source_headroom is met at every corner.
 
 **Mismatch at ff_hot.** ``make balance-mismatch`` ran ``balance`` at ff_hot
 with ten mismatch samples, on the schematic after the loop repairs and before
@@ -461,6 +511,60 @@ at 319 to 326 mV. At 70 us the swing is 336 mV and the drive 114 uW, both
 still rising and within the 450 mV and 200 uW limits. The run has not yet
 reached the balance, the overshoot past it or the settled swing, so it stays
 listed as ``dr18_windup_run``.
+
+The run finished on commit 5a17e49, after the loop's sinks were widened and
+the searches' start was corrected and before the ladder came down to
+0.200 x VDD and the bank unit to 11.9 um. Its ``xo`` search found the balance
+at 384.0 mV, 2.338 mA and VCTRL 0.443 V, a drive of 136.6 uW. Started wound
+up with VCTRL at 0.737 V and VF at its clamp of 0.535 V, the run gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Swing
+     - VCTRL
+     - VF
+     - Drive
+     - AMP_OK
+   * - 30 us
+     - 276.7 mV
+     - 0.680 V
+     - 0.533 V
+     - 81.7 uW
+     - low
+   * - 60 us
+     - 322.4 mV
+     - 0.615 V
+     - 0.532 V
+     - 105.8 uW
+     - high
+   * - 90 us
+     - 351.1 mV
+     - 0.567 V
+     - 0.527 V
+     - 122.1 uW
+     - high
+   * - 120 us
+     - 368.4 mV
+     - 0.535 V
+     - 0.522 V
+     - 132.1 uW
+     - high
+   * - 150 us
+     - 378.3 mV
+     - 0.512 V
+     - 0.514 V
+     - 137.7 uW
+     - high
+
+The swing rises from below at every step and never passes the balance. Its
+peak over the run is the last reading, 378.3 mV and 137.7 uW at 150 us,
+1.5 % under the balance and far inside the 450 mV and 200 uW limits. VF
+leaves the clamp after about 100 us and VCTRL comes down toward its balance
+at about 5 mV every 5 us, so the clamp trades the overshoot for a slow final
+approach. The start from rest and its time to 90 % are left to the model
+(``dr18_start_from_rest``).
 
 Whole circuit
 -------------
@@ -579,6 +683,23 @@ The XI centre in the dipole's balance runs still differs from the ``xo``
 run's by more than 20 mV at tt (about 0.41 V against 0.48 V), because XI has
 not settled in 0.6 us. This stays listed as ``dr21_xi_centre``.
 
+Hand runs of the ss_cold search deck for 6 and 8 us show why the XO average
+is a poor start there. When the swing starts, the amplifier's bias nodes
+(XF, GN, GP and VDDI) move from the operating point to their running point
+and ring with a period of about 2.7 us, so XO's average in a short run sits
+in the first dip, near 0.28 V, while it settles near 0.52 V. Copying it into
+the next run's XI start walked XI down from run to run. XI itself settles
+with a time constant of about 9 us at ss_cold and 6 us at tt. On the design
+before the sinks and the ladder changed, a search that runs once for 4 us
+near the balance, holds those bias nodes at their settled averages in the
+following operating points and starts XI at XO's settled average centred XI
+within 3 mV of its settled value at every corner, at about 40 % more
+``dipole`` run time. It is kept on the branch ``xi-centre`` and is not part of
+this design, because it was not rerun after the searches' new VPK start.
+With the 1 us searches of this design the XI centre of ``dipole`` is within
+2 mV of ``xo``'s at tt, 22 mV away at ff_hot and 86 mV away at ss_cold, so
+``dr21_xi_centre`` stays listed.
+
 **Running load capacitance.** ``loadcap`` now reads cl_min and cl_max from
 the dipole source at the balance swing of codes 0 and 31, with VCTRL where
 Rd, with C0 put back across it, is -50 and -10 ohm, and C0 removed for the
@@ -639,6 +760,19 @@ In ngspice a ``reset`` drops the save list given before it, so every run of
 the bench after the first ``reset`` had kept all nodes. The bench now gives
 its save list after each ``reset``, and each run keeps only the nodes that
 it reads.
+
+``xo`` now also prints the load that the motional branch sees, from the
+fundamentals of XI - XO and of the motional current over the counted
+periods, less C0. Single-corner ``signoff sim`` runs of the benches of
+commit 58a2602 (extracted core, code 16) give 8.14 pF at tt and 8.63 pF at
+ff_hot. A copy of ``loadcap`` that runs its running read at code 16 gives
+8.42 pF at tt and 8.85 pF at ff_hot at its Rm 50 balance, so the dipole
+read is about 0.25 pF above the running circuit at both corners, where the
+first cut's check had agreed within 0.08 pF. The cause is not found. The
+XI centre differs between the dipole runs and ``xo`` (``dr21_xi_centre``),
+and it moves the amplifier's bias. If the running circuit sits that far
+below ``loadcap`` at code 0, ff_cold's 6.23 pF would be near 6.0 pF, so this
+is listed as ``dr16_running_check``.
 
 **Running read at ff_hot.** The ``.ci/run`` of commit 6deb7b8 failed every
 ``loadcap`` row at ff_hot. The straight-line step from the Rm 50 balance to

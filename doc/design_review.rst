@@ -173,11 +173,10 @@ project. Each finding below names its fix and the bench or run that covers it.
      - The filter node is clamped by a replica of the amplifier's input
        device, a little above the highest balance current.
      - ``make windup`` (ff_hot, code 16, started wound up at 0.6 of
-       balance, extracted core), recorded in the design notes. Up to 70 us
-       the swing rises from below to 336 mV (114 uW) against a balance of
-       396 mV (145 uW), with VF held at the clamp. The overshoot and the
-       settled swing are not reached yet. The model's start from rest is not
-       built yet.
+       balance, extracted core, commit 5a17e49), recorded in the design
+       notes. Over 150 us the swing rises from below to 378.3 mV
+       (137.7 uW) against a balance of 384.0 mV and never overshoots. The
+       model's start from rest is not built yet.
    * - DR-19
      - AMP_OK never rose in the whole circuit, because its threshold sat
        within 5 % of the regulated swing with no hysteresis.
@@ -206,9 +205,11 @@ project. Each finding below names its fix and the bench or run that covers it.
      - The drive at ff_hot was 6 % of swing from its limit and the
        transconductor's 1 by 8 um mirror dominated mismatch.
      - medium
-     - The mirror is 8 by 16 um, the sinks 2 by 8 um and the pair 8 um wide.
+     - The mirror is 8 by 16 um, the sinks 16 by 8 um and the pair 8 um
+       wide.
      - ``make balance-mismatch`` (ten samples at ff_hot), recorded in the
-       design notes.
+       design notes. It ran on the schematic before the core was drawn and
+       is not rerun on this design (``balance_mismatch_rerun``).
    * - DR-23
      - ``held`` cannot see a slow envelope limit cycle, and RZ moves the PI
        zero from 1.5 to 3.5 kHz over the corners.

@@ -46,7 +46,7 @@ are not met yet, the model and the logic stand in `signoff/pending`.
 
 ## Results
 
-The table's figures come from the `.ci/run` of commit aa5d9b9 on a fresh
+The table's figures come from the `.ci/run` of commit 58a2602 on a fresh
 clone, on the extracted netlists of `ducaro_amp` and `ducaro_alc` and the
 schematics of the other blocks, worst over the five corners (tt, ss_cold,
 ss_hot, ff_cold, ff_hot) unless a row names fewer. The rows marked open
@@ -55,34 +55,41 @@ model yet.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| Small-signal Rneg, code 31 | at most -150 ohm | -195.9 ohm | ss_hot | `negres` | extracted |
-| Regulated swing at XI, lowest | at least 250 mV | 228 mV, open | ss_cold | `dipole` | extracted |
-| Regulated swing at XI, highest | at most 450 mV | 396 mV | ff_hot | `dipole` | extracted |
-| Drive level | at most 200 uW | 200.1 uW, open | ff_hot | `dipole` | extracted |
-| Load capacitance, code 0 (running) | at least 6 pF | 6.24 pF | ff_cold | `loadcap` | extracted |
-| Load capacitance, code 31 (running) | at most 12 pF | 11.82 pF | ff_hot | `loadcap` | extracted |
-| Largest code step | at most 0.25 pF | 0.137 pF | ss_hot | `loadcap` | extracted |
+| Small-signal Rneg, code 31 | at most -150 ohm | -198.4 ohm | ss_hot | `negres` | extracted |
+| Regulated swing at XI, lowest | at least 250 mV | 291.2 mV | ss_cold | `dipole` | extracted |
+| Regulated swing at XI, highest | at most 450 mV | 378.9 mV | ff_cold | `dipole` | extracted |
+| Drive level | at most 200 uW | 173.6 uW | ff_hot | `dipole` | extracted |
+| Load capacitance, code 0 (running) | at least 6 pF | 6.23 pF | ff_cold | `loadcap` | extracted |
+| Load capacitance, code 31 (running) | at most 12 pF | 11.65 pF | ff_hot | `loadcap` | extracted |
+| Largest code step | at most 0.25 pF | 0.133 pF | ss_hot | `loadcap` | extracted |
 | AMP_OK over the last 2 us | at least 90 % of VDD | 99.99 % | every corner | `xo` | extracted |
-| Supply current with EN low | at most 1 uA at tt | 0.007 uA (0.67 uA at ff_hot) | tt | `idle` | extracted |
-| Loop source headroom | at least 50 mV | 4.6 mV, open | ss_hot | `dipole` | extracted |
-| Amplifier alone, Rneg | at most -150 ohm | -208 ohm | ss_hot | `amp_negres` | extracted |
-| Loop alone, set point | 250 to 450 mV | 231 mV, open | ss_cold | `alc_balance` | extracted |
+| Supply current with EN low | at most 1 uA at tt | 0.012 uA (0.85 uA at ff_hot) | tt | `idle` | extracted |
+| Loop source headroom | at least 50 mV | 71.3 mV | ss_hot | `dipole` | extracted |
+| Amplifier alone, Rneg | at most -150 ohm | -207.9 ohm | ss_hot | `amp_negres` | extracted |
+| Loop alone, set point | 250 to 450 mV | 289.3 to 370.0 mV | ss_cold, ff_cold | `alc_balance` | extracted |
 | Loop phase margin, trim residue, model agreement | | not built | | `model` | model |
 | Logic bench, reset test, flow | | not built | | `logic`, `flow` | |
 
-The running load capacitance is read with the dipole source. At tt the
-impedance that the motional branch sees in the whole-circuit `xo` run gives
-8.00 pF against the dipole read's 7.92 pF at the same code and VCTRL (hand
-runs of the commit 4af1159 decks, extracted core). The `xo` frequency figure
-at tt reads about 23 ppm high, because it counts the zero crossings of
-XI - XO while XI still settles (`xo_frequency_read`).
+The balance searches start the detector at the replica's level and read the
+loop current after 0.8 us, because the loop's mirror settles over about a
+microsecond. Before that change the searches read the swing tens of mV low
+at the slow corners (`doc/design_notes.rst`, loop current read).
 
-Schematic and extracted core side by side, from single-corner `signoff sim`
-runs of commit 4af1159, whose `negres`, `dipole` and `xo` decks and circuits
-aa5d9b9 keeps unchanged. `negres` is at code 31, `dipole`
-gives the regulated swing over codes 0, 16 and 31 and Rm 10 to 50 ohm, and
-`xo` the swing at XI after 10 us of the whole circuit on the crystal, which
-is still settling (`xo_settling`).
+The running load capacitance is read with the dipole source. `xo` prints
+the load that the motional branch sees over its last 2 us: 8.14 pF at tt
+and 8.63 pF at ff_hot, code 16, in single-corner `signoff sim` runs of
+commit 58a2602's benches. The dipole read of the same code and corners is
+8.42 pF and 8.85 pF, about 0.25 pF higher, and the cause is not found yet (`dr16_running_check`). `xo` counts the motional current's zero crossings for its
+frequency figure.
+
+The table below puts schematic and extracted figures side by side, from
+single-corner `signoff sim` runs of commit 4af1159. The loop's sinks, its
+set-point ladder, the searches' start and the bank unit have changed since,
+so the table shows the spread between schematic and drawn core, not this
+design's figures (`readme_side_by_side` in `signoff/pending`). `negres` is
+at code 31, `dipole` gives the regulated swing over codes 0, 16 and 31 and
+Rm 10 to 50 ohm, and `xo` the swing at XI after 10 us of the whole circuit
+on the crystal.
 
 | Corner | `negres` schematic | `negres` extracted | `dipole` schematic | `dipole` extracted | `xo` schematic | `xo` extracted |
 |---|---|---|---|---|---|---|
@@ -92,12 +99,11 @@ is still settling (`xo_settling`).
 | ff_cold | -384.1 ohm | -395.9 ohm | 338 to 358 mV | 370 to 390 mV | 352 mV | 381 mV |
 | ff_hot | -272.2 ohm | -273.8 ohm | 353 to 369 mV | 380 to 396 mV | 360 mV | 382 mV |
 
-The drawn loop regulates 4 % to 9 % higher than its schematic, because the
-wiring on the detector's input divides the signal that it sees, which raises
-the set point. The drive at ff_hot is
-175.5 uW on the schematic and 200.1 uW extracted. `doc/design_notes.rst`
-records the runs outside CI (crossings, mismatch at ff_hot, the ladder
-attempts, the wound-up start).
+At commit 4af1159 the drawn loop regulated 4 % to 9 % higher than its
+schematic, because the wiring on the detector's input divides the signal
+that it sees, which raises the set point. `doc/design_notes.rst` records
+the runs outside CI (crossings, mismatch at ff_hot, the ladder attempts,
+the wound-up start).
 
 `doc/xo_tt.png` shows XI, XO and CLK for the last 50 ns of the 10 us
 whole-circuit run at tt. `make sim` remakes it (in `build/`) with
