@@ -763,11 +763,12 @@ it reads.
 
 ``xo`` now also prints the load that the motional branch sees, from the
 fundamentals of XI - XO and of the motional current over the counted
-periods, less C0. Single-corner ``signoff sim`` runs of the benches of
-commit 58a2602 (extracted core, code 16) give 8.14 pF at tt and 8.63 pF at
-ff_hot. A copy of ``loadcap`` that runs its running read at code 16 gives
-8.42 pF at tt and 8.85 pF at ff_hot at its Rm 50 balance, so the dipole
-read is about 0.25 pF above the running circuit at both corners, where the
+periods, less C0. In the ``.ci/run`` of commit 58a2602 (extracted core,
+code 16) it gives 8.09 pF at tt and 8.58 pF at ff_hot. A copy of
+``loadcap`` that makes its running read at code 16, run with ``signoff sim``
+on the same benches, reads a reactance of -472.8 ohm at tt and -449.5 ohm
+at ff_hot at its Rm 50 balance, which is 8.42 and 8.85 pF, so the dipole
+read is about 0.3 pF above the running circuit at both corners, where the
 first cut's check had agreed within 0.08 pF. The cause is not found. The
 XI centre differs between the dipole runs and ``xo`` (``dr21_xi_centre``),
 and it moves the amplifier's bias. If the running circuit sits that far

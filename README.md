@@ -76,10 +76,12 @@ microsecond. Before that change the searches read the swing tens of mV low
 at the slow corners (`doc/design_notes.rst`, loop current read).
 
 The running load capacitance is read with the dipole source. `xo` prints
-the load that the motional branch sees over its last 2 us: 8.14 pF at tt
-and 8.63 pF at ff_hot, code 16, in single-corner `signoff sim` runs of
-commit 58a2602's benches. The dipole read of the same code and corners is
-8.42 pF and 8.85 pF, about 0.25 pF higher, and the cause is not found yet (`dr16_running_check`). `xo` counts the motional current's zero crossings for its
+the load that the motional branch sees over its last 2 us, at code 16: in
+the CI run of 58a2602 it is 8.09 pF at tt and 8.58 pF at ff_hot. A copy of
+`loadcap` that makes its running read at code 16 (single-corner `signoff
+sim` runs of the same benches) has a reactance at its Rm 50 balance that
+gives 8.42 pF and 8.85 pF, about 0.3 pF higher, and the cause is not found
+yet (`dr16_running_check`). `xo` counts the motional current's zero crossings for its
 frequency figure.
 
 The table below puts schematic and extracted figures side by side, from
