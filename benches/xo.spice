@@ -198,6 +198,16 @@ let x_seen = -(vc_int * is_int - vs_int * ic_int) / i_norm
 let cl_seen_pf = 1e12 * (1 / (w_run * abs(x_seen)) - c0_bench)
 echo "xo: the motional branch sees $&r_seen ohm and $&x_seen ohm reactance, a running load of $&cl_seen_pf pF besides C0"
 
+* Take C0 away to give the pins' own Rd and Xd. loadcap reads Xd at the
+* Rd that balances Rm, and Xd grows with |Rd|, so a run whose swing still
+* moves compares with loadcap at its own Rd.
+let g_seen = r_seen / (r_seen * r_seen + x_seen * x_seen)
+let b_pins = -x_seen / (r_seen * r_seen + x_seen * x_seen) - w_run * c0_bench
+let rd_pins = g_seen / (g_seen * g_seen + b_pins * b_pins)
+let xd_pins = -b_pins / (g_seen * g_seen + b_pins * b_pins)
+let cl_pins_pf = 1e12 * load_cap(xd_pins, w_run)
+echo "xo: without C0 the pins present Rd $&rd_pins ohm and Xd $&xd_pins ohm, a load of $&cl_pins_pf pF"
+
 * Read supply current and VCTRL
 meas tran idd avg vdd#branch from=8u to=10u
 meas tran vcmax max v(xd.vctrl) from=8u to=10u

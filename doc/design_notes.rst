@@ -146,7 +146,10 @@ and -298 ohm at tt. A weaker clamp pull-up (320 to 240 kohm) and a larger
 replica degeneration (53 to 93 kohm) moved ss_hot only to -195 ohm, because
 VCTRL's top is now set by the transconductor's output range, so the clamp was
 kept as designed. ss_hot stays short of the -200 ohm goal on the schematic,
-and is listed as ``negres_schematic_goal``.
+and is listed as ``negres_schematic_goal``. With the loop's 16 by 8 um
+sinks and the 0.200 x VDD ladder, ``signoff sim negres --schematic`` reads
+-199.3 ohm at ss_hot, and the ``.ci/run`` of commit 58a2602 -198.4 ohm on
+the extracted core.
 
 **Coupling gates on the bottom plate.** The MIMs that couple XI into GP and GN
 had the gates on their bottom plate, whose parasitic to the substrate loads
@@ -402,8 +405,8 @@ Single ``loadcap`` runs with ``signoff sim`` on the extracted core (commit
      - 6.26
      - 9.34
 
-``loadcap`` was not rerun at the ff_hot_lv crossing, and ``balance`` was not
-rerun at any crossing after the bank unit changed (``crossings_rerun``).
+The crossings section gives ``loadcap`` at ff_hot_lv and the other
+benches at every crossing on this design.
 
 **Sink headroom.** At ss_hot the detector sink MSD and the AMP_OK replica's
 sink MS9 (2 by 8 um at 2.3 uA) sat 5 to 16 mV above their Vdsat of 0.28 V,
@@ -417,12 +420,24 @@ of commit 58a2602 ``dipole`` reads a least headroom of 99.0 mV at ss_cold
 (MS9) and 71.3 mV at ss_hot (MPT), on the extracted core, and
 source_headroom is met at every corner.
 
-**Mismatch at ff_hot.** ``make balance-mismatch`` ran ``balance`` at ff_hot
-with ten mismatch samples, on the schematic after the loop repairs and before
-the core was drawn. Eight samples regulated 400.9 to 415.2 mV at codes 0 and
+**Mismatch at ff_hot.** ``make balance-mismatch`` first ran ``balance`` at
+ff_hot with ten mismatch samples on the schematic, after the loop repairs and
+before the core was drawn. Eight samples regulated 400.9 to 415.2 mV at codes 0 and
 31, a spread of 3.5 %, with a drive of 204 to 218 uW. Two samples found no
 balance at code 31 between 1 and 3 mA, so the search range of the shared
 bisection is too narrow at ff_hot, and those samples gave no figure.
+
+The same target ran again on the design of commit 58a2602, with the drawn
+amplifier and loop (three runs at a time, 12 to 14 minutes a sample). Every
+sample found its balance at both codes. The swing at codes 0 and 31 spans
+361.7 to 373.2 mV over the ten samples, a spread of 3.2 %, and the drive at
+Rm 50 ohm reads 158.2 to 166.2 uW. The drive takes only three values,
+because the bisection resolves Im to 31 uA, about 2.5 % of drive. The
+``dipole`` run at ff_hot without mismatch gives 354.7 to 369.9 mV and a
+highest drive of 173.6 uW over Rm 10 to 50 ohm and codes 0, 16 and 31, so a
+sample at the top of this spread would reach about 180 uW there (a hand
+estimate from the spread), inside
+200 uW.
 
 **Wound-up start.** ``make windup`` runs the ``xo`` bench at ff_hot as it
 stands and takes the balance from its search, which finds 395.8 mV at a
@@ -767,13 +782,27 @@ periods, less C0. In the ``.ci/run`` of commit 58a2602 (extracted core,
 code 16) it gives 8.09 pF at tt and 8.58 pF at ff_hot. A copy of
 ``loadcap`` that makes its running read at code 16, run with ``signoff sim``
 on the same benches, reads a reactance of -472.8 ohm at tt and -449.5 ohm
-at ff_hot at its Rm 50 balance, which is 8.42 and 8.85 pF, so the dipole
-read is about 0.3 pF above the running circuit at both corners, where the
-first cut's check had agreed within 0.08 pF. The cause is not found. The
-XI centre differs between the dipole runs and ``xo`` (``dr21_xi_centre``),
-and it moves the amplifier's bias. If the running circuit sits that far
-below ``loadcap`` at code 0, ff_cold's 6.23 pF would be near 6.0 pF, so this
-is listed as ``dr16_running_check``.
+at ff_hot at its Rm 50 balance, which is 8.42 and 8.85 pF, about 0.3 pF
+above the ``xo`` figures.
+
+The gap comes from the ``xo`` run's state, not from the dipole read. At
+10 us the swing of ``xo`` is still rising (337 to 340 mV at tt), VCTRL sits
+12 to 20 mV above its balance, and the motional branch sees -60.3 ohm at tt
+and -54.8 ohm at ff_hot where a settled oscillator sees -50 ohm. With C0
+taken away the pins then present Rd -93.7 ohm and Xd -488.1 ohm at tt
+(8.15 pF), and -83.2 ohm and -460.7 ohm at ff_hot (8.64 pF). In the
+dipole reads Xd grows with |Rd| as VCTRL rises (tt: -472.8 ohm at
+Rd -79.6 ohm, -502.7 ohm at Rd -110.6 ohm). On that line, at the ``xo``
+run's own Rd, the dipole gives 8.18 pF at tt and 8.74 pF at ff_hot, within
+0.03 and 0.10 pF of ``xo``. ``loadcap``'s running figures are read where
+Rd with C0 balances Rm exactly, which is where the oscillator settles, so
+they stand. ``xo`` now prints the pins' Rd and Xd without C0 beside the
+load, so that the comparison can be read from its log.
+
+The ``xo`` frequency gives the same load once the time step is counted:
+177.8 ppm at tt reads about 20 ppm low at 62.5 ps (``make converge``; the
+trapezoidal rule predicts 20.6 ppm), and C1 / (2 x 198.4 ppm) - C0 is
+8.08 pF.
 
 **Running read at ff_hot.** The ``.ci/run`` of commit 6deb7b8 failed every
 ``loadcap`` row at ff_hot. The straight-line step from the Rm 50 balance to
@@ -968,6 +997,81 @@ load, 11.98 pF at ff_wcs_cold, is 0.02 pF inside the limit.
      - 7.77
      - 11.70
      - 0.133
+
+The crossings were run again on the design of commit 58a2602 (16 by 8 um
+sinks, 0.200 x VDD ladder, 11.9 um bank unit, searches that start VPK at
+the replica's level), with the extracted amplifier and loop. ``loadcap``
+at ss_cold_hv, ss_bcs_cold, ss_bcs_hot, ff_wcs_cold and ff_wcs_hot comes
+from the single runs listed under the bank span above. Every other figure
+comes from ``signoff sim benches/crossings.toml BENCH --corner CROSSING``
+runs of that design, two at a time. Every row is met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - negres (ohm)
+     - CL code 0 to 31 (pF)
+     - Duty (%)
+     - Bias start (us)
+     - EN low (uA)
+     - Swing (mV)
+     - Drive (uW)
+   * - ss_cold_hv
+     - -318.1
+     - 7.72 to 11.68
+     - 50.46 to 50.64
+     - 0.20
+     - 0.001
+     - 351 to 354
+     - 143
+   * - ff_hot_lv
+     - -233.6
+     - 7.78 to 11.46
+     - 50.59 to 50.92
+     - 0.09
+     - 0.79
+     - 301 to 302
+     - 111
+   * - ss_bcs_cold
+     - -307.8
+     - 6.26 to 9.34
+     - 50.44 to 50.84
+     - 0.40
+     - 0.0003
+     - 313 to 317
+     - 84
+   * - ss_bcs_hot
+     - -259.0
+     - 6.28 to 9.37
+     - 50.48 to 50.76
+     - 0.35
+     - 0.10
+     - 341 to 350
+     - 102
+   * - ff_wcs_cold
+     - -343.6
+     - 7.73 to 11.81
+     - 50.47 to 50.67
+     - 0.03
+     - 0.01
+     - 343
+     - 139
+   * - ff_wcs_hot
+     - -260.4
+     - 7.80 to 11.53
+     - 50.17 to 50.48
+     - 0.03
+     - 0.86
+     - 321
+     - 125
+
+The swing and drive are ``balance``'s, at codes 0 and 31 with Rm 50 ohm.
+At ff_hot_lv the largest code step is 0.133 pF. The lowest running load,
+6.26 pF at ss_bcs_cold, and the highest, 11.81 pF at ff_wcs_cold, leave
+0.26 and 0.19 pF to the limits. The 24 small runs took under a minute
+each, ``balance`` 11 to 14 minutes and ``loadcap`` at ff_hot_lv 20 minutes,
+with up to eight runs sharing the machine.
 
 Run times
 ---------

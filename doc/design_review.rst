@@ -144,7 +144,7 @@ project. Each finding below names its fix and the bench or run that covers it.
      - Larger starving device, inverter and bypass (3 um fingers), gates on
        the MIM top plates (design notes, sustaining amplifier).
      - ``negres`` at every corner, on the extracted core where the layout
-       is drawn. ss_hot reads -191 ohm on the schematic, short of the
+       is drawn. ss_hot reads -199.3 ohm on the schematic, short of the
        -200 ohm goal (``negres_schematic_goal``).
    * - DR-16
      - ``loadcap`` read CL with EN low, while the crystal sees the running
@@ -155,8 +155,9 @@ project. Each finding below names its fix and the bench or run that covers it.
        units shrank from 12.6 to 11.9 um to fit the running spread.
      - ``loadcap`` at every corner. ``xo`` counts the motional current's
        crossings and prints the load that the motional branch sees, which
-       was checked against the dipole read at code 16 at tt and ff_hot
-       (design notes).
+       was checked against the dipole read of a ``loadcap`` copy at code 16
+       at tt and ff_hot: at the ``xo`` run's own Rd they agree within 0.03
+       and 0.10 pF (design notes).
    * - DR-17
      - With EN low the macro drew 27 uA at tt and 106 uA at ff_hot, CLK
        rested high and AMP_OK floated.
@@ -208,8 +209,9 @@ project. Each finding below names its fix and the bench or run that covers it.
      - The mirror is 8 by 16 um, the sinks 16 by 8 um and the pair 8 um
        wide.
      - ``make balance-mismatch`` (ten samples at ff_hot), recorded in the
-       design notes. It ran on the schematic before the core was drawn and
-       is not rerun on this design (``balance_mismatch_rerun``).
+       design notes. On the drawn core every sample finds its balance, the
+       swing spans 361.7 to 373.2 mV and the drive at Rm 50 ohm 158.2 to
+       166.2 uW.
    * - DR-23
      - ``held`` cannot see a slow envelope limit cycle, and RZ moves the PI
        zero from 1.5 to 3.5 kHz over the corners.

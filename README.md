@@ -75,35 +75,33 @@ loop current after 0.8 us, because the loop's mirror settles over about a
 microsecond. Before that change the searches read the swing tens of mV low
 at the slow corners (`doc/design_notes.rst`, loop current read).
 
-The running load capacitance is read with the dipole source. `xo` prints
-the load that the motional branch sees over its last 2 us, at code 16: in
-the CI run of 58a2602 it is 8.09 pF at tt and 8.58 pF at ff_hot. A copy of
-`loadcap` that makes its running read at code 16 (single-corner `signoff
-sim` runs of the same benches) has a reactance at its Rm 50 balance that
-gives 8.42 pF and 8.85 pF, about 0.3 pF higher, and the cause is not found
-yet (`dr16_running_check`). `xo` counts the motional current's zero crossings for its
-frequency figure.
+The running load capacitance is read with the dipole source where Rd,
+with C0 across it, balances Rm. `xo` prints the load that the motional
+branch sees over its last 2 us at code 16, and the pins' Rd and Xd without
+C0. In the CI run of 58a2602 its swing was still rising at 10 us, so the
+motional branch saw -60.3 ohm at tt and -54.8 ohm at ff_hot, and the load
+read 8.09 pF and 8.58 pF. The dipole read at the same Rd gives 8.18 pF and
+8.74 pF (`doc/design_notes.rst`, running load against the xo frequency).
+`xo` counts the motional current's zero crossings for its frequency figure.
 
-The table below puts schematic and extracted figures side by side, from
-single-corner `signoff sim` runs of commit 4af1159. The loop's sinks, its
-set-point ladder, the searches' start and the bank unit have changed since,
-so the table shows the spread between schematic and drawn core, not this
-design's figures (`readme_side_by_side` in `signoff/pending`). `negres` is
-at code 31, `dipole` gives the regulated swing over codes 0, 16 and 31 and
-Rm 10 to 50 ohm, and `xo` the swing at XI after 10 us of the whole circuit
-on the crystal.
+The table below puts schematic and extracted figures side by side. The
+extracted figures come from the CI run of 58a2602, and the schematic ones
+from single-corner `signoff sim --schematic` runs of the same benches and
+design. `negres` is at code 31, `dipole` gives the regulated swing over
+codes 0, 16 and 31 and Rm 10 to 50 ohm, and `xo` the swing at XI after
+10 us of the whole circuit on the crystal.
 
 | Corner | `negres` schematic | `negres` extracted | `dipole` schematic | `dipole` extracted | `xo` schematic | `xo` extracted |
 |---|---|---|---|---|---|---|
-| tt | -304.8 ohm | -307.4 ohm | 308 to 323 mV | 328 to 344 mV | 319 mV | 340 mV |
-| ss_cold | -249.8 ohm | -250.2 ohm | 219 to 221 mV | 228 to 231 mV | 240 mV | 252 mV |
-| ss_hot | -196.9 ohm | -195.9 ohm | 261 to 266 mV | 275 to 281 mV | 277 mV | 288 mV |
-| ff_cold | -384.1 ohm | -395.9 ohm | 338 to 358 mV | 370 to 390 mV | 352 mV | 381 mV |
-| ff_hot | -272.2 ohm | -273.8 ohm | 353 to 369 mV | 380 to 396 mV | 360 mV | 382 mV |
+| tt | -307.4 ohm | -310.2 ohm | 304 to 319 mV | 330 to 346 mV | 315 mV | 340 mV |
+| ss_cold | -253.3 ohm | -253.8 ohm | 266 to 273 mV | 291 to 298 mV | 275 mV | 296 mV |
+| ss_hot | -199.3 ohm | -198.4 ohm | 278 to 283 mV | 301 to 308 mV | 288 mV | 310 mV |
+| ff_cold | -385.9 ohm | -397.8 ohm | 321 to 341 mV | 359 to 379 mV | 340 mV | 369 mV |
+| ff_hot | -274.1 ohm | -275.8 ohm | 330 to 344 mV | 355 to 370 mV | 335 mV | 360 mV |
 
-At commit 4af1159 the drawn loop regulated 4 % to 9 % higher than its
-schematic, because the wiring on the detector's input divides the signal
-that it sees, which raises the set point. `doc/design_notes.rst` records
+The drawn loop regulates 7 % to 12 % higher than its schematic, because
+the wiring on the detector's input divides the signal that it sees, which
+raises the set point. `doc/design_notes.rst` records
 the runs outside CI (crossings, mismatch at ff_hot, the ladder attempts,
 the wound-up start).
 
