@@ -1,0 +1,1 @@
+"""Ducaro model."""

@@ -1,0 +1,325 @@
+"""Ducaro oscillator model."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+# Bench crystal, Butterworth-Van Dyke
+FREQUENCY = 40e6
+OMEGA = 2 * math.pi * FREQUENCY
+C1 = 4e-15
+C0 = 2e-12
+L1 = 1 / (OMEGA**2 * C1)
+
+# Code range of the load bank
+CODES = np.arange(32)
+RM_RANGE = (10.0, 50.0)
+
+# Scales of the local fits: 10 % of motional current, 50 mV of VCTRL
+IM_SCALE = 0.1
+V_SCALE = 0.05
+NEAREST = 4
+
+
+class FitError(ValueError):
+    pass
+
+
+@dataclass
+class DipoleRead:
+    code: int
+    vctrl: float
+    im: float
+    swing: float
+    rd: float
+    xd: float
+
+
+@dataclass
+class Balance:
+    code: int
+    rm: float
+    vctrl: float
+    im: float
+    swing: float
+    xd: float
+    rd_im: float
+    rd_v: float
+    swing_im: float
+    swing_v: float
+
+
+@dataclass
+class Filter:
+    rz: float
+    cz: float
+    go: float
+    cp: float
+
+
+@dataclass
+class Transconductor:
+    gm: float
+    pole_hz: float
+
+
+# Crystal drive level for a motional current of peak im
+def drive_level(im, rm):
+    return im * im * rm / 2
+
+
+# Envelope of the motional current, dIm/dt = Im (|Rd| - Rm) / (2 L1), Rd negative
+def envelope_rate(im, rd, rm):
+    return im * (-rd - rm) / (2 * L1)
+
+
+# Oscillation frequency with the circuit's reactance xd across the motional
+# branch, equation (2.22) of the integrated quartz oscillator thesis
+def oscillation_frequency(xd):
+    omega = -xd / (2 * L1) + math.sqrt(xd * xd / (4 * L1 * L1) + OMEGA * OMEGA)
+    return omega / (2 * math.pi)
+
+
+def pulling_ppm(xd):
+    return (oscillation_frequency(xd) / FREQUENCY - 1) * 1e6
+
+
+# Pulling from a load capacitance, C1 / (2 (C0 + CL))
+def pulling_from_load(cl):
+    return 1e6 * C1 / (2 * (C0 + cl))
+
+
+# Load capacitance besides C0 for a reactance that includes C0
+def running_load(xd):
+    return -1 / (OMEGA * xd) - C0
+
+
+# Reactance of C0 plus a load capacitance
+def load_reactance(cl):
+    return -1 / (OMEGA * (C0 + cl))
+
+
+# Value and slopes of one quantity at (im, vctrl), from the nearest reads
+def plane(reads, quantity, im, vctrl):
+    if len(reads) < 3:
+        raise FitError(f"a plane needs three reads, got {len(reads)}")
+    distance = [((r.im / im - 1) / IM_SCALE) ** 2 + ((r.vctrl - vctrl) / V_SCALE) ** 2 for r in reads]
+    order = np.argsort(distance)[:NEAREST]
+    rows = []
+    values = []
+    for index in order:
+        weight = 1 / math.sqrt(distance[index] + 0.05)
+        read = reads[index]
+        rows.append([weight, weight * (read.im / im - 1), weight * (read.vctrl - vctrl) / V_SCALE])
+        values.append(weight * getattr(read, quantity))
+    rows = np.array(rows)
+    singular = np.linalg.svd(rows, compute_uv=False)
+    if singular[-1] < 1e-3 * singular[0]:
+        raise FitError(f"the reads near {im * 1e3:.3f} mA and {vctrl:.3f} V do not span both current and VCTRL")
+    solution = np.linalg.lstsq(rows, np.array(values), rcond=None)[0]
+    return solution[0], solution[1] / im, solution[2] / V_SCALE
+
+
+# Dipole balance: the swing at the detector's balance and Rd equal to -Rm
+def balance(reads, swing, rm, im, vctrl):
+    code = reads[0].code
+    for _ in range(12):
+        s0, s_im, s_v = plane(reads, "swing", im, vctrl)
+        r0, r_im, r_v = plane(reads, "rd", im, vctrl)
+        matrix = np.array([[s_im, s_v], [r_im, r_v]])
+        if abs(np.linalg.det(matrix)) < 1e-12 * abs(s_im * r_v) + 1e-300:
+            raise FitError(f"code {code}, Rm {rm:g} ohm: swing and Rd do not separate current from VCTRL")
+        step_im, step_v = np.linalg.solve(matrix, [swing - s0, -rm - r0])
+        step_im = max(-0.2 * im, min(0.2 * im, step_im))
+        step_v = max(-0.1, min(0.1, step_v))
+        im += step_im
+        vctrl += step_v
+        if abs(step_im) < 1e-4 * im and abs(step_v) < 1e-4:
+            break
+    else:
+        raise FitError(f"code {code}, Rm {rm:g} ohm: the balance does not converge")
+    s0, s_im, s_v = plane(reads, "swing", im, vctrl)
+    r0, r_im, r_v = plane(reads, "rd", im, vctrl)
+    x0 = plane(reads, "xd", im, vctrl)[0]
+    return Balance(code, rm, vctrl, im, swing, x0, r_im, r_v, s_im, s_v)
+
+
+# Swing where Rd meets -Rm with VCTRL held at one end of its range
+def swing_at_limit(item, rm, vctrl):
+    step_v = vctrl - item.vctrl
+    step_im = (item.rm - rm - item.rd_v * step_v) / item.rd_im
+    return item.swing + item.swing_im * step_im + item.swing_v * step_v, item.im + step_im
+
+
+# Quantity over the 32 codes through its values at two or three codes
+def over_codes(values):
+    codes = sorted(values)
+    if len(codes) < 2:
+        raise FitError("a code curve needs two codes or more")
+    coefficients = np.polyfit(codes, [values[c] for c in codes], len(codes) - 1)
+    return np.polyval(coefficients, CODES)
+
+
+# Regulated swing and drive over every code and Rm 10 to 50 ohm
+def amplitude_grid(balances, swing, vctrl_range, rm_steps=9):
+    low, high = vctrl_range
+    rm_values = np.linspace(RM_RANGE[0], RM_RANGE[1], rm_steps)
+    by_rm = {}
+    for rm in RM_RANGE:
+        picked = {b.code: b for b in balances if b.rm == rm}
+        by_rm[rm] = picked
+    vctrl = {rm: over_codes({c: b.vctrl for c, b in by_rm[rm].items()}) for rm in RM_RANGE}
+    im = {rm: over_codes({c: b.im for c, b in by_rm[rm].items()}) for rm in RM_RANGE}
+    swings = np.zeros((len(CODES), rm_steps))
+    drives = np.zeros((len(CODES), rm_steps))
+    controls = np.zeros((len(CODES), rm_steps))
+    for code in CODES:
+        nearest = min(by_rm[RM_RANGE[1]], key=lambda c: abs(c - code))
+        for column, rm in enumerate(rm_values):
+            share = (rm - RM_RANGE[0]) / (RM_RANGE[1] - RM_RANGE[0])
+            v_now = vctrl[RM_RANGE[0]][code] + share * (vctrl[RM_RANGE[1]][code] - vctrl[RM_RANGE[0]][code])
+            im_now = im[RM_RANGE[0]][code] + share * (im[RM_RANGE[1]][code] - im[RM_RANGE[0]][code])
+            swing_now = swing
+            if v_now < low or v_now > high:
+                item = by_rm[RM_RANGE[0] if v_now < low else RM_RANGE[1]][nearest]
+                v_now = min(max(v_now, low), high)
+                swing_now, im_now = swing_at_limit(item, rm, v_now)
+            swings[code, column] = swing_now
+            drives[code, column] = drive_level(im_now, rm)
+            controls[code, column] = v_now
+    return rm_values, swings, drives, controls
+
+
+# Pulling over the 32 codes from the balance reactance at each Rm
+def pulling_curves(balances):
+    curves = {}
+    for rm in RM_RANGE:
+        total = {b.code: C0 + running_load(b.xd) for b in balances if b.rm == rm}
+        loads = over_codes(total) - C0
+        curves[rm] = np.array([pulling_ppm(load_reactance(cl)) for cl in loads])
+    return curves
+
+
+# Detector balance and swing-to-current gain from two held runs
+def detector_balance(first, second):
+    (swing_a, push_a), (swing_b, push_b) = first, second
+    if swing_a == swing_b:
+        raise FitError("the two detector runs have the same swing")
+    gm = -(push_b - push_a) / (swing_b - swing_a)
+    if gm <= 0:
+        raise FitError(f"the loop current does not fall as the swing rises ({gm:.3g} A/V)")
+    root = swing_a + push_a / gm
+    span = abs(swing_b - swing_a)
+    if root < min(swing_a, swing_b) - span or root > max(swing_a, swing_b) + span:
+        raise FitError(f"the detector balance {root * 1e3:.1f} mV lies far outside its two runs")
+    return root, gm
+
+
+# Loop filter from the admittance at VCTRL, Y = Go + s Cp + s CZ / (1 + s RZ CZ).
+# Rearranged as Y = Go + s c - s tau Y - s^2 b, which is linear in Go, c, tau and b.
+def fit_filter(frequencies, admittances):
+    rows = []
+    values = []
+    for f, y in zip(frequencies, admittances):
+        w = 2 * math.pi * f
+        weight = 1 / abs(y)
+        rows.append([weight, 0, weight * w * y.imag, -weight * w * w])
+        values.append(weight * y.real)
+        rows.append([0, weight * w, -weight * w * y.real, 0])
+        values.append(weight * y.imag)
+    rows = np.array(rows)
+    scale = np.linalg.norm(rows, axis=0)
+    go, c, tau, b = np.linalg.lstsq(rows / scale, np.array(values), rcond=None)[0] / scale
+    a = c - go * tau
+    cp = b / tau if tau > 1e-12 else 0.0
+    cz = a - cp
+    if cz <= 0:
+        raise FitError(f"the filter fit gives no capacitance ({cz:.3g} F)")
+    rz = max(tau, 0.0) / cz
+    return Filter(rz, cz, go, cp)
+
+
+def filter_admittance(item, f):
+    s = 2j * math.pi * np.asarray(f)
+    return item.go + s * item.cp + s * item.cz / (1 + s * item.rz * item.cz)
+
+
+# Transconductor gain and pole from its AC reads, Gm / (1 + j f / fp)
+def fit_transconductor(frequencies, gains, gm_static):
+    low = gains[0]
+    poles = []
+    for f, g in zip(frequencies, gains):
+        excess = low / g - 1
+        if 0.05 < abs(excess) < 3 and excess.imag > 0:
+            poles.append(f / excess.imag)
+    pole = float(np.median(poles)) if poles else math.inf
+    return Transconductor(gm_static, pole)
+
+
+# Plant from VCTRL to the swing, polynomials in s, highest power first.
+# The motional current grows at g per volt of VCTRL and decays at p by its own
+# compression, and VCTRL moves the swing at once by swing_v (the fast path).
+def plant(item):
+    growth = -item.im * item.rd_v / (2 * L1)
+    pole = item.im * item.rd_im / (2 * L1)
+    numerator = [item.swing_v, item.swing_v * pole + item.swing_im * growth]
+    return numerator, [1.0, pole]
+
+
+# Zero of the plant, right half plane when positive
+def plant_zero(item):
+    numerator = plant(item)[0]
+    return -numerator[1] / numerator[0]
+
+
+def filter_impedance(item):
+    numerator = [item.rz * item.cz, 1.0]
+    denominator = np.polyadd(np.polymul([item.cp, item.go], [item.rz * item.cz, 1.0]), [item.cz, 0.0])
+    return numerator, list(denominator)
+
+
+def transconductor(item):
+    if math.isinf(item.pole_hz):
+        return [item.gm], [1.0]
+    return [item.gm], [1 / (2 * math.pi * item.pole_hz), 1.0]
+
+
+# Loop gain swing to swing, broken at the detector
+def loop_gain(item, loop_filter, gm):
+    numerator = [1.0]
+    denominator = [1.0]
+    for part in (plant(item), filter_impedance(loop_filter), transconductor(gm)):
+        numerator = np.polymul(numerator, part[0])
+        denominator = np.polymul(denominator, part[1])
+    return numerator, denominator
+
+
+# Phase margin and frequency at each unity-gain crossing of the loop
+def crossings(numerator, denominator):
+    frequencies = np.logspace(-3, 9, 24001)
+    s = 2j * math.pi * frequencies
+    gain = np.polyval(numerator, s) / np.polyval(denominator, s)
+    if gain[0].real <= 0:
+        raise FitError("the loop feeds back with the wrong sign at low frequency")
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    above = magnitude > 1
+    found = []
+    for index in np.nonzero(above[:-1] != above[1:])[0]:
+        low, high = np.log(magnitude[index]), np.log(magnitude[index + 1])
+        share = low / (low - high)
+        f = math.exp(math.log(frequencies[index]) + share * math.log(frequencies[index + 1] / frequencies[index]))
+        found.append((180 + phase[index] + share * (phase[index + 1] - phase[index]), f))
+    if not found:
+        raise FitError("the loop gain never crosses unity between 1 mHz and 1 GHz")
+    return found
+
+
+# Lowest phase margin over the crossings
+def phase_margin(numerator, denominator):
+    return min(crossings(numerator, denominator))
+
+
+def closed_loop_poles(numerator, denominator):
+    return np.roots(np.polyadd(denominator, numerator))

@@ -1,0 +1,278 @@
+"""Known answers of the model's equations."""
+
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from model import ducaro_model as dm
+
+
+def test_crystal_constants():
+    print("checking L1 against a 40 MHz series resonance with C1 4 fF")
+    assert dm.L1 == pytest.approx(3.9579e-3, rel=1e-4)
+
+
+def test_pulling_from_load():
+    print("checking C1 / (2 (C0 + CL)) at 6 and 12 pF")
+    assert dm.pulling_from_load(6e-12) == pytest.approx(250.0, rel=1e-9)
+    assert dm.pulling_from_load(12e-12) == pytest.approx(142.857, rel=1e-5)
+
+
+def test_oscillation_frequency_follows_the_load():
+    print("checking equation (2.22) against the small-pulling form")
+    assert dm.pulling_ppm(dm.load_reactance(6e-12)) == pytest.approx(250.0, abs=0.1)
+    assert dm.pulling_ppm(dm.load_reactance(12e-12)) == pytest.approx(142.86, abs=0.1)
+    assert dm.pulling_ppm(0.0) == pytest.approx(0.0, abs=1e-9)
+    inductive = 2 * math.pi * dm.FREQUENCY * 1e-6
+    assert dm.pulling_ppm(inductive) < 0
+
+
+def test_running_load_round_trip():
+    print("checking the running load read back from its reactance")
+    assert dm.running_load(dm.load_reactance(8e-12)) == pytest.approx(8e-12, rel=1e-12)
+    assert dm.load_reactance(8e-12) == pytest.approx(-1 / (2 * math.pi * 40e6 * 10e-12), rel=1e-12)
+
+
+def test_drive_level():
+    print("checking Im^2 Rm / 2")
+    assert dm.drive_level(2e-3, 50) == pytest.approx(100e-6, rel=1e-12)
+    assert dm.drive_level(2e-3, 10) == pytest.approx(20e-6, rel=1e-12)
+
+
+def test_envelope_rate_sign_and_size():
+    print("checking dIm/dt = Im (|Rd| - Rm) / (2 L1)")
+    assert dm.envelope_rate(1e-3, -60, 50) == pytest.approx(1e-3 * 10 / (2 * dm.L1), rel=1e-12)
+    assert dm.envelope_rate(1e-3, -40, 50) == pytest.approx(-1e-3 * 10 / (2 * dm.L1), rel=1e-12)
+
+
+# Reads on exact planes of swing, Rd and Xd in (Im, VCTRL)
+def plane_reads(code=16, points=None):
+    points = points or [(2.0e-3, 0.40), (2.0e-3, 0.46), (2.2e-3, 0.43), (1.9e-3, 0.45)]
+    reads = []
+    for im, vctrl in points:
+        swing = 0.33 + 150 * (im - 2e-3) - 0.2 * (vctrl - 0.4)
+        rd = -50 + 4000 * (im - 2e-3) - 400 * (vctrl - 0.4)
+        xd = -1500 - 10 * (vctrl - 0.4)
+        reads.append(dm.DipoleRead(code, vctrl, im, swing, rd, xd))
+    return reads
+
+
+def test_plane_recovers_slopes():
+    print("checking the plane fit on exact planes")
+    value, slope_im, slope_v = dm.plane(plane_reads(), "rd", 2.1e-3, 0.42)
+    assert value == pytest.approx(-50 + 4000 * 0.1e-3 - 400 * 0.02, abs=1e-6)
+    assert slope_im == pytest.approx(4000, rel=1e-6)
+    assert slope_v == pytest.approx(-400, rel=1e-6)
+
+
+def test_plane_needs_both_directions():
+    print("checking that reads at one current cannot give a current slope")
+    reads = plane_reads(points=[(2e-3, 0.40), (2e-3, 0.46), (2e-3, 0.50)])
+    with pytest.raises(dm.FitError):
+        dm.plane(reads, "rd", 2e-3, 0.45)
+
+
+def test_balance_on_exact_planes():
+    print("checking the balance where swing and Rd meet their targets")
+    item = dm.balance(plane_reads(), 0.34, 50.0, 2e-3, 0.40)
+    matrix = np.array([[150, -0.2], [4000, -400]])
+    step_im, step_v = np.linalg.solve(matrix, [0.01, 0.0])
+    assert item.im == pytest.approx(2e-3 + step_im, rel=1e-6)
+    assert item.vctrl == pytest.approx(0.4 + step_v, abs=1e-6)
+    assert item.rd_v == pytest.approx(-400, rel=1e-6)
+    assert item.swing_v == pytest.approx(-0.2, rel=1e-6)
+    item = dm.balance(plane_reads(), 0.33, 10.0, 2e-3, 0.40)
+    step_v = 40 / (4000 * 0.2 / 150 - 400)
+    assert item.vctrl == pytest.approx(0.4 + step_v, abs=1e-6)
+    assert item.im == pytest.approx(2e-3 + 0.2 * step_v / 150, rel=1e-6)
+
+
+def test_plant_zero_in_right_half_plane():
+    print("checking the fast path's zero of the envelope plant")
+    item = dm.Balance(16, 50.0, 0.4, 2e-3, 0.33, -1500, 5000, -400, 150, -0.1)
+    growth = 2e-3 * 400 / (2 * dm.L1)
+    pole = 2e-3 * 5000 / (2 * dm.L1)
+    assert dm.plant_zero(item) == pytest.approx(150 * growth / 0.1 - pole, rel=1e-9)
+    assert dm.plant_zero(item) > 0
+    numerator, denominator = dm.plant(item)
+    assert np.polyval(numerator, 0) / np.polyval(denominator, 0) == pytest.approx(
+        150 * growth / pole - 0.1, rel=1e-9
+    )
+
+
+def test_filter_impedance_zero_and_integrator():
+    print("checking the PI filter's zero and its low-frequency capacitance")
+    item = dm.Filter(4e6, 15e-12, 0.0, 0.0)
+    numerator, denominator = dm.filter_impedance(item)
+    w_zero = 1 / (4e6 * 15e-12)
+    z = np.polyval(numerator, 1j * w_zero) / np.polyval(denominator, 1j * w_zero)
+    assert math.degrees(cmath.phase(z)) == pytest.approx(-45, abs=1e-6)
+    z = np.polyval(numerator, 1j * 1e6 * w_zero) / np.polyval(denominator, 1j * 1e6 * w_zero)
+    assert z.real == pytest.approx(4e6, rel=1e-6)
+
+
+# Loop K (1 + s tau) / (s + 1)^2 with K set for a crossover at sqrt(3) / tau
+def known_loop(sign=1):
+    tau = 1 / (2 * math.pi * 1e3)
+    w_cross = math.sqrt(3) / tau
+    gain = abs(complex(1j * w_cross + 1) ** 2) / abs(complex(1, sign * w_cross * tau))
+    numerator = [gain * sign * tau, gain]
+    denominator = [1.0, 2.0, 1.0]
+    return numerator, denominator, w_cross
+
+
+def test_phase_margin_known_loop():
+    print("checking the phase margin of a loop with a 60 degree answer")
+    numerator, denominator, w_cross = known_loop()
+    margin, crossover = dm.phase_margin(numerator, denominator)
+    assert margin == pytest.approx(60.0, abs=0.05)
+    assert crossover == pytest.approx(w_cross / (2 * math.pi), rel=1e-3)
+
+
+def test_phase_margin_right_half_plane_zero():
+    print("checking that the same zero in the right half plane loses the margin")
+    numerator, denominator, _ = known_loop(sign=-1)
+    margin = dm.phase_margin(numerator, denominator)[0]
+    assert margin == pytest.approx(-60.0, abs=0.05)
+
+
+def test_phase_margin_doubled_gain():
+    print("checking that twice the gain moves the margin")
+    numerator, denominator, _ = known_loop()
+    margin = dm.phase_margin([2 * c for c in numerator], denominator)[0]
+    assert margin > 65
+
+
+def test_phase_margin_takes_the_lowest_crossing():
+    print("checking the lowest margin over three crossings")
+    numerator = 100 * np.polymul(np.polymul([1 / 20, 1], [1 / 20, 1]), [1 / 20, 1])
+    denominator = np.polymul([1.0, 2.0, 1.0], np.polymul(np.polymul([1e-3, 1], [1e-3, 1]), [1e-3, 1]))
+    found = dm.crossings(numerator * (2 * math.pi) ** 0, denominator)
+    assert len(found) == 3
+    assert dm.phase_margin(numerator, denominator) == min(found)
+    assert min(found)[0] < max(found)[0] - 1
+
+
+def test_phase_margin_refuses_positive_feedback():
+    print("checking that a loop of the wrong sign is refused")
+    with pytest.raises(dm.FitError):
+        dm.phase_margin([-1.0], [1e-3, 1.0])
+
+
+def test_loop_gain_is_product_of_parts():
+    print("checking the loop gain against its three parts at one frequency")
+    item = dm.Balance(0, 10.0, 0.2, 1.5e-3, 0.33, -1600, 3000, -300, 200, -0.08)
+    loop_filter = dm.Filter(4e6, 15e-12, 13e-9, 1e-12)
+    transconductor = dm.Transconductor(0.5e-6, 300e3)
+    numerator, denominator = dm.loop_gain(item, loop_filter, transconductor)
+    s = 2j * math.pi * 3e3
+    parts = 1
+    for poly in (dm.plant(item), dm.filter_impedance(loop_filter), dm.transconductor(transconductor)):
+        parts *= np.polyval(poly[0], s) / np.polyval(poly[1], s)
+    assert np.polyval(numerator, s) / np.polyval(denominator, s) == pytest.approx(parts, rel=1e-9)
+    z_filter = 1 / dm.filter_admittance(loop_filter, 3e3)
+    expected = 0.5e-6 / (1 + 3e3j / 300e3) * z_filter
+    expected *= np.polyval(dm.plant(item)[0], s) / np.polyval(dm.plant(item)[1], s)
+    assert parts == pytest.approx(expected, rel=1e-9)
+
+
+def test_filter_fit_recovers_parts():
+    print("checking the filter fit on an exact admittance")
+    truth = dm.Filter(4.0e6, 15e-12, 13e-9, 0.8e-12)
+    frequencies = np.logspace(0, 6, 61)
+    fitted = dm.fit_filter(frequencies, dm.filter_admittance(truth, frequencies))
+    assert fitted.rz == pytest.approx(truth.rz, rel=1e-4)
+    assert fitted.cz == pytest.approx(truth.cz, rel=1e-4)
+    assert fitted.go == pytest.approx(truth.go, rel=1e-4)
+    assert fitted.cp == pytest.approx(truth.cp, rel=1e-3)
+
+
+def test_filter_fit_without_zero_resistor():
+    print("checking the filter fit with the zero resistor left out")
+    truth = dm.Filter(0.0, 15e-12, 13e-9, 0.0)
+    frequencies = np.logspace(0, 6, 61)
+    fitted = dm.fit_filter(frequencies, dm.filter_admittance(truth, frequencies))
+    assert fitted.rz < 1e3
+    assert fitted.cz == pytest.approx(15e-12, rel=1e-3)
+
+
+def test_transconductor_pole():
+    print("checking the transconductor's pole from its AC gain")
+    frequencies = np.logspace(0, 6, 61)
+    gains = 0.5e-6 / (1 + 1j * frequencies / 200e3)
+    item = dm.fit_transconductor(frequencies, gains, 0.4e-6)
+    assert item.pole_hz == pytest.approx(200e3, rel=1e-3)
+    assert item.gm == 0.4e-6
+
+
+def test_detector_balance_both_orders():
+    print("checking the detector balance from two held runs, in both orders")
+    first, second = (0.30, 4e-9), (0.34, -8e-9)
+    for pair in ((first, second), (second, first)):
+        swing, gm = dm.detector_balance(*pair)
+        assert gm == pytest.approx(3e-7, rel=1e-9)
+        assert swing == pytest.approx(0.30 + 4e-9 / 3e-7, rel=1e-9)
+
+
+def test_detector_balance_refuses_wrong_slope():
+    print("checking that a loop current rising with the swing is refused")
+    with pytest.raises(dm.FitError):
+        dm.detector_balance((0.30, -4e-9), (0.34, 8e-9))
+    with pytest.raises(dm.FitError):
+        dm.detector_balance((0.30, 4e-9), (0.30, -4e-9))
+
+
+def test_over_codes_quadratic():
+    print("checking the code curve through codes 0, 16 and 31")
+    values = {c: 1 + 0.1 * c + 0.001 * c * c for c in (0, 16, 31)}
+    curve = dm.over_codes(values)
+    assert curve[20] == pytest.approx(1 + 2 + 0.4, rel=1e-9)
+    with pytest.raises(dm.FitError):
+        dm.over_codes({16: 1.0})
+
+
+def grid_balances(vctrl_10=0.25):
+    items = []
+    for code in (0, 16, 31):
+        for rm, vctrl in ((10.0, vctrl_10), (50.0, 0.45)):
+            im = 1.5e-3 + 2e-5 * code + (0.1e-3 if rm == 50 else 0)
+            items.append(dm.Balance(code, rm, vctrl, im, 0.33, -1500 + 20 * code, 3000, -300, 200, -0.08))
+    return items
+
+
+def test_amplitude_grid_inside_range():
+    print("checking the regulated swing and drive with VCTRL inside its range")
+    rm_values, swings, drives, _ = dm.amplitude_grid(grid_balances(), 0.33, (0.05, 0.80))
+    assert np.allclose(swings, 0.33)
+    assert drives.max() == pytest.approx(dm.drive_level(1.6e-3 + 2e-5 * 31, 50), rel=1e-9)
+    assert rm_values[0] == 10 and rm_values[-1] == 50
+
+
+def test_amplitude_grid_below_range():
+    print("checking that a balance below the VCTRL range raises the swing at Rm 10")
+    _, swings, _, controls = dm.amplitude_grid(grid_balances(vctrl_10=0.02), 0.33, (0.05, 0.80))
+    assert swings[:, 0].min() > 0.33
+    assert np.allclose(swings[:, -1], 0.33)
+    assert controls[:, 0].min() == pytest.approx(0.05)
+
+
+def test_amplitude_grid_above_range():
+    print("checking that a balance above the VCTRL range lowers the swing at Rm 50")
+    _, swings, _, controls = dm.amplitude_grid(grid_balances(), 0.33, (0.05, 0.40))
+    assert swings[:, -1].max() < 0.33
+    assert np.allclose(swings[:, 0], 0.33)
+    assert controls[:, -1].max() == pytest.approx(0.40)
+
+
+def test_pulling_curves():
+    print("checking pulling over the codes from the balance reactances")
+    items = []
+    for code, load in ((0, 7.0e-12), (16, 8.8e-12), (31, 10.6e-12)):
+        for rm in dm.RM_RANGE:
+            items.append(dm.Balance(code, rm, 0.4, 2e-3, 0.33, dm.load_reactance(load), 1, 1, 1, 1))
+    curves = dm.pulling_curves(items)
+    assert curves[50.0][0] == pytest.approx(dm.pulling_from_load(7.0e-12), abs=0.1)
+    assert curves[50.0][31] == pytest.approx(dm.pulling_from_load(10.6e-12), abs=0.1)
+    assert np.all(np.diff(curves[10.0]) < 0)

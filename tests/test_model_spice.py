@@ -1,0 +1,113 @@
+"""Deck assembly and log reading of the model bench."""
+
+import os
+from pathlib import Path
+
+import pytest
+
+from model import bench, spice
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_expand_inlines_project_files():
+    print("checking that a deck loses its title and .end and inlines its includes")
+    lines = spice.expand(CASES / "model_deck.spice", root=CASES)
+    text = "\n".join(lines)
+    assert "Model deck case" not in text
+    assert ".param part=1" in text
+    assert "R1 a 0 1k" in text
+    assert ".end\n" not in text + "\n" and not any(line.strip() == ".end" for line in lines)
+    assert "$ROOT" not in text
+
+
+def test_expand_leaves_cells_to_the_netlist():
+    print("checking that the cells' own netlists are not read")
+    lines = spice.expand(CASES / "model_deck.spice", root=CASES)
+    assert not any(line.lower().startswith(".include") for line in lines)
+    assert any("comes from the sign-off netlist" in line for line in lines)
+
+
+def test_expand_circuit_only_drops_control():
+    print("checking that circuit_only keeps the circuit and drops the control block")
+    lines = spice.expand(CASES / "model_deck.spice", root=CASES, circuit_only=True)
+    text = "\n".join(lines)
+    assert "R1 a 0 1k" in text
+    assert ".control" not in text and "echo" not in text
+
+
+def test_expand_missing_file_fails():
+    print("checking that a missing include fails")
+    with pytest.raises(OSError):
+        spice.expand(CASES / "no_such_deck.spice", root=CASES)
+
+
+def test_control_block_pads_single_values():
+    print("checking that a vector of one is padded to two")
+    lines = spice.control_block({"run_amp": [1.5]}, {"xi_start": 0.49})
+    assert "compose run_amp values 1.5 1.5" in lines
+    assert "let run_amp_count = 1" in lines
+    assert "let xi_start = 0.49" in lines
+
+
+def test_records_read_values():
+    print("checking two dipole records")
+    log = (CASES / "model_log.txt").read_text()
+    found = spice.records(log, "model_dipole", ("code", "vctrl", "im", "swing", "rd", "xd"))
+    assert len(found) == 2
+    assert found[0]["rd"] == -52.0
+    assert found[1]["code"] == 31 and found[1]["swing"] == pytest.approx(0.331)
+
+
+@pytest.mark.parametrize(
+    "tag, keys, message",
+    [
+        ("model_detector", ("source", "swing", "push"), "reads 'garbled'"),
+        ("model_range", ("top", "replica"), "'replica' is missing"),
+        ("model_loop_zero", ("code", "vctrl", "vpk"), "not finite"),
+    ],
+)
+def test_records_refuse_garbled_lines(tag, keys, message):
+    print(f"checking that a bad {tag} line is refused")
+    log = (CASES / "model_log.txt").read_text()
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.records(log, tag, keys)
+
+
+def test_expect_counts_records():
+    print("checking that a missing record fails")
+    log = (CASES / "model_log.txt").read_text()
+    with pytest.raises(spice.SpiceError, match="3 were expected"):
+        spice.expect(log, "model_dipole", ("code",), 3)
+    with pytest.raises(spice.SpiceError, match="0 records"):
+        spice.expect(log, "model_reference", ("code",), 1)
+
+
+def test_worst_figures_both_orders():
+    print("checking the worst margin, residue and swing error in both orders")
+    forward = bench.worst_figures([52.0, 47.5, 60.1, 49.0], [1.2, 3.1], [0.33, 0.35], 0.34)
+    backward = bench.worst_figures([49.0, 60.1, 47.5, 52.0], [3.1, 1.2], [0.35, 0.33], 0.34)
+    assert forward == backward
+    assert forward[0] == 47.5
+    assert forward[1] == 3.1
+    assert forward[2] == pytest.approx(100 * 0.01 / 0.34)
+
+
+def test_bench_needs_signoff_environment(monkeypatch):
+    print("checking that the bench refuses to run outside signoff")
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(spice.SpiceError, match="not set"):
+        bench.corner_from_environment()
+
+
+def test_bench_needs_every_cell(monkeypatch, tmp_path):
+    print("checking that a netlist without the loop cell is refused")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ducaro_amp XI XO\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="has no ducaro_alc"):
+        bench.corner_from_environment()
