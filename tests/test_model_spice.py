@@ -111,3 +111,35 @@ def test_bench_needs_every_cell(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(spice.SpiceError, match="has no ducaro_alc"):
         bench.corner_from_environment()
+
+
+def line_reads():
+    from model.ducaro_model import DipoleRead
+
+    return [DipoleRead(16, 0.40, 2e-3, 0.32, -40.0, -1500.0), DipoleRead(16, 0.46, 2e-3, 0.31, -64.0, -1490.0)]
+
+
+def test_propose_from_a_line_in_vctrl():
+    print("checking the first step from two reads at one current")
+    vctrl, im = bench.propose(line_reads(), 0.33, 50.0, 0.75)
+    assert vctrl == pytest.approx(0.40 + 10 / 24 * 0.06, rel=1e-9)
+    im_a, im_b = 2e-3 * 0.33 / 0.32, 2e-3 * 0.33 / 0.31
+    assert im == pytest.approx(im_a + (vctrl - 0.40) / 0.06 * (im_b - im_a), rel=1e-9)
+
+
+def test_propose_stays_inside_the_range():
+    print("checking that a step is held inside the VCTRL range")
+    reads = line_reads()
+    reads[1].rd = -42.0
+    vctrl, _ = bench.propose(reads, 0.33, 50.0, 0.75)
+    assert vctrl == pytest.approx(0.46 + 0.15)
+    vctrl, _ = bench.propose(reads, 0.33, 50.0, 0.50)
+    assert vctrl == pytest.approx(0.48)
+
+
+def test_settled_needs_swing_and_rd():
+    print("checking the settle test on swing and Rd")
+    reads = line_reads()
+    assert not bench.settled(reads, 0.33, 50.0)
+    assert bench.settled(reads, 0.32, 40.0)
+    assert not bench.settled(reads, 0.36, 40.0)
