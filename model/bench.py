@@ -259,6 +259,42 @@ def worst_figures(margins, residues, model_swings, dipole_swing):
     return min(margins), max(residues), max(errors)
 
 
+# Growth of the fundamental and the third overtone at start and once regulated
+def overtone(corner, cases):
+    runs = [(code, -1.0) for code in LOOP_CODES] + [(item.code, item.vctrl) for item in cases]
+    vectors = {"run_code": [run[0] for run in runs], "run_vctrl": [run[1] for run in runs]}
+    deck = spice.compose(
+        "Ducaro model: overtone reads", corner, [spice.control_block(vectors), BENCHES / "model_overtone.spice"]
+    )
+    log = spice.run(corner.folder / "overtone", deck, "overtone reads")
+    found = spice.expect(log, "model_overtone", ("code", "vctrl", "f", "re", "im"), 2 * len(runs))
+    lead = math.inf
+    regulated = -math.inf
+    for index, run in enumerate(runs):
+        fundamental, third = found[2 * index], found[2 * index + 1]
+        if abs(fundamental["f"] - dm.FREQUENCY) > 1 or abs(third["f"] - 3 * dm.FREQUENCY) > 1:
+            raise spice.SpiceError("overtone reads: the AC points are not at 40 and 120 MHz")
+        if run[1] < 0:
+            for rm in dm.RM_RANGE:
+                first = dm.growth_rate(fundamental["re"], rm)
+                overtone_rate = dm.growth_rate(third["re"], 3 * rm)
+                lead = min(lead, first - overtone_rate)
+                say(
+                    f"start at code {run[0]}, VCTRL {fundamental['vctrl']:.3f} V, Rm {rm:g} ohm: "
+                    f"Re Z {fundamental['re']:.1f} ohm at 40 MHz and {third['re']:.1f} ohm at 120 MHz, "
+                    f"growth {first / 1e3:.1f} and {overtone_rate / 1e3:.1f} per ms"
+                )
+        else:
+            item = cases[index - len(LOOP_CODES)]
+            rate = dm.growth_rate(third["re"], 3 * item.rm)
+            regulated = max(regulated, rate)
+            say(
+                f"regulated at code {item.code}, Rm {item.rm:g} ohm: Re Z {third['re']:.1f} ohm at 120 MHz "
+                f"against {3 * item.rm:g} ohm, overtone growth {rate / 1e3:.1f} per ms"
+            )
+    return lead, regulated
+
+
 def main():
     start = time.time()
     corner = corner_from_environment()
@@ -321,6 +357,7 @@ def main():
         if np.any(poles.real > 0):
             say(f"loop at code {item.code}, Rm {item.rm:g} ohm has a closed-loop pole in the right half plane")
         margins.append(margin)
+    lead, regulated = overtone(corner, cases)
     say(f"done in {(time.time() - start) / 60:.1f} min")
 
     margin, residue, amp_error = worst_figures(margins, residues, swings[16], record["swing"])
@@ -331,6 +368,8 @@ def main():
     print(f"dipole_swing_mv = {record['swing'] * 1e3:.1f}")
     print(f"model_drive_max_uw = {drives.max() * 1e6:.1f}")
     print(f"model_cl_min_pf = {min(dm.running_load(i.xd) for i in items if i.code == 0) * 1e12:.2f}")
+    print(f"model_overtone_lead_per_ms = {lead / 1e3:.2f}")
+    print(f"model_overtone_regulated_per_ms = {regulated / 1e3:.2f}")
     print(f"model_cl_max_pf = {max(dm.running_load(i.xd) for i in items if i.code == 31) * 1e12:.2f}")
     return 0
 

@@ -74,6 +74,12 @@ def envelope_rate(im, rd, rm):
     return im * (-rd - rm) / (2 * L1)
 
 
+# Growth rate of a motional branch on the circuit's real part re_z. The third
+# overtone of an AT-cut blank has about the fundamental's L1 and C1 / 9.
+def growth_rate(re_z, resistance, inductance=L1):
+    return (-re_z - resistance) / (2 * inductance)
+
+
 # Oscillation frequency with the circuit's reactance xd across the motional
 # branch, equation (2.22) of the integrated quartz oscillator thesis
 def oscillation_frequency(xd):

@@ -276,3 +276,9 @@ def test_pulling_curves():
     assert curves[50.0][0] == pytest.approx(dm.pulling_from_load(7.0e-12), abs=0.1)
     assert curves[50.0][31] == pytest.approx(dm.pulling_from_load(10.6e-12), abs=0.1)
     assert np.all(np.diff(curves[10.0]) < 0)
+
+
+def test_growth_rate_of_overtone():
+    print("checking the growth rate of a branch on the circuit's real part")
+    assert dm.growth_rate(-100.0, 30.0) == pytest.approx(70 / (2 * dm.L1), rel=1e-12)
+    assert dm.growth_rate(-20.0, 30.0) < 0
