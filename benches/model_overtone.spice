@@ -18,7 +18,6 @@ let code = 0
 let level = 0
 let v_now = 0
 let v_run = 0
-let j = 0
 let f_now = 0
 let re_now = 0
 let im_now = 0
@@ -40,15 +39,13 @@ while k < run_code_count
   save xi xo xd.vctrl
   op
   let v_run = v(xd.vctrl)
-  ac lin 2 40meg 120meg
-  let impedance = v(xi) - v(xo)
-  let j = 0
-  while j < 2
-    let f_now = real(frequency[j])
-    let re_now = real(impedance[j])
-    let im_now = imag(impedance[j])
+  foreach f_point 40meg 120meg
+    ac lin 1 $f_point $f_point
+    let impedance = v(xi) - v(xo)
+    let f_now = real(frequency)
+    let re_now = real(impedance)
+    let im_now = imag(impedance)
     echo "model_overtone: code $&code vctrl $&v_run f $&f_now re $&re_now im $&im_now"
-    let j = j + 1
   end
   let k = k + 1
 end

@@ -18,16 +18,16 @@ BENCHES = spice.ROOT / "benches"
 # Reads of the sustaining circuit
 READ_CODES = (0, 16, 31)
 LOOP_CODES = (0, 31)
-FIRST_VCTRL = (0.40, 0.46)
+FIRST_VCTRL = (0.44, 0.26)
 CURRENT_STEP = 1.12
-ROUNDS = {50.0: 3, 10.0: 4}
+ROUNDS = 3
 
 # Pin capacitance for the first guess of the motional current, pF
 PIN_BASE = 14.0
 PIN_UNIT = 0.23
 
 # Loop filter fit band and the detector's held runs
-FIT_BAND = (1.0, 1e6)
+FIT_BAND = (1.0, 3e5)
 DETECTOR_STEP = 0.04
 
 # Farthest that a balance may lie from its nearest read
@@ -161,9 +161,9 @@ def propose(reads, swing, rm, top):
     return vctrl, max(im, 0.2 * nearest.im)
 
 
-# A balance is found once one read sits on it within 3 % of swing and a few ohms
+# A balance is found once one read sits near it, within 5 % of swing and a few ohms
 def settled(reads, swing, rm):
-    close = [r for r in reads if abs(r.swing / swing - 1) < 0.03 and abs(r.rd + rm) < 0.04 * rm + 1.0]
+    close = [r for r in reads if abs(r.swing / swing - 1) < 0.05 and abs(r.rd + rm) < 0.12 * rm + 1.5]
     return bool(close)
 
 
@@ -181,24 +181,26 @@ def sustaining_reads(corner, swing, reference_record):
     for read in found:
         reads[read.code].append(read)
 
-    for rm in (50.0, 10.0):
-        stepped = set()
-        for _ in range(ROUNDS[rm]):
-            runs = []
-            for code in READ_CODES:
-                if settled(reads[code], swing, rm) and code in stepped:
+    # Step toward the balances at Rm 50 and 10 together, with a read at a
+    # higher current beside the first step of each
+    stepped = set()
+    for _ in range(ROUNDS):
+        runs = []
+        for code in READ_CODES:
+            for rm in (50.0, 10.0):
+                if (code, rm) in stepped and settled(reads[code], swing, rm):
                     continue
                 vctrl, im = propose(reads[code], swing, rm, top)
                 runs.append((code, vctrl, im))
-                if code not in stepped:
+                if (code, rm) not in stepped:
                     runs.append((code, vctrl, im * CURRENT_STEP))
-                    stepped.add(code)
-            if not runs:
-                break
-            session += 1
-            found, top, xi_start = dipole_session(corner, runs, xi_start, session)
-            for read in found:
-                reads[read.code].append(read)
+                    stepped.add((code, rm))
+        if not runs:
+            break
+        session += 1
+        found, top, xi_start = dipole_session(corner, runs, xi_start, session)
+        for read in found:
+            reads[read.code].append(read)
     return reads, top
 
 
@@ -247,8 +249,7 @@ def loop_reads(corner, cases):
         admittance = np.array([complex(y["re"], y["im"]) for y in admittances[chunk]])
         band = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
         loop_filter = dm.fit_filter(frequency[band], admittance[band])
-        model_y = dm.filter_admittance(loop_filter, frequency[band])
-        misfit = float(np.max(np.abs(model_y / admittance[band] - 1)))
+        misfit = dm.filter_misfit(loop_filter, frequency[band], admittance[band])
         results.append((loop_filter, frequency, gain, misfit, zero["vpk"]))
     return results
 

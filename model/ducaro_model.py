@@ -223,8 +223,11 @@ def detector_balance(first, second):
 
 
 # Loop filter from the admittance at VCTRL, Y = Go + s Cp + s CZ / (1 + s RZ CZ).
-# Rearranged as Y = Go + s c - s tau Y - s^2 b, which is linear in Go, c, tau and b.
+# Rearranged as Y = Go + s c - s tau Y - s^2 b, the fit is linear in Go, c,
+# tau and b, which gives the start of a least-squares fit on Y itself.
 def fit_filter(frequencies, admittances):
+    frequencies = np.asarray(frequencies)
+    admittances = np.asarray(admittances)
     rows = []
     values = []
     for f, y in zip(frequencies, admittances):
@@ -237,12 +240,71 @@ def fit_filter(frequencies, admittances):
     rows = np.array(rows)
     scale = np.linalg.norm(rows, axis=0)
     go, c, tau, b = np.linalg.lstsq(rows / scale, np.array(values), rcond=None)[0] / scale
-    a = c - go * tau
-    cp = b / tau if tau > 1e-12 else 0.0
-    cz = a - cp
-    if cz <= 0:
-        raise FitError(f"the filter fit gives no capacitance ({cz:.3g} F)")
-    rz = max(tau, 0.0) / cz
+    cp = max(b / tau, 0.0) if tau > 1e-12 else 0.0
+    cz = c - go * tau - cp
+    rz = max(tau, 0.0) / cz if cz > 0 else 0.0
+    starts = [Filter(rz, cz, go, cp)]
+
+    # Second start read off the sweep: Go and CZ at its bottom, RZ from the
+    # highest real part, Cp at its top
+    w_low = 2 * math.pi * frequencies[0]
+    w_high = 2 * math.pi * frequencies[-1]
+    go_read = admittances[0].real
+    excess = admittances.real.max() - go_read
+    starts.append(
+        Filter(1 / excess if excess > 0 else 1.0, admittances[0].imag / w_low, go_read, admittances[-1].imag / w_high)
+    )
+
+    best = None
+    for start in starts:
+        if min(start.go, start.cz) <= 0:
+            continue
+        fitted = refine_filter(start, frequencies, admittances)
+        error = filter_misfit(fitted, frequencies, admittances)
+        if best is None or error < best[0]:
+            best = (error, fitted)
+    if best is None:
+        raise FitError("the filter fit finds no positive conductance and capacitance")
+    return best[1]
+
+
+def filter_misfit(item, frequencies, admittances):
+    return float(np.max(np.abs(filter_admittance(item, frequencies) / admittances - 1)))
+
+
+# Damped Gauss-Newton steps on the logarithms of the four parts
+def refine_filter(item, frequencies, admittances):
+    floor = np.array([1e-15, 1e-16, 1e-16, 1e-3])
+    params = np.log(np.maximum([item.go, item.cp, item.cz, item.rz], floor))
+
+    def residual(p):
+        go, cp, cz, rz = np.exp(p)
+        ratio = filter_admittance(Filter(rz, cz, go, cp), frequencies) / admittances - 1
+        return np.concatenate([ratio.real, ratio.imag])
+
+    damping = 1e-3
+    current = residual(params)
+    for _ in range(200):
+        jacobian = np.empty((len(current), 4))
+        for k in range(4):
+            shifted = params.copy()
+            shifted[k] += 1e-6
+            jacobian[:, k] = (residual(shifted) - current) / 1e-6
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ current
+        step = -np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), gradient)
+        trial = residual(params + step)
+        if trial @ trial < current @ current:
+            params = params + step
+            current = trial
+            damping = max(damping / 3, 1e-9)
+            if np.max(np.abs(step)) < 1e-9:
+                break
+        else:
+            damping *= 4
+            if damping > 1e9:
+                break
+    go, cp, cz, rz = np.exp(params)
     return Filter(rz, cz, go, cp)
 
 
