@@ -181,12 +181,13 @@ def sustaining_reads(corner, swing, reference_record):
     for read in found:
         reads[read.code].append(read)
 
-    # Step toward the balances at Rm 50 and 10 together, with a read at a
-    # higher current beside the first step of each
+    # Step toward the balances at Rm 50 and 10 together at codes 0 and 31,
+    # with a read at a higher current beside the first step of each. Code 16
+    # keeps its first two reads.
     stepped = set()
     for _ in range(ROUNDS):
         runs = []
-        for code in READ_CODES:
+        for code in LOOP_CODES:
             for rm in (50.0, 10.0):
                 if (code, rm) in stepped and settled(reads[code], swing, rm):
                     continue
@@ -204,10 +205,11 @@ def sustaining_reads(corner, swing, reference_record):
     return reads, top
 
 
-# Balance at each code and Rm, never far from a read
+# Balance at each code and Rm, never far from a read at codes 0 and 31, and
+# on the line through the first two reads at code 16
 def balances(reads, swing):
     items = []
-    for code in READ_CODES:
+    for code in LOOP_CODES:
         for rm in dm.RM_RANGE:
             nearest = min(reads[code], key=lambda r: abs(r.rd + rm))
             item = dm.balance(reads[code], swing, rm, nearest.im * swing / nearest.swing, nearest.vctrl)
@@ -217,12 +219,23 @@ def balances(reads, swing):
             )
             if reach > 1:
                 raise dm.FitError(f"code {code}, Rm {rm:g} ohm: the balance lies beyond the reads around it")
-            say(
-                f"balance at code {code}, Rm {rm:g} ohm: VCTRL {item.vctrl:.3f} V, Im {item.im * 1e3:.3f} mA, "
-                f"CL {dm.running_load(item.xd) * 1e12:.2f} pF, dRd/dV {item.rd_v:.0f} ohm/V, "
-                f"dRd/dIm {item.rd_im:.0f} ohm/A, dA/dV {item.swing_v:.3f}, dA/dIm {item.swing_im:.1f} ohm"
-            )
             items.append(item)
+    for rm in dm.RM_RANGE:
+        ends = [item for item in items if item.rm == rm]
+        rd_im = sum(item.rd_im for item in ends) / len(ends)
+        swing_im = sum(item.swing_im for item in ends) / len(ends)
+        item = dm.line_balance(reads[16], swing, rm, rd_im, swing_im)
+        low, high = sorted(r.vctrl for r in reads[16][:2])
+        if not low - 0.3 * (high - low) < item.vctrl < high + 0.3 * (high - low):
+            raise dm.FitError(f"code 16, Rm {rm:g} ohm: the balance lies far outside its two reads")
+        items.append(item)
+    items.sort(key=lambda item: (item.code, item.rm))
+    for item in items:
+        say(
+            f"balance at code {item.code}, Rm {item.rm:g} ohm: VCTRL {item.vctrl:.3f} V, Im {item.im * 1e3:.3f} mA, "
+            f"CL {dm.running_load(item.xd) * 1e12:.2f} pF, dRd/dV {item.rd_v:.0f} ohm/V, "
+            f"dRd/dIm {item.rd_im:.0f} ohm/A, dA/dV {item.swing_v:.3f}, dA/dIm {item.swing_im:.1f} ohm"
+        )
     return items
 
 

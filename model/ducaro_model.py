@@ -151,6 +151,35 @@ def balance(reads, swing, rm, im, vctrl):
     return Balance(code, rm, vctrl, im, swing, x0, r_im, r_v, s_im, s_v)
 
 
+# Balance at a code read at two VCTRL and one current. Each read is moved to
+# the swing along slopes in current taken from the neighbouring codes, and Rd
+# is then a straight line in VCTRL.
+def line_balance(reads, swing, rm, rd_im, swing_im):
+    first, second = reads[0], reads[1]
+    if abs(first.vctrl - second.vctrl) < 1e-3:
+        raise FitError(f"code {first.code}: the two reads share one VCTRL")
+    points = []
+    for read in (first, second):
+        im = read.im + (swing - read.swing) / swing_im
+        points.append((read.vctrl, im, read.rd + rd_im * (im - read.im), read.xd))
+    (v_a, im_a, rd_a, xd_a), (v_b, im_b, rd_b, xd_b) = points
+    share = (-rm - rd_a) / (rd_b - rd_a)
+    rd_v = (rd_b - rd_a) / (v_b - v_a)
+    swing_v = (second.swing - first.swing) / (v_b - v_a)
+    return Balance(
+        first.code,
+        rm,
+        v_a + share * (v_b - v_a),
+        im_a + share * (im_b - im_a),
+        swing,
+        xd_a + share * (xd_b - xd_a),
+        rd_im,
+        rd_v,
+        swing_im,
+        swing_v,
+    )
+
+
 # Swing where Rd meets -Rm with VCTRL held at one end of its range
 def swing_at_limit(item, rm, vctrl):
     step_v = vctrl - item.vctrl
@@ -389,5 +418,12 @@ def phase_margin(numerator, denominator):
     return min(crossings(numerator, denominator))
 
 
+# Roots of 1 + L(s), found in units of 10 krad/s, since the coefficients
+# span many decades
 def closed_loop_poles(numerator, denominator):
-    return np.roots(np.polyadd(denominator, numerator))
+    unit = 1e4
+    coefficients = np.polyadd(denominator, numerator)
+    order = len(coefficients) - 1
+    scaled = np.array([c * unit ** (order - k) for k, c in enumerate(coefficients)])
+    scaled = np.trim_zeros(np.where(np.abs(scaled) < 1e-12 * np.abs(scaled).max(), 0, scaled), "f")
+    return np.roots(scaled) * unit

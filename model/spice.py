@@ -53,12 +53,14 @@ def expand(path, root=ROOT, circuit_only=False):
     return out
 
 
-# Control block that sets vectors before a deck's own control
+# Control block that sets vectors before a deck's own control. Each element
+# is set on its own, because compose reads "-1 -1" as one expression.
 def control_block(vectors, scalars=None):
     lines = [".control", "setplot const"]
     for name, values in vectors.items():
-        padded = list(values) + [values[-1]] * max(0, 2 - len(values))
-        lines.append(f"compose {name} values " + " ".join(f"{v:.9g}" for v in padded))
+        lines.append(f"let {name} = vector({max(len(values), 2)})")
+        for index, value in enumerate(values):
+            lines.append(f"let {name}[{index}] = {value:.9g}")
         lines.append(f"let {name}_count = {len(values)}")
     for name, value in (scalars or {}).items():
         lines.append(f"let {name} = {value:.9g}")

@@ -282,3 +282,29 @@ def test_growth_rate_of_overtone():
     print("checking the growth rate of a branch on the circuit's real part")
     assert dm.growth_rate(-100.0, 30.0) == pytest.approx(70 / (2 * dm.L1), rel=1e-12)
     assert dm.growth_rate(-20.0, 30.0) < 0
+
+
+def test_line_balance_at_code_16():
+    print("checking the balance on the line through two reads at one current")
+    reads = [dm.DipoleRead(16, 0.44, 1.922e-3, 0.3415, -62.7, -398.0), dm.DipoleRead(16, 0.26, 1.922e-3, 0.3541, -11.7, -361.9)]
+    item = dm.line_balance(reads, 0.3405, 50.0, 47317, 184.5)
+    im_a = 1.922e-3 - 0.001 / 184.5
+    im_b = 1.922e-3 - 0.0136 / 184.5
+    rd_a = -62.7 + 47317 * (im_a - 1.922e-3)
+    rd_b = -11.7 + 47317 * (im_b - 1.922e-3)
+    share = (-50 - rd_a) / (rd_b - rd_a)
+    assert item.vctrl == pytest.approx(0.44 - 0.18 * share, rel=1e-9)
+    assert item.im == pytest.approx(im_a + share * (im_b - im_a), rel=1e-9)
+    assert item.rd_v == pytest.approx((rd_b - rd_a) / -0.18, rel=1e-9)
+    assert item.swing_v == pytest.approx((0.3541 - 0.3415) / -0.18, rel=1e-9)
+    assert 0.38 < item.vctrl < 0.40
+    with pytest.raises(dm.FitError):
+        dm.line_balance([reads[0], reads[0]], 0.34, 50.0, 47317, 184.5)
+
+
+def test_closed_loop_poles_of_known_loop():
+    print("checking the closed-loop poles of 1 + K / (s (s + a))")
+    poles = dm.closed_loop_poles([2e8], [1.0, 2e4, 0.0])
+    expected = np.roots([1.0, 2e4, 2e8])
+    assert sorted(poles.real) == pytest.approx(sorted(expected.real), rel=1e-9)
+    assert np.all(poles.real < 0)

@@ -43,10 +43,13 @@ def test_expand_missing_file_fails():
 
 
 def test_control_block_pads_single_values():
-    print("checking that a vector of one is padded to two")
-    lines = spice.control_block({"run_amp": [1.5]}, {"xi_start": 0.49})
-    assert "compose run_amp values 1.5 1.5" in lines
+    print("checking that a vector of one is padded to two, and negative values stand alone")
+    lines = spice.control_block({"run_amp": [1.5], "run_vctrl": [-1, -1, 0.2]}, {"xi_start": 0.49})
+    assert "let run_amp = vector(2)" in lines
+    assert "let run_amp[0] = 1.5" in lines
     assert "let run_amp_count = 1" in lines
+    assert "let run_vctrl[1] = -1" in lines and "let run_vctrl[2] = 0.2" in lines
+    assert "let run_vctrl_count = 3" in lines
     assert "let xi_start = 0.49" in lines
 
 
