@@ -797,7 +797,8 @@ run's own Rd, the dipole gives 8.18 pF at tt and 8.74 pF at ff_hot, within
 0.03 and 0.10 pF of ``xo``. ``loadcap``'s running figures are read where
 Rd with C0 balances Rm exactly, which is where the oscillator settles, so
 they stand. ``xo`` now prints the pins' Rd and Xd without C0 beside the
-load, so that the comparison can be read from its log.
+load, so that the comparison can be read from its log. In the ``.ci/run``
+of commit b9402be it prints the same figures as above at tt and ff_hot.
 
 The ``xo`` frequency gives the same load once the time step is counted:
 177.8 ppm at tt reads about 20 ppm low at 62.5 ps (``make converge``; the
@@ -1091,6 +1092,34 @@ cores: 46 minutes for the spec section, 16 minutes for the planted bank
 fault, which reruns ``loadcap`` with its running read at every corner, and
 under a minute for the two drawn cells. That is still over the 30 minutes
 aimed at, and the long benches allow 20 minutes a run.
+
+The ``.ci/run`` of commit b9402be on a fresh clone, with nothing else
+running, took 79 minutes on 8 cores: 59 minutes for the spec section,
+19 minutes for the planted bank fault and about a minute for the two drawn
+cells. Its runs took the following times, eight at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Time
+   * - ``negres``, ``bias``, ``idle``
+     - 1 to 3 s
+   * - ``squarer``
+     - 17 to 27 s
+   * - ``loadcap``
+     - 17 to 20 min a corner, 0.5 to 1 min a sample
+   * - ``dipole``
+     - 14 to 15 min
+   * - ``balance``
+     - 13 to 15 min a sample
+   * - ``xo``
+     - 14 to 15 min
+
+The spec section is set by its order: the ten ``balance`` samples follow
+the five ``dipole`` runs, and the ``loadcap`` and ``xo`` corners start only
+as they free a worker. The planted fault reruns ``loadcap`` with its running
+read at every corner.
 
 The first cut's run times, with eight runs at once on 8 cores:
 

@@ -46,7 +46,7 @@ are not met yet, the model and the logic stand in `signoff/pending`.
 
 ## Results
 
-The table's figures come from the `.ci/run` of commit 58a2602 on a fresh
+The table's figures come from the `.ci/run` of commit b9402be on a fresh
 clone, on the extracted netlists of `ducaro_amp` and `ducaro_alc` and the
 schematics of the other blocks, worst over the five corners (tt, ss_cold,
 ss_hot, ff_cold, ff_hot) unless a row names fewer. The rows marked open
@@ -78,14 +78,14 @@ at the slow corners (`doc/design_notes.rst`, loop current read).
 The running load capacitance is read with the dipole source where Rd,
 with C0 across it, balances Rm. `xo` prints the load that the motional
 branch sees over its last 2 us at code 16, and the pins' Rd and Xd without
-C0. In the CI run of 58a2602 its swing was still rising at 10 us, so the
+C0. In the CI run of b9402be its swing was still rising at 10 us, so the
 motional branch saw -60.3 ohm at tt and -54.8 ohm at ff_hot, and the load
 read 8.09 pF and 8.58 pF. The dipole read at the same Rd gives 8.18 pF and
 8.74 pF (`doc/design_notes.rst`, running load against the xo frequency).
 `xo` counts the motional current's zero crossings for its frequency figure.
 
 The table below puts schematic and extracted figures side by side. The
-extracted figures come from the CI run of 58a2602, and the schematic ones
+extracted figures come from the CI run of b9402be, and the schematic ones
 from single-corner `signoff sim --schematic` runs of the same benches and
 design. `negres` is at code 31, `dipole` gives the regulated swing over
 codes 0, 16 and 31 and Rm 10 to 50 ohm, and `xo` the swing at XI after
