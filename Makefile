@@ -14,8 +14,10 @@ MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_RUN := build/signoff/ducaro.sim.xo/spec/xo/tt
+FLOW_GDS := build/flow/results/ihp-sg13g2/ducaro_ctrl/base/6_final.gds
 
-.PHONY: all netlists layouts layout-plots sim check test signoff converge kicks windup balance-mismatch crossings clean
+.PHONY: all netlists layouts layout-plots sim check test signoff converge kicks windup balance-mismatch crossings clean \
+  logic flow flow-plot
 
 all: netlists layouts
 
@@ -54,6 +56,18 @@ layout-plots: $(LAYOUTS)
 sim: netlists
 	signoff sim signoff/ducaro.toml xo --corner tt
 	$(PYTHON) tools/plot_xo.py $(SIM_RUN)/xo_wave.txt build/xo_tt.png
+
+# Control logic bench: RTL against the model, then gate level with the
+# kit's slow and fast cell delays
+logic:
+	$(PYTHON) tools/logic_bench.py
+
+# Stock flow on the control logic, and the picture of the routed block
+flow:
+	$(PYTHON) tools/flow.py
+
+flow-plot: flow
+	$(PYTHON) tools/plot_layout.py $(FLOW_GDS) doc/ducaro_ctrl_layout.png 400
 
 # Tests: build, every sign-off configuration, own tests
 check: netlists layouts test signoff

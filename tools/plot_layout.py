@@ -24,6 +24,6 @@ def plot(gds, png, width=900):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_layout.py IN.gds OUT.png")
-    plot(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot_layout.py IN.gds OUT.png [WIDTH]")
+    plot(sys.argv[1], sys.argv[2], *(int(width) for width in sys.argv[3:]))
