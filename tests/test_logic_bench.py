@@ -22,7 +22,7 @@ CELL = """module cell (X, A, B);
 endmodule
 """
 
-SDF = """(DELAYFILE
+SDF = r"""(DELAYFILE
  (SDFVERSION "3.0")
  (VOLTAGE 1.080::1.080)
  (PROCESS "1.000::1.000")
@@ -34,6 +34,7 @@ SDF = """(DELAYFILE
   (DELAY
    (ABSOLUTE
     (INTERCONNECT A u1.A (0.000:0.000:0.000))
+    (INTERCONNECT u1.Y ready\$q.D (0.001:0.001:0.002) (0.001:0.001:0.002))
    )
   )
  )
@@ -65,16 +66,25 @@ def test_ifnone_level_path_is_refused():
         logic_bench.strip_ifnone_edges("")
 
 
-def test_sdf_keeps_cell_delays_only():
+def test_sdf_keeps_cell_delays_and_inner_wires():
     tidy = logic_bench.tidy_sdf(SDF)
     print("tidied the SDF")
     assert "IOPATH A Y (0.044:0.046:0.048) (0.045:0.048:0.051)" in tidy
-    for gone in ("INTERCONNECT", "VOLTAGE", "PROCESS", "TEMPERATURE", '"top"'):
+    assert r"INTERCONNECT u1.Y ready\$q.D (0.001:0.001:0.002)" in tidy
+    for gone in ("INTERCONNECT A ", "VOLTAGE", "PROCESS", "TEMPERATURE"):
         assert gone not in tidy
     assert tidy.count("(") == tidy.count(")")
 
 
-def test_sdf_with_a_wire_delay_or_garbled_is_refused():
+def test_port_wires_within_the_limit_are_dropped():
+    slow = SDF.replace("(0.000:0.000:0.000))", "(0.007:0.007:0.008))")
+    tidy = logic_bench.tidy_sdf(slow, port_wire_limit_ns=0.01)
+    assert "INTERCONNECT A " not in tidy and "INTERCONNECT u1.Y" in tidy
+    empty_top = SDF.replace("    (INTERCONNECT u1.Y ready\\$q.D (0.001:0.001:0.002) (0.001:0.001:0.002))\n", "")
+    assert '"top"' not in logic_bench.tidy_sdf(empty_top)
+
+
+def test_sdf_with_a_long_port_wire_or_garbled_is_refused():
     with pytest.raises(ValueError):
         logic_bench.tidy_sdf(SDF.replace("(0.000:0.000:0.000))", "(0.010:0.012:0.015))"))
     with pytest.raises(ValueError):

@@ -9,10 +9,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import logic_bench
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 DESIGN = "ihp-sg13g2/ducaro_ctrl/base"
 CORNERS = ("slow", "fast")
+PORT_WIRE_LIMIT_NS = 0.01
 SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$", re.MULTILINE)
 CORNER = re.compile(r"^Corner: (\w+)\s*$", re.MULTILINE)
 RULE = re.compile(r"^=+\s*$", re.MULTILINE)
@@ -104,10 +107,23 @@ def main():
         print("flow finished", flush=True)
 
     violations, setup, hold = figures(work)
-    print(f"routed GDS: {work / 'results' / DESIGN / '6_final.gds'}")
+    results = work / "results" / DESIGN
+    print(f"routed GDS: {results / '6_final.gds'}")
+
+    # Run the logic bench on the routed netlist with its extracted wires
+    bench = work / "routed_bench"
+    bench.mkdir(exist_ok=True)
+    cells = logic_bench.write_cells(bench)
+    runs = logic_bench.gate_level(results / "6_final.v", bench, cells, "routed", spef=results / "6_final.spef",
+                                  sdc=results / "6_final.sdc", port_wire_limit_ns=PORT_WIRE_LIMIT_NS)
+    failures, unknowns, pulse = logic_bench.summary(runs)
+
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    print(f"routed_failures = {failures:.0f}")
+    print(f"routed_reset_unknowns = {unknowns:.0f}")
+    print(f"routed_clk_pulse_min_pct = {pulse:.3f}")
     return 0
 
 

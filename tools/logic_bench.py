@@ -27,9 +27,9 @@ FIGURES = ["checks", "clk_starts", "clk_stops", "clk_delay_ns", "reset_unknowns"
 IFNONE_EDGE = re.compile(r"\n[ \t]*ifnone[ \t]*\n[ \t]*\((?:posedge|negedge)[^\n]*;")
 IFNONE = re.compile(r"\bifnone\b")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
-INTERCONNECT = re.compile(r"^\s*\(INTERCONNECT \S+ \S+ (.*)\)\s*$")
+INTERCONNECT = re.compile(r"^\s*\(INTERCONNECT (\S+) (\S+) (.*)\)\s*$")
+NUMBER = re.compile(r"-?\d+\.\d+|-?\d+")
 SDF_HEADER = re.compile(r"^\s*\((VOLTAGE|PROCESS|TEMPERATURE) .*\)\s*$")
-ZERO_TRIPLE = re.compile(r"^(\(0?\.?0*:0?\.?0*:0?\.?0*\)\s*)+$")
 EMPTY_DELAY = re.compile(r"\(DELAY\s*\(ABSOLUTE\s*\)\s*\)")
 EMPTY_CELL = re.compile(r"\(CELL\s*\(CELLTYPE \"[^\"]*\"\)\s*\(INSTANCE[^)]*\)\s*\)\n?")
 
@@ -48,16 +48,26 @@ def strip_ifnone_edges(text):
     return stripped
 
 
-def tidy_sdf(text):
-    """Drop zero interconnect delays and the operating-condition lines that Icarus cannot read."""
+def is_port(name):
+    """A top-level port has no hierarchy divider outside an escape."""
+    return "." not in name.replace("\\.", "")
+
+
+def tidy_sdf(text, port_wire_limit_ns=0.0):
+    """Drop the port wires and operating-condition lines that Icarus cannot read.
+
+    Icarus finds no path for a wire to or from a top-level port, so such a wire
+    is dropped when its delay is within the limit, and refused otherwise.
+    """
     if not text.lstrip().startswith("(DELAYFILE"):
         raise ValueError("not an SDF file")
     kept = []
     for line in text.splitlines():
         match = INTERCONNECT.match(line)
-        if match:
-            if not ZERO_TRIPLE.match(match.group(1).strip()):
-                raise ValueError(f"a wire delay that is not zero: {line.strip()}")
+        if match and (is_port(match.group(1)) or is_port(match.group(2))):
+            delays = [float(value) for value in NUMBER.findall(match.group(3))]
+            if not delays or max(delays) > port_wire_limit_ns:
+                raise ValueError(f"a port wire over {port_wire_limit_ns} ns: {line.strip()}")
             continue
         if SDF_HEADER.match(line):
             continue
@@ -96,7 +106,7 @@ def simulate(name, design, out, cells, sdf=None, tolerance_pct=0.01):
     program = out / f"{name}.vvp"
     compile_command = ["iverilog", "-g2012", "-o", str(program)]
     if sdf:
-        compile_command.append("-gspecify")
+        compile_command += ["-gspecify", "-ginterconnect"]
     compile_command += [str(path) for path in BENCH + [design, cells, udp]]
     run(compile_command, out / f"{name}_compile.log")
     plusargs = [f"+tolerance_pct={tolerance_pct}"]
@@ -112,6 +122,43 @@ def simulate(name, design, out, cells, sdf=None, tolerance_pct=0.01):
     return figures
 
 
+def write_cells(out):
+    """Copy the kit's cell models in a form that Icarus reads."""
+    cells = out / "cells.v"
+    cells.write_text(strip_ifnone_edges((kit_cells() / "verilog" / "sg13g2_stdcell.v").read_text()))
+    return cells
+
+
+def gate_level(netlist, out, cells, prefix, spef=None, sdc=None, port_wire_limit_ns=0.0):
+    """Run the bench on a netlist with the cells' delays at each corner."""
+    runs = {}
+    for corner in GATE_CORNERS:
+        raw = out / f"{prefix}_{corner}_sta.sdf"
+        sdf = out / f"{prefix}_{corner}.sdf"
+        env = dict(os.environ, LOGIC_LIBERTY=str(kit_cells() / "lib" / LIBERTY[corner]),
+                   LOGIC_NETLIST=str(netlist), LOGIC_SDF=str(raw))
+        if spef:
+            env.update(LOGIC_SPEF=str(spef), LOGIC_SDC=str(sdc))
+        run(["sta", "-no_splash", "-exit", str(LOGIC / "sdf.tcl")], out / f"{prefix}_{corner}_sdf.log", env)
+        sdf.write_text(tidy_sdf(raw.read_text(), port_wire_limit_ns))
+        figures = simulate(f"{prefix}_{corner}", netlist, out, cells, sdf=sdf, tolerance_pct=5)
+        if figures["clk_delay_ns"] <= 0:
+            raise RuntimeError(f"{prefix}_{corner}: CLK follows CLK_XO with no delay, so the SDF did not apply")
+        runs[f"{prefix}_{corner}"] = figures
+    return runs
+
+
+def summary(runs):
+    """Failures and unknowns over the runs, and the shortest CLK pulse."""
+    for name, figures in runs.items():
+        pulses = ", ".join(f"{figure} {figures[figure]:.2f}" for figure in PULSE_FIGURES)
+        print(f"{name}: {pulses}")
+    failures = sum(figures["failures"] for figures in runs.values())
+    unknowns = sum(figures["reset_unknowns"] for figures in runs.values())
+    pulse = min(figures[name] for figures in runs.values() for name in PULSE_FIGURES)
+    return failures, unknowns, pulse
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", help="run folder (default: $SIGNOFF_DIR or build/logic)")
@@ -120,11 +167,7 @@ def main():
     out = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     out.mkdir(parents=True, exist_ok=True)
     rtl = Path(args.rtl).resolve()
-    kit = kit_cells()
-
-    # Copy the kit's cell models in a form that Icarus reads
-    cells = out / "cells.v"
-    cells.write_text(strip_ifnone_edges((kit / "verilog" / "sg13g2_stdcell.v").read_text()))
+    cells = write_cells(out)
 
     # RTL against the model
     runs = {"rtl": simulate("rtl", rtl, out, cells)}
@@ -133,30 +176,17 @@ def main():
 
     # Synthesise with the typical Liberty
     netlist = out / "ducaro_ctrl_netlist.v"
-    env = dict(os.environ, LOGIC_LIBERTY=str(kit / "lib" / LIBERTY["typ"]), LOGIC_RTL=str(rtl),
+    env = dict(os.environ, LOGIC_LIBERTY=str(kit_cells() / "lib" / LIBERTY["typ"]), LOGIC_RTL=str(rtl),
                LOGIC_NETLIST=str(netlist), FLOW_HOME=os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     run(["yosys", "-c", str(LOGIC / "synth.tcl")], out / "synth.log", env)
 
-    # Gate level with the cells' delays at each corner
-    for corner in GATE_CORNERS:
-        raw = out / f"ducaro_ctrl_{corner}_sta.sdf"
-        sdf = out / f"ducaro_ctrl_{corner}.sdf"
-        env = dict(os.environ, LOGIC_LIBERTY=str(kit / "lib" / LIBERTY[corner]),
-                   LOGIC_NETLIST=str(netlist), LOGIC_SDF=str(raw))
-        run(["sta", "-no_splash", "-exit", str(LOGIC / "sdf.tcl")], out / f"sdf_{corner}.log", env)
-        sdf.write_text(tidy_sdf(raw.read_text()))
-        figures = simulate(f"gate_{corner}", netlist, out, cells, sdf=sdf, tolerance_pct=5)
-        if figures["clk_delay_ns"] <= 0:
-            raise RuntimeError(f"gate_{corner}: CLK follows CLK_XO with no delay, so the SDF did not apply")
-        runs[f"gate_{corner}"] = figures
+    # Gate level with the cells' delays
+    runs.update(gate_level(netlist, out, cells, "gate"))
 
-    # Figures over every run
-    for name, figures in runs.items():
-        pulses = ", ".join(f"{figure} {figures[figure]:.2f}" for figure in PULSE_FIGURES)
-        print(f"{name}: {pulses}")
-    print(f"failures = {sum(figures['failures'] for figures in runs.values()):.0f}")
-    print(f"reset_unknowns = {sum(figures['reset_unknowns'] for figures in runs.values()):.0f}")
-    print(f"clk_pulse_min_pct = {min(figures[name] for figures in runs.values() for name in PULSE_FIGURES):.3f}")
+    failures, unknowns, pulse = summary(runs)
+    print(f"failures = {failures:.0f}")
+    print(f"reset_unknowns = {unknowns:.0f}")
+    print(f"clk_pulse_min_pct = {pulse:.3f}")
     return 0
 
 
