@@ -13,7 +13,7 @@ set_clock_uncertainty -hold 0.05 [all_clocks]
 # Asynchronous inputs, each into a synchroniser or a reset
 set_false_path -from [get_ports {EN RST_N AMP_OK}]
 
-# TRIM settles before TRIM_WE rises, and may change at that edge
+# TRIM launched at one TRIM_WE edge, captured at the next
 set_input_delay 0.0 -clock trim_write [get_ports {TRIM[*]}]
 
 # Outputs to the microcontroller and the bank

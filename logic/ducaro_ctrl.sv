@@ -31,22 +31,22 @@ module ducaro_ctrl (
   logic       gated_clock;
   logic       ready_fall;
 
-  // Clear on either input
+  // Clear on EN or RST_N low
   assign clear_n = RST_N & EN;
 
-  // Capture each write with no clock
+  // Capture writes with no clock
   always_ff @(posedge TRIM_WE or negedge RST_N)
     if (!RST_N) written <= '0;
     else        written <= TRIM;
 
-  // Raise the request on a write while enabled
+  // Raise a write request
   // A write flips the request only when none is outstanding, so that a
   // second write before the clock runs cannot cancel the first.
   always_ff @(posedge TRIM_WE or negedge clear_n)
     if (!clear_n) request <= 1'b0;
     else          request <= ~acknowledge;
 
-  // Release the CLK_XO domain on its own edge
+  // Release reset on CLK_XO
   always_ff @(posedge CLK_XO or negedge clear_n)
     if (!clear_n) release_stages <= '0;
     else          release_stages <= {release_stages[0], 1'b1};
@@ -87,14 +87,14 @@ module ducaro_ctrl (
       end
     end
 
-  // Pulse the code latch for one high phase
+  // Pulse the code latch
   sg13g2_lgcp_1 load_gate (
     .GCLK (load_clock),
     .CLK  (CLK_XO),
     .GATE (load)
   );
 
-  // Hold the code, open while cleared or loading
+  // Hold the code
   // The latch is open while EN or RST_N is low, so that a write then reaches
   // CODE with no clock, and it closes on EN rising with the code of that time.
   assign code_open = ~clear_n | load_clock;
@@ -109,7 +109,7 @@ module ducaro_ctrl (
     .GATE (ready)
   );
 
-  // Copy READY on the falling edge
+  // Copy READY on falling edges
   // This copy resets CLK to 0 and changes only while CLK_XO is low, so that
   // it never cuts a pulse of the gated clock.
   always_ff @(negedge CLK_XO or negedge run_n)

@@ -40,7 +40,7 @@ module ducaro_ctrl_bench;
     .clock_high (model_clock_high)
   );
 
-  // Annotate cell delays for a gate-level run
+  // Annotate cell delays
   initial
     if ($value$plusargs("sdf=%s", sdf_file)) $sdf_annotate(sdf_file, dut);
 
@@ -73,7 +73,7 @@ module ducaro_ctrl_bench;
     @(posedge mcu_clock);
   endtask
 
-  // Move the microcontroller to CLK or back, with both clocks low
+  // Switch the microcontroller's clock
   task automatic mcu_on_clk(input bit on);
     wait (CLK === 1'b0 && rc_clock === 1'b0);
     use_clk = on;
@@ -122,7 +122,7 @@ module ducaro_ctrl_bench;
     expect_equal({when, ": READY after reset"}, READY, 1'b0);
   endtask
 
-  // Check each phase of a live cycle against the model
+  // Compare each phase
   always @(posedge CLK_XO)
     if (EN && RST_N) begin
       #(PERIOD / 4);
@@ -158,7 +158,7 @@ module ducaro_ctrl_bench;
 
   always @(negedge EN or negedge RST_N) live_fall = $realtime;
 
-  // Take the delay from CLK_XO to CLK at the first pulse
+  // Measure the CLK delay
   // CLK_XO changes only on a grid of half periods from time 0.
   always @(posedge CLK)
     if (clk_delay < 0) clk_delay = $realtime - $floor($realtime / (PERIOD / 2)) * (PERIOD / 2);
@@ -212,7 +212,7 @@ module ducaro_ctrl_bench;
   always @(posedge CLK_XO)
     if (clk_running && CLK === 1'b0 && $realtime - clk_fall > 1.5 * PERIOD) close_run();
 
-  // Load the code only while CLK is gated
+  // Check each load under a gated CLK
   always @(CODE)
     if (EN === 1'b1 && RST_N === 1'b1) begin
       expect_equal("READY when CODE changes", READY, 1'b0);
@@ -247,7 +247,7 @@ module ducaro_ctrl_bench;
     wait_ready(what);
   endtask
 
-  // Hold AMP_OK high for a given number of samples, then low for one
+  // Hold AMP_OK for some samples
   task automatic amp_ok_samples(input int samples);
     @(negedge CLK_XO) AMP_OK = 1'b1;
     repeat (samples) @(posedge CLK_XO);

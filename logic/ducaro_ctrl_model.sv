@@ -54,17 +54,18 @@ module ducaro_ctrl_model #(
 
   always @(negedge RST_N) written = '0;
 
-  // Keep the code of the moment that the block goes live
+  // Hold the code on going live
   always @(posedge EN or posedge RST_N)
     if (EN && RST_N) held_code = written;
 
-  // Take a write, and count it as a request unless one is outstanding
+  // Take a write
+  // A write counts as a new request only when none is outstanding.
   always @(posedge TRIM_WE) begin
     if (RST_N) written = TRIM;
     if (EN && RST_N && requests == acknowledged) requests++;
   end
 
-  // Step once a rising edge of CLK_XO
+  // Step on each CLK_XO edge
   always @(posedge CLK_XO)
     if (EN && RST_N) begin
       edges++;
@@ -78,7 +79,7 @@ module ducaro_ctrl_model #(
       request_history[0] = requests;
     end
 
-  // Act on what the synchronisers saw SYNC_STAGES edges ago
+  // Act on synchronised samples
   task automatic step();
     bit loading;
     bit pending;

@@ -3,8 +3,9 @@ read_liberty $::env(LOGIC_LIBERTY)
 read_verilog $::env(LOGIC_NETLIST)
 link_design ducaro_ctrl
 
-# Take the routed block's constraints and wires, or set the ports' own
-# The flow's derate is removed, so that the delays are the cells' nominal ones.
+# Constrain the ports
+# A routed block takes the flow's constraints and wires. The flow's derate is
+# removed, so that the delays are the cells' nominal ones.
 if {[info exists ::env(LOGIC_SPEF)]} {
   read_sdc $::env(LOGIC_SDC)
   unset_timing_derate

@@ -1,4 +1,3 @@
-
 // Late-rise stand-in
 
 `timescale 1ns / 1ps
