@@ -1111,3 +1111,84 @@ The first cut's run times, with eight runs at once on 8 cores:
      - 3.3 min
    * - ``balance``
      - 2.6 min a sample
+
+Control logic
+-------------
+
+**Write request.** A synchroniser on the TRIM_WE level misses a pulse
+shorter than a CLK_XO period and any write made before the crystal runs. The
+block therefore synchronises a request that each rising edge of TRIM_WE
+raises with no clock. A request that toggled on every write would cancel
+itself after two writes before the clock, so a write raises it only when
+none is outstanding, and the acknowledge comes one cycle before the load
+pulse. The bench has both cases, a 3 ns TRIM_WE pulse while running and two
+writes before the first CLK_XO edge.
+
+**Icarus refuses the kit's cell models.** Icarus 13 stops on each of the 68
+``ifnone`` statements before an edge-sensitive path in ``sg13g2_stdcell.v``
+("sorry: ifnone with an edge-sensitive path is not supported"). The bench
+writes a copy of the models without those paths into its run folder and
+refuses any other ``ifnone`` (``strip_ifnone_edges`` in
+``tools/logic_bench.py``). The conditional and plain paths stay, and the
+clock gate, the AND gate and the flops have no ``ifnone`` path.
+
+**OpenSTA's SDF not applied in Icarus.** The first gate-level run read the
+SDF with "Chosen value not defined" errors for the VOLTAGE and TEMPERATURE
+lines, which had no typical value, and "Could not find intermodpath" for the
+wire to the READY port, and CLK followed CLK_XO with no delay at all. With
+typical values written (``write_sdf -include_typ``) the cell delays applied.
+Dropping every wire then left the top cell with an empty DELAY block, which
+Icarus read as a syntax error. The bench now drops the operating-condition
+lines and empty blocks, drops wires to or from a port only up to 10 ps and
+refuses longer ones, and keeps the inner wires with ``-ginterconnect``. A
+run fails on any "SDF ERROR", and a gate-level run fails when CLK shows no
+delay after CLK_XO.
+
+**Bench waited on a READY that had not fallen.** In the first RTL run three
+direct CODE checks after running writes (codes 15, 8 and 31) failed, while
+the comparisons with the model passed. A one-cycle TRIM_WE had already
+ended and the step waited for READY, which was still high from before the
+write, because the request takes three edges to act. The bench now waits
+for READY to fall, then to rise.
+
+**Reset checked too early on the routed netlist.** The bench first counted
+unknown outputs 1 ns after RST_N fell in the middle of a CLK pulse. On the
+routed netlist at the slow corner CODE still held 27 and CLK was still high
+then (4 failures), because in the routed netlist RST_N passes an input
+buffer, the clear gate, the reset flops, the latch and an output buffer
+before CODE and CLK change. The check now comes 5 ns after, still inside
+the CLK_XO high phase.
+
+**Reset released on a CLK_XO edge.** With the later check, RST_N rose 40 ns
+after the check, exactly on a rising edge of CLK_XO, and each gate-level run
+disagreed with the model by one cycle (2 failures). The bench now releases
+RST_N, and drops EN at the end, a quarter period after a falling edge of
+CLK_XO.
+
+**The bench against the runt of the second review's case 1.** Two altered
+copies of the RTL ran once, outside CI. With CLK as the gated clock ANDed
+with READY itself, the RTL run measured pulses of 0 % at start and stop,
+and each gate-level run had 11 failures, because the last pulse of each
+stop was cut to nothing. With the copy of READY taken on the rising edge
+of CLK_XO, every check passed, but the shortest pulse fell from 49.60 % to
+49.24 % at the slow corner, because the copy then rises a clock-to-Q after
+the edge that starts the first pulse.
+
+**Hold repair in the flow.** The first flow run, with 0.25 ns of clock
+uncertainty for setup and hold, inserted 57 timing-repair buffers for 29
+registers and latches, and ended with 0.096 ns of hold slack. The hold
+uncertainty is now 0.05 ns, and the flow inserts 27 buffers and ends with
+0.118 ns of hold slack and 11.46 ns of setup slack, at the worst of the slow
+and fast corners with the 5 % derate.
+
+**Clock gate on the platform's list of cells not to use.** ORFS lists
+``sg13g2_lgcp_1`` as not to use. The RTL instantiates both gates, so
+synthesis keeps them and the routed block has its 2 clock gate cells.
+``logic/synth.tcl`` passes the cell as not to use to abc only.
+
+**Planted fault.** ``tests/faults/ready_early.patch``, applied to a scratch
+copy, releases READY after 255 samples of AMP_OK. The bench counts 26
+failures in each of its three runs, from the first qualification on.
+
+The logic bench takes about 3 s for its three runs. The flow takes about
+80 s on one core, and the bench on the routed netlist adds about 2 s.

@@ -98,12 +98,14 @@ Findings
      - A trim write while running steps both pins and gives 25 % duty pulses.
      - high
      - A running write drops READY, gates CLK and requalifies.
-     - Not built yet: the logic (pending).
+     - The ``logic`` bench on the block alone. The whole-circuit run that
+       writes while running needs the logic in the hierarchy (pending
+       ``dr11_running_write``).
    * - DR-12
      - TRIM_WE synchronised to CLK_XO is never seen before the crystal runs.
      - medium
      - The register loads on TRIM_WE while EN is low, with no clock.
-     - Not built yet: the logic (pending).
+     - The ``logic`` bench writes with EN low and no clock.
    * - DR-13
      - Overshoot drives VCTRL to its rail and held can pass there.
      - medium
@@ -118,8 +120,9 @@ Findings
      - medium
      - AMP_OK rises at about 80 % of the set point with hysteresis (DR-19).
        The squarer bench also runs 200 and 230 mV.
-     - Project rows duty_200mv and duty_230mv (``squarer``). The 256-cycle
-       count is in the logic, not built yet.
+     - Project rows duty_200mv and duty_230mv (``squarer``). The ``logic``
+       bench checks the 256-cycle count with AMP_OK held for 254 to 257
+       samples, and the planted fault ``ready_early`` fails it.
 
 Review of the first cut
 -----------------------
@@ -222,8 +225,8 @@ project. Each finding below names its fix and the bench or run that covers it.
 Second review
 -------------
 
-A second reading of the plan raised four cases. Each is entered here as it
-stands for the first cut.
+A second reading of the plan raised four cases. Each is entered here with
+its status.
 
 .. list-table::
    :header-rows: 1
@@ -236,23 +239,25 @@ stands for the first cut.
      - A trim write while running cuts the last CLK pulse to a runt, because
        the reset copy of READY falls a clock-to-Q after a rising edge while
        the gated clock is high.
-     - Not built yet. The logic must clock the reset copy on the falling edge
-       of CLK_XO, and its gate-level bench with delays must measure the
-       shortest CLK pulse at start and stop (pending row
-       ``logic_runt_pulse``).
+     - The copy of READY that CLK is ANDed with changes on the falling edge
+       of CLK_XO. The ``logic`` bench measures the shortest CLK pulse at
+       every start and stop at gate level with the kit's slow and fast cell
+       delays (project row logic_clk_pulse, 49.60 %), and the ``flow`` bench
+       on the routed netlist (flow_routed_clk_pulse, 48.57 %).
    * - 2
      - A write from a flop clocked by CLK stops its own clock, TRIM_WE stays
        high and READY never returns.
-     - Not built yet. A running write is one rising edge of the synchronised
-       TRIM_WE, ignored until TRIM_WE returns to 0, and the bench drives
-       TRIM_WE from a flop on CLK (pending row ``logic_write_own_clock``).
+     - Each rising edge of TRIM_WE raises one request with no clock, which
+       crosses to CLK_XO through two flops, and a TRIM_WE held high raises
+       no other (design notes, write request). The ``logic`` bench drives
+       TRIM_WE from a flop on CLK and holds it high while CLK stops.
    * - 3
      - A write between EN rising and the first clock edges is lost, and the
        oscillator starts with the old code.
-     - Not built yet. While EN is high the code and a pending flag are
-       captured with no clock, and READY stays low until CLK_XO has loaded
-       the code; the bench writes before the first clock edge (pending row
-       ``logic_write_before_clock``).
+     - While EN is high the code and a request are captured with no clock,
+       and READY stays low until CLK_XO has loaded the code. The ``logic``
+       bench writes twice before the first CLK_XO edge and checks that the
+       later code is loaded.
    * - 4
      - The loop phase margin, budgeted at Rm 50 ohm, falls to about 41 degrees
        at Rm 10 ohm.

@@ -11,13 +11,14 @@ Every analog block is a transistor schematic, and the amplifier
 (`ducaro_amp`) and the amplitude loop (`ducaro_alc`) are drawn in Magic and
 simulated from their extraction in every whole-circuit bench. CI runs every
 transistor bench at the five corners and the mismatch samples. The rows that
-are not met yet, the model and the logic stand in `signoff/pending`.
+are not met yet, the model and the logic's place in the whole circuit stand
+in `signoff/pending`.
 
 ```
             VDD                                   EN      TRIM[4:0]
              |                                    |          |
       +------+------+  IREF   +------------+      |          |
-      | ducaro_bias |-------->| ducaro_alc |--> READY (AMP_OK until the logic exists)
+      | ducaro_bias |-------->| ducaro_alc |--> READY (AMP_OK until the logic joins)
       +-------------+         | peak det.  |      |          |
                               | PI loop    |      |          v
                       VCTRL   +-----^------+      |   +-------------+
@@ -38,11 +39,11 @@ are not met yet, the model and the logic stand in `signoff/pending`.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | XI, XO | analog | crystal pins; XI is the amplifier input |
 | EN | input | high runs the oscillator; low cuts every static path and holds CLK and READY low |
-| RST_N | input | reserved for the logic, not connected yet |
+| RST_N | input | reserved for the logic, not connected in the whole circuit yet |
 | TRIM[4:0] | input | load code; TRIM[k] high switches in 2^k units on both pins |
-| TRIM_WE | input | reserved for the logic, not connected yet |
+| TRIM_WE | input | reserved for the logic, not connected in the whole circuit yet |
 | CLK | output | squared clock, rated load 100 fF |
-| READY | output | the loop's AMP_OK until the logic exists: rises at about 80 % of the set point swing, with hysteresis |
+| READY | output | the loop's AMP_OK until the logic joins the whole circuit: rises at about 80 % of the set point swing, with hysteresis |
 
 ## Results
 
@@ -68,7 +69,7 @@ model yet.
 | Amplifier alone, Rneg | at most -150 ohm | -207.9 ohm | ss_hot | `amp_negres` | extracted |
 | Loop alone, set point | 250 to 450 mV | 289.3 to 370.0 mV | ss_cold, ff_cold | `alc_balance` | extracted |
 | Loop phase margin, trim residue, model agreement | | not built | | `model` | model |
-| Logic bench, reset test, flow | | not built | | `logic`, `flow` | |
+| Logic bench, reset test, flow | | see Control logic | | `logic`, `flow` | RTL, gate level |
 
 The balance searches start the detector at the replica's level and read the
 loop current after 0.8 us, because the loop's mirror settles over about a
@@ -111,11 +112,116 @@ whole-circuit run at tt. `make sim` remakes it (in `build/`) with
 
 ![Whole circuit at tt](doc/xo_tt.png)
 
+## Control logic
+
+`ducaro_ctrl` (`logic/ducaro_ctrl.sv`) holds the trim code and releases the
+clock once the swing is regulated. It is built, simulated and routed on its
+own. The whole circuit does not include it yet, so the macro's READY is
+still AMP_OK and its CLK the squarer's output (`ducaro_ctrl` in
+`signoff/pending`).
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK_XO | input | squared crystal clock from `ducaro_squarer` |
+| RST_N | input | low clears READY, the count and the code (to 0) |
+| EN | input | low clears READY and the count, and lets a write reach CODE with no clock |
+| TRIM[4:0] | input | load code, taken on the rising edge of TRIM_WE |
+| TRIM_WE | input | write strobe: each rising edge is one write |
+| AMP_OK | input | swing regulated, from `ducaro_alc` |
+| CODE[4:0] | output | load code to both banks |
+| CLK | output | gated clock, 0 from reset and while READY is low |
+| READY | output | high once AMP_OK has held for 256 cycles of CLK_XO with no write waiting |
+
+With EN low, a write reaches CODE at once through an open latch, with no
+clock. With EN high, the write is captured at once and raises a request,
+and CODE keeps its value until CLK_XO runs. The request crosses to CLK_XO
+through two flops. On the next edge READY falls, and one cycle later, with
+CLK stopped, a single pulse of CLK_XO loads the captured code into CODE.
+The count of 256 then starts again. A write made before the crystal runs is
+loaded in its first cycles, and of two such writes the later code is
+loaded. Keep TRIM steady from before TRIM_WE rises until after it, and keep
+TRIM_WE low while EN rises.
+
+Each rising edge of TRIM_WE is one write. A TRIM_WE that stays high starts
+no further write, so you can drive it from a flop on CLK even though the
+write stops CLK until READY returns. Any write, even one shorter than a
+CLK_XO period, raises the request, and a write made while a request waits
+is part of the code loaded.
+
+AMP_OK also crosses through two flops. READY rises at the 256th edge of
+CLK_XO in a row that sees AMP_OK high, so 258 cycles after AMP_OK rises,
+and a write or AMP_OK low drops it and restarts the count. CLK is the
+kit's clock gate `sg13g2_lgcp_1` on CLK_XO, enabled by READY, and ANDed
+with a copy of READY taken on the falling edge of CLK_XO. Its first pulse
+starts on the edge after READY rises and its last pulse on the edge that
+drops READY, both whole. EN or RST_N low clears the copy at once and can
+cut a pulse, so use them to abort, not to stop the clock.
+
+| Event | CLK_XO edges after it |
+|---|---|
+| AMP_OK rises, held | READY rises at the 258th |
+| A write while running | READY falls at the 3rd, CODE loads at the 4th, READY returns at the 260th |
+| EN or RST_N rises | the block counts from the 3rd |
+
+### Bench and flow
+
+The bench, its reference model and the synthesis scripts are in `logic/`.
+`logic/ducaro_ctrl_bench.sv` checks the block against
+`logic/ducaro_ctrl_model.sv`, a model written apart from the RTL, in the
+middle of every CLK_XO phase. It drives TRIM_WE from a flop on CLK, writes
+before the first CLK_XO edge, holds AMP_OK high for 254 to 257 samples,
+drops EN in the middle of the count and resets in the middle of a CLK
+pulse. It checks that CODE only changes under a gated CLK, measures every
+CLK pulse at a start and a stop, and counts the outputs that are unknown
+after each reset.
+
+```
+make logic      # the bench on the RTL, then on the synthesised netlist at slow and fast
+make flow       # the stock flow, its figures, and the bench on the routed netlist
+make flow-plot  # the flow, then doc/ducaro_ctrl_layout.png
+```
+
+`make logic` runs `tools/logic_bench.py`, which writes to `build/logic`. It
+runs the bench in Icarus on the RTL, synthesises the block with Yosys and
+the kit's typical Liberty (`logic/synth.tcl`), and runs the bench again on
+the netlist with the cells' delays from the slow and fast Liberty, written
+by OpenSTA (`logic/sdf.tcl`). It prints `failures` and `reset_unknowns`
+summed over the three runs, and `clk_pulse_min_pct`, the shortest CLK high
+or low time at a start or stop as a share of the CLK_XO period.
+
+`make flow` runs `tools/flow.py`, which runs the kit's stock OpenROAD flow
+(ORFS in `$FLOW_HOME`) with `flow/config.mk` and `flow/ducaro_ctrl.sdc` into
+`build/flow`. The flow repairs and reports the slow and fast corners with
+a 5 % derate. The script reads `route_violations`, `setup_slack_ns` and
+`hold_slack_ns` from the flow's own reports, then runs the bench on the
+routed netlist with its clock tree and extracted wires at both corners. It
+exits non-zero if the flow fails or a figure is missing. `FLOW_CORES` sets
+the cores that the flow uses (1 by default).
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| Mismatches with the model, RTL and gate level | 0 | 0 of 15,926 checks on the RTL | `logic` |
+| Outputs unknown after reset | 0 | 0 | `logic` |
+| Shortest CLK pulse at a start or stop (project row) | at least 45 % | 49.60 % (slow) | `logic` |
+| Router violations | 0 | 0 | `flow` |
+| Setup slack, worst of slow and fast | at least 0 | 11.46 ns | `flow` |
+| Hold slack, worst of slow and fast | at least 0 | 0.118 ns | `flow` |
+| Routed netlist, mismatches and unknowns after reset (project rows) | 0 | 0 | `flow` |
+| Routed netlist, shortest CLK pulse (project row) | at least 45 % | 48.57 % (slow) | `flow` |
+
+These figures come from single `signoff sim` runs of the `logic` and `flow`
+benches on this design, not from a CI run. The planted fault
+`tests/faults/ready_early.patch` releases READY one cycle early, and the
+bench then counts 26 failures in each of its three runs.
+
+![ducaro_ctrl routed](doc/ducaro_ctrl_layout.png)
+
 ## Commands
 
 You need the tools of this machine's image (xschem, ngspice, Magic, KLayout's
-Python module, and `signoff`, the project's sign-off command) and Python 3 with the packages in
-`requirements.txt`.
+Python module, Icarus Verilog, Yosys, OpenSTA, the OpenROAD flow in
+`$FLOW_HOME`, and `signoff`, the project's sign-off command) and Python 3
+with the packages in `requirements.txt`.
 
 ```
 make                   # netlist every schematic, draw and extract the core
@@ -126,6 +232,8 @@ make crossings         # shortest block benches at the crossings of the ranges
 make balance-mismatch  # balance at ff_hot with 10 mismatch samples
 make windup            # whole circuit at ff_hot started with the filter wound up
 make converge kicks    # xo at three time steps, and with kicks of 0.90 and 1.10
+make logic             # control logic bench, RTL and gate level
+make flow              # stock flow on the control logic, and the bench on its routed netlist
 ```
 
 The longer targets run outside CI, and `doc/design_notes.rst` records their
