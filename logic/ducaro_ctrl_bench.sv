@@ -333,9 +333,14 @@ module ducaro_ctrl_bench;
     repeat (8) @(posedge CLK_XO);
     #1 expect_equal("CODE loaded by CLK_XO", CODE, 5'd14);
 
+    // Chatter AMP_OK as near its comparator's threshold
+    $display("step: AMP_OK chattering, high for 1 to 7 samples at a time");
+    repeat (20) @(posedge CLK_XO);
+    for (int i = 0; i < 40; i++) amp_ok_samples(i * 3 % 7 + 1);
+    expect_equal("READY after chatter", READY, 1'b0);
+
     // Toggle AMP_OK near the count of 256
     $display("step: AMP_OK high for 255, 256, 254 and 257 samples");
-    repeat (20) @(posedge CLK_XO);
     amp_ok_samples(255);
     expect_equal("READY after 255 samples", READY, 1'b0);
     amp_ok_samples(256);
