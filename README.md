@@ -169,8 +169,8 @@ The bench, its reference model and the synthesis scripts are in `logic/`.
 `logic/ducaro_ctrl_bench.sv` checks the block against
 `logic/ducaro_ctrl_model.sv`, a model written apart from the RTL, in the
 middle of every CLK_XO phase. It drives TRIM_WE from a flop on CLK, writes
-before the first CLK_XO edge, holds AMP_OK high for 254 to 257 samples,
-drops EN in the middle of the count and resets in the middle of a CLK
+before the first CLK_XO edge, lets AMP_OK chatter, holds it high for 254
+to 257 samples, drops EN in the middle of the count and resets in the middle of a CLK
 pulse. It checks that CODE only changes under a gated CLK, measures every
 CLK pulse at a start and a stop, and counts the outputs that are unknown
 after each reset.
@@ -200,7 +200,7 @@ the cores that the flow uses (1 by default).
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| Mismatches with the model, RTL and gate level | 0 | 0 of 15,926 checks on the RTL | `logic` |
+| Mismatches with the model, RTL and gate level | 0 | 0 of 16,897 checks on the RTL | `logic` |
 | Outputs unknown after reset | 0 | 0 | `logic` |
 | Shortest CLK pulse at a start or stop (project row) | at least 45 % | 49.60 % (slow) | `logic` |
 | Router violations | 0 | 0 | `flow` |
