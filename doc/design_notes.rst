@@ -1121,6 +1121,14 @@ the five ``dipole`` runs, and the ``loadcap`` and ``xo`` corners start only
 as they free a worker. The planted fault reruns ``loadcap`` with its running
 read at every corner.
 
+The ``.ci/run`` of commit 4ff7839, which adds the control logic, took
+83 minutes on a fresh clone: 50 minutes for the spec section, with the
+``logic`` bench (seconds) and the ``flow`` bench (about a minute), and
+32 minutes for the two planted faults. The early-READY fault fails
+logic_bench in seconds, and the bank fault reran ``loadcap`` for most of
+that time. Simulations of the model, at the lowest priority, shared the
+machine during the faults.
+
 The first cut's run times, with eight runs at once on 8 cores:
 
 .. list-table::

@@ -209,8 +209,8 @@ the cores that the flow uses (1 by default).
 | Routed netlist, mismatches and unknowns after reset (project rows) | 0 | 0 | `flow` |
 | Routed netlist, shortest CLK pulse (project row) | at least 45 % | 48.57 % (slow) | `flow` |
 
-These figures come from single `signoff sim` runs of the `logic` and `flow`
-benches on this design, not from a CI run. The planted fault
+These figures come from the `.ci/run` of commit 4ff7839, and match single
+`signoff sim` runs of the `logic` and `flow` benches. The planted fault
 `tests/faults/ready_early.patch` releases READY one cycle early, and the
 bench then counts 26 failures in each of its three runs.
 
