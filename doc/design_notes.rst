@@ -1127,7 +1127,7 @@ The ``.ci/run`` of commit 4ff7839, which adds the control logic, took
 32 minutes for the two planted faults. The early-READY fault fails
 logic_bench in seconds, and the bank fault reran ``loadcap`` for most of
 that time. Simulations of the model, at the lowest priority, shared the
-machine during the faults.
+machine during part of the run.
 
 The first cut's run times, with eight runs at once on 8 cores:
 
