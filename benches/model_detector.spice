@@ -1,14 +1,15 @@
 * Ducaro detector held runs for the model
 
 * The model bench puts this block after the circuit of alc_balance.spice, and
-* sets run_amp, with its _count, in a control block ahead of it. Each run
-* lasts 3 us, because the transconductor's mirror settles with a time
-* constant near 0.8 us.
+* sets amp_first, target_swing and swing_spread in a control block ahead of
+* it. The first run starts below the target swing, and the second is scaled
+* from it to lie above. Each run lasts 3 us, because the transconductor's
+* mirror settles with a time constant near 0.8 us.
 .control
 set noaskquit
 setplot const
 let k = 0
-let amp_now = 0
+let amp_now = amp_first
 let swing = 0
 let push = 0
 let vpk_start = 0
@@ -18,8 +19,7 @@ op
 let vpk_start = v(xalc.vrep)
 alterparam vpk0=$&vpk_start
 
-while k < run_amp_count
-  let amp_now = run_amp[k]
+while k < 2
   alterparam amp=$&amp_now
   reset
   save xi vforce#branch
@@ -30,6 +30,7 @@ while k < run_amp_count
   let swing = half_swing(xmax, xmin)
   let push = push_avg
   echo "model_detector: source $&amp_now swing $&swing push $&push"
+  let amp_now = amp_now * target_swing * (1 + swing_spread) / swing
   let k = k + 1
 end
 .endc

@@ -44,6 +44,18 @@ while k < run_code_count
   meas dc vpk_zero when i(vctrl_hold)=0
   echo "model_loop_zero: code $&code vctrl $&v_now vpk $&vpk_zero"
 
+  * Loop current into VCTRL over the sweep, for the large-signal envelope
+  let vpk_sweep = v(xd.xalc.vpk)
+  let push_sweep = i(vctrl_hold)
+  let n = length(vpk_sweep)
+  let j = 0
+  while j < n
+    let f_now = vpk_sweep[j]
+    let re_now = push_sweep[j]
+    echo "model_loop_dc: code $&code vpk $&f_now push $&re_now"
+    let j = j + 2
+  end
+
   * Transconductance from the detector node to the current into VCTRL
   alterparam vpk_hold=$&vpk_zero
   alterparam ac_pk=1

@@ -1074,6 +1074,76 @@ At ff_hot_lv the largest code step is 0.133 pF. The lowest running load,
 each, ``balance`` 11 to 14 minutes and ``loadcap`` at ff_hot_lv 20 minutes,
 with up to eight runs sharing the machine.
 
+Model
+-----
+
+The model bench (``model/bench.py``) simulates the blocks at its corner
+through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` (extracted
+``ducaro_amp`` and ``ducaro_alc``, the other blocks as schematics) and fits
+``model/ducaro_model.py`` to them. Its run folder keeps each deck, its log
+and ``model.json``, the fitted parameters.
+
+**Bench too slow.** The first cut took 16 minutes at tt, against 10: the
+project's bisection at code 16 (six 1 us runs, 5.6 minutes), the loop's
+own six-step search and two held runs (2 minutes), and 15 to 19 dipole reads
+of 0.6 us (8 minutes). The bench now reads the transistor balance first,
+from three runs: the first estimates the balance from its swing and its loop
+current, and the next two straddle that estimate by 2.5 % of current, so the
+balance lies between two reads instead of inside a bisection's last step.
+The loop block's two held runs then start 3 % either side of that balance,
+with no search. The transistor balance's read nearest its root also serves
+as code 16's read at mid-range VCTRL. A read at 12 % more current, for Rd's
+slope in current, rides on the same transient as its read at the
+balance (0.3 us more instead of a run of its own). A third round of reads
+runs only for a case that is still more than 5 % of swing or a few ohms
+from its balance.
+
+**Reads with XI far from its centre.** The same six reads measured over
+0.3 to 0.5 us and over 0.4 to 0.6 us agree within 0.6 ohm when VCTRL stays
+put, but differ by 3 to 5 ohm of Rd where VCTRL jumped from 0.44 to 0.26 V
+between reads, because XI then starts about 0.12 V from its centre. At the
+Rm 10 ohm balance that is half of Rd. The reads of a session now run from
+the highest VCTRL down, and each starts XI at the centre of the read before
+it, moved by 0.45 V per volt of VCTRL, the slope read at tt.
+
+**Trim fit on the whole load.** At tt the trim procedure stopped: the
+difference of +30.67 ppm between codes 16 and 0 fit no scale of the whole
+load between 0.7 and 1.3 of nominal. The running load at code 0 is set by
+the amplifier and the fixed MIM, and the step per code by the unit MIM
+alone, so one scale on both misfits the corners. The procedure now scales
+the step per code, from 0.5 to 1.5 of nominal, on a nominal load of
+7.08 pF at code 0 and 0.0968 pF a code, the mean of the Rm 10 and 50 ohm
+balances at tt.
+
+**Code 16 balance outside its reads.** At ff_hot the Rm 10 ohm balance at
+code 16 lies below 0.20 V, while code 16 was read only at 0.26 and 0.44 V,
+and the bench stopped. Its balance is now taken on the line through its
+two reads, with Rd's slope in current from codes 0 and 31, up to 0.6 of
+their span beyond either read, and it must lie between the balances of
+codes 0 and 31 at the same Rm, or within 0.05 V of them.
+
+**Balance that did not converge.** At ss_cold the damped Newton steps on
+planes through the nearest reads cycled at code 31, Rm 10 ohm, because the
+planes changed from one step to the next. The balance now takes three
+undamped steps, each on planes refitted around the last estimate, and is
+refused when it lies more than 0.05 V or 15 % of current from every read.
+
+**Values set in a hidden plot.** ngspice keeps a vector made with ``let``
+in the plot that is current at the time, and the next analysis hides it.
+The step current was first made inside the read loop, the next read could
+not use it, and the whole session stopped. Every vector of a deck's loop is
+now made before the first analysis. The bench also matched the printed
+currents to the asked ones within one part in a million, while ngspice
+prints six digits, and refused every read.
+
+**Filter state at rest.** The first start-up envelope put the filter
+capacitor at rest at VCTRL less RZ times the loop current at zero swing,
+read at the balance VCTRL (144 nA), which gave 0.13 V at tt. At rest the
+transconductor's output is out of range and gives only about 28 nA. The
+bench now reads VF and VCTRL at rest from the operating point (0.575 and
+0.716 V at tt), and the loop current under a ceiling that falls on a line
+from the balance to that rest point.
+
 Run times
 ---------
 

@@ -1,11 +1,13 @@
 """Model bench at one corner."""
 
+import json
 import math
 import os
 import re
+import resource
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
@@ -19,16 +21,35 @@ BENCHES = spice.ROOT / "benches"
 READ_CODES = (0, 16, 31)
 LOOP_CODES = (0, 31)
 FIRST_VCTRL = (0.44, 0.26)
-CURRENT_STEP = 1.12
-ROUNDS = 3
+CURRENT_STEP = 0.12
+ROUNDS = 1
+
+# Transistor balance at code 16: first swing, current per volt of swing and
+# loop current per volt of swing, from the project's bisection and the
+# detector at tt, ss_cold and ff_hot, and the spread of the two reads around
+# the balance
+REFERENCE_VCTRL = 0.45
+REFERENCE_SWING = 0.33
+REFERENCE_ADMITTANCE = 5.9e-3
+REFERENCE_GM = 430e-9
+REFERENCE_SPREAD = 0.025
 
 # Pin capacitance for the first guess of the motional current, pF
 PIN_BASE = 14.0
 PIN_UNIT = 0.23
 
-# Loop filter fit band and the detector's held runs
+# Loop filter fit band, and the detector's held runs: swing per volt at the
+# source at tt, and their spread around the target
 FIT_BAND = (1.0, 3e5)
-DETECTOR_STEP = 0.04
+DETECTOR_TRANSFER = 0.186
+DETECTOR_STEP = 0.03
+
+# Start of the long whole-circuit run, and the times it reports
+SETTLE_SHARE = 0.8
+SETTLE_TIMES = (10, 20, 50, 100, 150, 200)
+
+# Corner temperatures for the thermal start
+CORNER_CELSIUS = {"tt": 27.0, "ss_cold": -40.0, "ss_hot": 105.0, "ff_cold": -40.0, "ff_hot": 105.0}
 
 # Farthest that a balance may lie from its nearest read
 BALANCE_REACH_V = 0.05
@@ -70,95 +91,149 @@ def corner_from_environment():
     return corner
 
 
-# Detector balance from the loop block alone: the project's search, then two held runs
-def detector(corner):
-    deck = spice.compose("Ducaro model: detector search", corner, [BENCHES / "alc_balance.spice"])
-    log = spice.run(corner.folder / "detector_search", deck, "alc_balance")
-    steps = [tuple(float(x) for x in match) for match in SEARCH_LINE.findall(log)]
-    if len(steps) != 6 or "setpoint_mv" not in log:
-        raise spice.SpiceError("alc_balance: the search found no balance, see detector_search/run.log")
-    above = [source for source, _, push in steps if push > 0]
-    below = [source for source, _, push in steps if push <= 0]
-    source = (max(above) + min(below)) / 2
-    say(f"detector search balances near {source:.4f} V at the source")
-
-    amplitudes = [source * (1 - DETECTOR_STEP), source * (1 + DETECTOR_STEP)]
+# Detector balance from the loop block alone: two held runs on either side
+# of the transistor balance
+def detector(corner, target):
     deck = spice.compose(
         "Ducaro model: detector held runs",
         corner,
         [
             spice.expand(BENCHES / "alc_balance.spice", circuit_only=True),
-            spice.control_block({"run_amp": amplitudes}),
+            spice.control_block(
+                {},
+                {
+                    "amp_first": target * (1 - DETECTOR_STEP) / DETECTOR_TRANSFER,
+                    "target_swing": target,
+                    "swing_spread": DETECTOR_STEP,
+                },
+            ),
             BENCHES / "model_detector.spice",
         ],
     )
     log = spice.run(corner.folder / "detector_held", deck, "detector held runs")
     runs = spice.expect(log, "model_detector", ("source", "swing", "push"), 2)
     for run in runs:
-        say(f"detector held run: swing {run['swing'] * 1e3:.1f} mV, loop current {run['push'] * 1e9:+.2f} nA")
+        say(
+            f"detector held run: source {run['source']:.4f} V, swing {run['swing'] * 1e3:.1f} mV, "
+            f"loop current {run['push'] * 1e9:+.2f} nA"
+        )
     swing, gm = dm.detector_balance(*[(run["swing"], run["push"]) for run in runs])
     say(f"detector balance {swing * 1e3:.1f} mV, loop current {gm * 1e9:.1f} nA per volt of swing")
     return swing, gm
 
 
-# Transistor balance of the whole circuit at code 16, by the project's bisection
+# Transistor balance of the whole circuit at code 16: the swing at which the
+# loop current into VCTRL, held mid-range, changes sign
 def reference(corner):
-    deck = spice.compose("Ducaro model: transistor balance", corner, [BENCHES / "model_reference.spice"])
+    deck = spice.compose(
+        "Ducaro model: transistor balance",
+        corner,
+        [
+            spice.control_block(
+                {},
+                {
+                    "im_first": REFERENCE_SWING * REFERENCE_ADMITTANCE,
+                    "gm_guess": REFERENCE_GM,
+                    "im_spread": REFERENCE_SPREAD,
+                },
+            ),
+            BENCHES / "model_reference.spice",
+        ],
+    )
     log = spice.run(corner.folder / "reference", deck, "transistor balance")
-    record = spice.expect(log, "model_reference", ("code", "im", "swing", "centre"), 1)[0]
-    say(f"transistor balance at code 16: {record['swing'] * 1e3:.1f} mV at {record['im'] * 1e3:.3f} mA")
-    return record
+    runs = spice.expect(log, "model_reference", ("run", "im", "swing", "push", "rd", "xd", "centre"), 3)
+    for run in runs:
+        say(
+            f"transistor run at code 16, Im {run['im'] * 1e3:.3f} mA: swing {run['swing'] * 1e3:.1f} mV, "
+            f"loop current {run['push'] * 1e9:+.2f} nA, Rd {run['rd']:.1f} ohm"
+        )
+    first, second = runs[1], runs[2]
+    root = dm.detector_balance((first["swing"], first["push"]), (second["swing"], second["push"]))[0]
+    share = (root - first["swing"]) / (second["swing"] - first["swing"])
+    im = first["im"] + share * (second["im"] - first["im"])
+    record = {"code": 16, "im": im, "swing": root, "centre": second["centre"]}
+    say(f"transistor balance at code 16: {root * 1e3:.1f} mV at {im * 1e3:.3f} mA")
+
+    # Keep the read nearest the balance as code 16's read at mid-range VCTRL
+    near = min((first, second), key=lambda run: abs(run["swing"] - root))
+    read = dm.DipoleRead(16, REFERENCE_VCTRL, near["im"], near["swing"], near["rd"], near["xd"])
+    return record, read
 
 
-# One session of dipole reads, each (code, VCTRL, motional current)
-def dipole_session(corner, runs, xi_start, number):
+# One session of dipole reads, each (code, VCTRL, motional current, step).
+# The reads run from the highest VCTRL down, so that each starts XI near the
+# centre of the read before it.
+def dipole_session(corner, runs, start, number):
+    runs = sorted(runs, key=lambda run: (-run[1], run[0]))
     vectors = {
         "run_code": [run[0] for run in runs],
         "run_vctrl": [run[1] for run in runs],
         "run_im": [run[2] for run in runs],
+        "run_step": [run[3] for run in runs],
     }
     deck = spice.compose(
         "Ducaro model: dipole reads",
         corner,
-        [spice.control_block(vectors, {"xi_start": xi_start}), BENCHES / "model_dipole.spice"],
+        [
+            spice.control_block(vectors, {"xi_start": start[0], "vctrl_start": start[1]}),
+            BENCHES / "model_dipole.spice",
+        ],
     )
     log = spice.run(corner.folder / f"dipole_{number}", deck, f"dipole reads {number}")
     top = spice.expect(log, "model_range", ("top", "replica"), 1)[0]["top"]
     keys = ("code", "vctrl", "im", "swing", "rd", "xd", "centre")
-    records = spice.expect(log, "model_dipole", keys, len(runs))
+    expected = [(run[0], run[2]) for run in runs]
+    expected += [(run[0], run[2] * (1 + run[3])) for run in runs if run[3] > 0]
+    records = spice.expect(log, "model_dipole", keys, len(expected))
     reads = []
-    for run, record in zip(runs, records):
-        if int(record["code"]) != run[0]:
-            raise spice.SpiceError(f"dipole reads {number}: code {record['code']:g} printed for code {run[0]}")
+    for record in records:
+        code = int(record["code"])
+        if not any(code == c and abs(record["im"] / im - 1) < 1e-4 for c, im in expected):
+            raise spice.SpiceError(f"dipole reads {number}: code {code} at {record['im']:.4g} A was not asked for")
         if not 0.05 < record["swing"] < 0.8:
-            raise spice.SpiceError(f"dipole reads {number}: swing {record['swing']:.3f} V at code {run[0]}")
-        read = dm.DipoleRead(run[0], record["vctrl"], record["im"], record["swing"], record["rd"], record["xd"])
+            raise spice.SpiceError(f"dipole reads {number}: swing {record['swing']:.3f} V at code {code}")
+        read = dm.DipoleRead(code, record["vctrl"], record["im"], record["swing"], record["rd"], record["xd"])
         say(
             f"code {read.code}, VCTRL {read.vctrl:.3f} V, Im {read.im * 1e3:.3f} mA: "
             f"swing {read.swing * 1e3:.1f} mV, Rd {read.rd:.1f} ohm, Xd {read.xd:.1f} ohm"
         )
         reads.append(read)
-    return reads, top, records[-1]["centre"]
+    return reads, top, (records[-1]["centre"], records[-1]["vctrl"])
 
 
-# Next read toward the balance: the local planes where the reads span current
-# and VCTRL, else a line in VCTRL with the current scaled to the swing
+# Next read toward the balance. Each read is moved to the swing, its current
+# in proportion and its Rd along the slope in current of a read beside it,
+# and VCTRL then follows Rd + Rm, inside a bracket once one is found.
 def propose(reads, swing, rm, top):
-    nearest = min(reads, key=lambda r: abs(r.rd + rm) / rm + abs(r.swing / swing - 1))
-    try:
-        item = dm.balance(reads, swing, rm, nearest.im * swing / nearest.swing, nearest.vctrl)
-        vctrl, im = item.vctrl, item.im
-    except dm.FitError:
-        ordered = sorted(reads, key=lambda r: abs(r.rd + rm))[:2]
-        if abs(ordered[0].vctrl - ordered[1].vctrl) < 1e-3:
-            raise
-        (v_a, rd_a), (v_b, rd_b) = [(r.vctrl, r.rd) for r in ordered]
-        vctrl = v_a + (-rm - rd_a) * (v_b - v_a) / (rd_b - rd_a)
-        im_a, im_b = [r.im * swing / r.swing for r in ordered]
-        im = im_a + (vctrl - v_a) * (im_b - im_a) / (v_b - v_a)
-    vctrl = min(max(vctrl, nearest.vctrl - 0.15), nearest.vctrl + 0.15)
+    slopes = {}
+    for a in reads:
+        for b in reads:
+            if abs(a.vctrl - b.vctrl) < 1e-4 and b.im > a.im * 1.01:
+                slopes[round(a.vctrl, 4)] = (b.rd - a.rd) / (b.im - a.im)
+    points = {}
+    for read in reads:
+        key = round(read.vctrl, 4)
+        im = read.im * swing / read.swing
+        slope = slopes.get(key, np.mean(list(slopes.values())) if slopes else 0.0)
+        point = (read.vctrl, im, read.rd + slope * (im - read.im) + rm, abs(read.swing / swing - 1))
+        if key not in points or point[3] < points[key][3]:
+            points[key] = point
+    points = sorted(points.values())
+    if len(points) < 2:
+        raise dm.FitError(f"code {reads[0].code}: reads at two VCTRL or more are needed")
+    low = [p for p in points if p[2] > 0]
+    high = [p for p in points if p[2] <= 0]
+    if low and high and max(p[0] for p in low) < min(p[0] for p in high):
+        pair = (max(low), min(high))
+    else:
+        pair = sorted(points, key=lambda p: abs(p[2]))[:2]
+    (v_a, im_a, f_a, _), (v_b, im_b, f_b, _) = pair
+    vctrl = v_a - f_a * (v_b - v_a) / (f_b - f_a) if f_b != f_a else v_a
+    nearest = min(points, key=lambda p: abs(p[0] - vctrl))[0]
+    vctrl = min(max(vctrl, nearest - 0.15), nearest + 0.15)
     vctrl = min(max(vctrl, 0.03), top - 0.02)
-    return vctrl, max(im, 0.2 * nearest.im)
+    im = im_a + (vctrl - v_a) * (im_b - im_a) / (v_b - v_a)
+    return vctrl, max(im, 0.5 * min(im_a, im_b))
 
 
 # A balance is found once one read sits near it, within 5 % of swing and a few ohms
@@ -167,46 +242,62 @@ def settled(reads, swing, rm):
     return bool(close)
 
 
-# Reads of the sustaining circuit around the balance at each code and Rm
-def sustaining_reads(corner, swing, reference_record):
+# Reads of the sustaining circuit around the balance at each code and Rm.
+# Code 16 starts from the transistor balance's read at mid-range VCTRL, and
+# gets one read near its Rm 10 ohm balance, where Xd bends as the amplifier
+# starves.
+def sustaining_reads(corner, swing, reference_record, reference_read):
     reads = {code: [] for code in READ_CODES}
-    xi_start = reference_record["centre"]
+    reads[16].append(reference_read)
+    start = (reference_record["centre"], REFERENCE_VCTRL)
     first = [
-        (code, vctrl, reference_record["im"] * (PIN_BASE + PIN_UNIT * code) / (PIN_BASE + PIN_UNIT * 16))
+        (code, vctrl, reference_record["im"] * (PIN_BASE + PIN_UNIT * code) / (PIN_BASE + PIN_UNIT * 16), 0.0)
         for code in READ_CODES
         for vctrl in FIRST_VCTRL
+        if code != 16 or vctrl < REFERENCE_VCTRL - 0.1
     ]
     session = 1
-    found, top, xi_start = dipole_session(corner, first, xi_start, session)
+    found, top, start = dipole_session(corner, first, start, session)
     for read in found:
         reads[read.code].append(read)
 
-    # Step toward the balances at Rm 50 and 10 together at codes 0 and 31,
-    # with a read at a higher current beside the first step of each. Code 16
-    # keeps its first two reads.
+    # Step toward the balances at Rm 50 and 10 at codes 0 and 31, with a
+    # read at a higher current in the same run on the first step of each
     stepped = set()
-    for _ in range(ROUNDS):
+    for round_number in range(ROUNDS):
         runs = []
+        if round_number == 0:
+            vctrl, im = propose(reads[16], swing, 10.0, top)
+            runs.append((16, vctrl, im, 0.0))
         for code in LOOP_CODES:
             for rm in (50.0, 10.0):
                 if (code, rm) in stepped and settled(reads[code], swing, rm):
                     continue
                 vctrl, im = propose(reads[code], swing, rm, top)
-                runs.append((code, vctrl, im))
-                if (code, rm) not in stepped:
-                    runs.append((code, vctrl, im * CURRENT_STEP))
-                    stepped.add((code, rm))
+                runs.append((code, vctrl, im, 0.0 if (code, rm) in stepped else CURRENT_STEP))
+                stepped.add((code, rm))
         if not runs:
             break
         session += 1
-        found, top, xi_start = dipole_session(corner, runs, xi_start, session)
+        found, top, start = dipole_session(corner, runs, start, session)
         for read in found:
             reads[read.code].append(read)
     return reads, top
 
 
+# Two reads at code 16 for one Rm: the read nearest its balance, and the
+# nearest to it in Rd at another VCTRL
+def line_pair(reads, rm):
+    ordered = sorted(reads, key=lambda r: abs(r.rd + rm))
+    first = ordered[0]
+    others = [r for r in ordered[1:] if abs(r.vctrl - first.vctrl) > 0.02]
+    if not others:
+        raise dm.FitError(f"code 16, Rm {rm:g} ohm: no two reads at different VCTRL")
+    return [first, others[0]]
+
+
 # Balance at each code and Rm, never far from a read at codes 0 and 31, and
-# on the line through the first two reads at code 16
+# on the line through two reads at code 16
 def balances(reads, swing):
     items = []
     for code in LOOP_CODES:
@@ -224,10 +315,14 @@ def balances(reads, swing):
         ends = [item for item in items if item.rm == rm]
         rd_im = sum(item.rd_im for item in ends) / len(ends)
         swing_im = sum(item.swing_im for item in ends) / len(ends)
-        item = dm.line_balance(reads[16], swing, rm, rd_im, swing_im)
-        low, high = sorted(r.vctrl for r in reads[16][:2])
-        if not low - 0.3 * (high - low) < item.vctrl < high + 0.3 * (high - low):
+        pair = line_pair(reads[16], rm)
+        item = dm.line_balance(pair, swing, rm, rd_im, swing_im)
+        low, high = sorted(r.vctrl for r in pair)
+        if not low - 0.6 * (high - low) < item.vctrl < high + 0.6 * (high - low):
             raise dm.FitError(f"code 16, Rm {rm:g} ohm: the balance lies far outside its two reads")
+        neighbours = sorted(end.vctrl for end in ends)
+        if not neighbours[0] - 0.05 < item.vctrl < neighbours[1] + 0.05:
+            raise dm.FitError(f"code 16, Rm {rm:g} ohm: the balance VCTRL {item.vctrl:.3f} V leaves its neighbours'")
         items.append(item)
     items.sort(key=lambda item: (item.code, item.rm))
     for item in items:
@@ -249,6 +344,10 @@ def loop_reads(corner, cases):
     zeros = spice.expect(log, "model_loop_zero", ("code", "vctrl", "vpk"), len(cases))
     gains = spice.records(log, "model_loop_gm", ("code", "f", "re", "im"))
     admittances = spice.records(log, "model_loop_y", ("code", "f", "re", "im"))
+    sweeps = spice.records(log, "model_loop_dc", ("code", "vpk", "push"))
+    if len(sweeps) % len(cases) or len(sweeps) < 20 * len(cases):
+        raise spice.SpiceError("loop reads: the DC sweeps printed unequal or too few points")
+    span = len(sweeps) // len(cases)
     points = len(gains) // len(cases)
     if points < 20 or len(gains) != points * len(cases) or len(admittances) != len(gains):
         raise spice.SpiceError("loop reads: the AC sweeps printed unequal or too few points")
@@ -263,7 +362,9 @@ def loop_reads(corner, cases):
         band = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
         loop_filter = dm.fit_filter(frequency[band], admittance[band])
         misfit = dm.filter_misfit(loop_filter, frequency[band], admittance[band])
-        results.append((loop_filter, frequency, gain, misfit, zero["vpk"]))
+        sweep = sweeps[index * span : (index + 1) * span]
+        curve = (np.array([p["vpk"] for p in sweep]), np.array([p["push"] for p in sweep]))
+        results.append((loop_filter, frequency, gain, misfit, zero["vpk"], curve))
     return results
 
 
@@ -275,19 +376,21 @@ def worst_figures(margins, residues, model_swings, dipole_swing):
 
 # Growth of the fundamental and the third overtone at start and once regulated
 def overtone(corner, cases):
-    runs = [(code, -1.0) for code in LOOP_CODES] + [(item.code, item.vctrl) for item in cases]
+    runs = [(code, -1.0) for code in READ_CODES] + [(item.code, item.vctrl) for item in cases]
     vectors = {"run_code": [run[0] for run in runs], "run_vctrl": [run[1] for run in runs]}
     deck = spice.compose(
         "Ducaro model: overtone reads", corner, [spice.control_block(vectors), BENCHES / "model_overtone.spice"]
     )
     log = spice.run(corner.folder / "overtone", deck, "overtone reads")
-    found = spice.expect(log, "model_overtone", ("code", "vctrl", "f", "re", "im"), 2 * len(runs))
+    found = spice.expect(log, "model_overtone", ("code", "vctrl", "vf", "f", "re", "im"), 2 * len(runs))
     lead = math.inf
     regulated = -math.inf
+    small = []
     for index, run in enumerate(runs):
         fundamental, third = found[2 * index], found[2 * index + 1]
         if abs(fundamental["f"] - dm.FREQUENCY) > 1 or abs(third["f"] - 3 * dm.FREQUENCY) > 1:
             raise spice.SpiceError("overtone reads: the AC points are not at 40 and 120 MHz")
+        small.append((run[0], run[1], fundamental["vctrl"], fundamental["vf"], fundamental["re"]))
         if run[1] < 0:
             for rm in dm.RM_RANGE:
                 first = dm.growth_rate(fundamental["re"], rm)
@@ -299,14 +402,99 @@ def overtone(corner, cases):
                     f"growth {first / 1e3:.1f} and {overtone_rate / 1e3:.1f} per ms"
                 )
         else:
-            item = cases[index - len(LOOP_CODES)]
+            item = cases[index - len(READ_CODES)]
             rate = dm.growth_rate(third["re"], 3 * item.rm)
             regulated = max(regulated, rate)
             say(
                 f"regulated at code {item.code}, Rm {item.rm:g} ohm: Re Z {third['re']:.1f} ohm at 120 MHz "
                 f"against {3 * item.rm:g} ohm, overtone growth {rate / 1e3:.1f} per ms"
             )
-    return lead, regulated
+    return lead, regulated, small
+
+
+# Large-signal loop at each loop case: Re Z at 40 MHz at rest, at both
+# balances of its code and none with VCTRL at VSS, where the starving device
+# is off, and the
+# transconductor's DC curve mapped onto the swing through the detector gain.
+# Rd's law in swing at each balance takes the slope of the dipole reads.
+def large_signal(items, swing, case, small):
+    item, loop_filter, vpk_zero, detector_gain, (vpk, push) = case
+    ends = sorted((b for b in items if b.code == item.code), key=lambda b: b.vctrl)
+    rest = [(v, vf, re) for code, asked, v, vf, re in small if code == item.code and asked < 0]
+    points = {asked: re for code, asked, v, vf, re in small if code == item.code and asked >= 0}
+    if len(rest) != 1 or len(points) < 2:
+        raise dm.FitError(f"code {item.code}: the small-signal reads at rest and at both balances are missing")
+    rest_v, rest_vf, rest_re = rest[0]
+    laws = [(b.vctrl, *dm.swing_law(points[b.vctrl], b.rm, swing, b.rd_im / b.swing_im)) for b in ends]
+    rss = sorted([(0.0, 0.0)] + [(v, used) for v, _, _, used in laws] + [(rest_v, rest_re)])
+    ratios = [(b.vctrl, swing / b.im) for b in ends]
+    amplitude = swing + (vpk - vpk_zero) / detector_gain
+    order = np.argsort(amplitude)
+    model = dm.LargeSignal(
+        item.code,
+        item.rm,
+        swing,
+        item.vctrl,
+        [v for v, _ in rss],
+        [re for _, re in rss],
+        [v for v, _, _, _ in laws],
+        [reach for _, reach, _, _ in laws],
+        [power for _, _, power, _ in laws],
+        [v for v, _ in ratios],
+        [r for _, r in ratios],
+        list(amplitude[order]),
+        list(push[order]),
+        loop_filter,
+        rest_vf,
+        rest_v,
+        (rest_v - rest_vf) / loop_filter.rz,
+    )
+    return model
+
+
+# Start from rest at each loop case, at the corner's temperature
+def start_up(corner, items, swing, large, small):
+    kelvin = 273.15 + CORNER_CELSIUS[corner.name]
+    results = []
+    records = []
+    models = {}
+    for case in large:
+        model = large_signal(items, swing, case, small)
+        models[(model.code, model.rm)] = model
+        result = dm.start_from_rest(model, kelvin)
+        say(
+            f"start at code {model.code}, Rm {model.rm:g} ohm: VF at rest {model.clamp:.3f} V, "
+            f"loop current at rest {model.rest_push * 1e9:.1f} nA and {dm.loop_push(model, 0.0) * 1e9:.1f} nA "
+            f"at the balance VCTRL, "
+            f"Rd reaches zero at {model.reach[0] * 1e3:.0f} and {model.reach[1] * 1e3:.0f} mV with powers "
+            f"{model.power[0]:.2f} and {model.power[1]:.2f}; "
+            f"90 % at {result.time_90 * 1e6:.0f} us, peak {result.peak_swing * 1e3:.1f} mV and "
+            f"{result.peak_drive * 1e6:.1f} uW, {result.final_swing * 1e3:.1f} mV at the end"
+        )
+        results.append(result)
+        records.append({"code": model.code, "rm": model.rm, "model": asdict(model), "start": asdict(result)})
+    return results, records, models
+
+
+# Envelope at code 16 and Rm 10 ohm from the start of the long whole-circuit
+# run: the filter at the Rm 50 balance and the motional current at a share of
+# that balance's current (DR-23)
+def settling(items, models):
+    model = models[(16, 10.0)]
+    start = next(item for item in items if item.code == 16 and item.rm == 50.0)
+    times, swings, currents, controls = dm.envelope(
+        model, 10.0, SETTLE_SHARE * start.im, start.vctrl, SETTLE_TIMES[-1] * 1e-6
+    )
+    rows = []
+    for point in SETTLE_TIMES:
+        index = int(np.argmin(np.abs(times - point * 1e-6)))
+        rows.append((point, swings[index], controls[index], dm.drive_level(currents[index], 10.0)))
+        say(
+            f"settling at code 16, Rm 10 ohm from {SETTLE_SHARE:g} of {start.im * 1e3:.3f} mA and VCTRL "
+            f"{start.vctrl:.3f} V: {point:g} us, swing {swings[index] * 1e3:.1f} mV, VCTRL {controls[index]:.3f} V, "
+            f"drive {rows[-1][3] * 1e6:.1f} uW"
+        )
+    return rows
 
 
 def main():
@@ -314,11 +502,11 @@ def main():
     corner = corner_from_environment()
     say(f"corner {corner.name}, runs in {corner.folder}")
 
-    swing, gm_swing = detector(corner)
-    record = reference(corner)
+    record, reference_read = reference(corner)
+    swing, gm_swing = detector(corner, record["swing"])
     say(f"{(time.time() - start) / 60:.1f} min so far")
 
-    reads, top = sustaining_reads(corner, swing, record)
+    reads, top = sustaining_reads(corner, swing, record, reference_read)
     items = balances(reads, swing)
     say(f"VCTRL range 0 to {top:.3f} V, {(time.time() - start) / 60:.1f} min so far")
 
@@ -346,10 +534,13 @@ def main():
         )
         residues.append(residue)
 
-    # Loop margin at codes 0 and 31, Rm 10 and 50
-    cases = [item for item in items if item.code in LOOP_CODES]
+    # Loop margin at codes 0 and 31, Rm 10 and 50. Code 16 is read too, for
+    # the envelope against the long whole-circuit run.
+    cases = [item for item in items if item.code in READ_CODES]
     margins = []
-    for item, (loop_filter, frequency, gain, misfit, vpk) in zip(cases, loop_reads(corner, cases)):
+    record_loops = []
+    large = []
+    for item, (loop_filter, frequency, gain, misfit, vpk, curve) in zip(cases, loop_reads(corner, cases)):
         band = frequency <= 1e6
         gm_static = float(np.real(gain[0]))
         transconductor = dm.fit_transconductor(frequency[band], gain[band], gm_static)
@@ -370,9 +561,49 @@ def main():
         )
         if np.any(poles.real > 0):
             say(f"loop at code {item.code}, Rm {item.rm:g} ohm has a closed-loop pole in the right half plane")
-        margins.append(margin)
-    lead, regulated = overtone(corner, cases)
-    say(f"done in {(time.time() - start) / 60:.1f} min")
+        if item.code in LOOP_CODES:
+            margins.append(margin)
+        large.append((item, loop_filter, vpk, gm_swing / gm_static, curve))
+        record_loops.append(
+            {"code": item.code, "rm": item.rm, "filter": asdict(loop_filter), "pole_hz": transconductor.pole_hz,
+             "margin_deg": margin, "crossover_hz": crossover}
+        )
+    lead, regulated, small = overtone(corner, cases)
+    # The start-up figures are printed only when their fit holds, so that a
+    # failed envelope leaves the locked figures standing
+    starts, start_records, settle_rows = [], [], []
+    try:
+        starts, start_records, models = start_up(corner, items, swing, large, small)
+        settle_rows = settling(items, models)
+    except dm.FitError as error:
+        say(f"start-up envelope failed: {error}")
+
+    # Keep the fit for the design notes
+    record_file = corner.folder / "model.json"
+    fit = {
+        "corner": corner.name,
+        "detector_swing": swing,
+        "detector_gm": gm_swing,
+        "reference": record,
+        "vctrl_top": top,
+        "balances": [asdict(item) for item in items],
+        "loops": record_loops,
+        "pulling_ppm": {str(rm): list(curve) for rm, curve in curves.items()},
+        "drive_max": float(drives.max()),
+        "start_up": start_records,
+        "small_signal": small,
+        "loop_curves": [
+            {"code": c.code, "rm": c.rm, "vpk_zero": v, "detector_gain": g, "vpk": list(k[0]), "push": list(k[1])}
+            for c, _, v, g, k in large
+        ],
+        "settling": settle_rows,
+    }
+    record_file.write_text(json.dumps(fit, indent=1, default=float))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say(
+        f"done in {(time.time() - start) / 60:.1f} min, ngspice CPU {(used.ru_utime + used.ru_stime) / 60:.1f} min, "
+        f"fit kept in {record_file.name}"
+    )
 
     margin, residue, amp_error = worst_figures(margins, residues, swings[16], record["swing"])
     print(f"loop_pm_deg = {margin:.2f}")
@@ -385,6 +616,10 @@ def main():
     print(f"model_overtone_lead_per_ms = {lead / 1e3:.2f}")
     print(f"model_overtone_regulated_per_ms = {regulated / 1e3:.2f}")
     print(f"model_cl_max_pf = {max(dm.running_load(i.xd) for i in items if i.code == 31) * 1e12:.2f}")
+    if starts:
+        print(f"model_start_us = {max(r.time_90 for r in starts) * 1e6:.1f}")
+        print(f"model_start_peak_mv = {max(r.peak_swing for r in starts) * 1e3:.1f}")
+        print(f"model_start_drive_uw = {max(r.peak_drive for r in starts) * 1e6:.1f}")
     return 0
 
 

@@ -127,24 +127,21 @@ def plane(reads, quantity, im, vctrl):
     return solution[0], solution[1] / im, solution[2] / V_SCALE
 
 
-# Dipole balance: the swing at the detector's balance and Rd equal to -Rm
+# Dipole balance: the swing at the detector's balance and Rd equal to -Rm,
+# solved on planes fitted around the estimate, three times over
 def balance(reads, swing, rm, im, vctrl):
     code = reads[0].code
-    for _ in range(12):
+    for _ in range(3):
         s0, s_im, s_v = plane(reads, "swing", im, vctrl)
         r0, r_im, r_v = plane(reads, "rd", im, vctrl)
         matrix = np.array([[s_im, s_v], [r_im, r_v]])
-        if abs(np.linalg.det(matrix)) < 1e-12 * abs(s_im * r_v) + 1e-300:
+        if abs(np.linalg.det(matrix)) < 1e-9 * abs(s_im * r_v):
             raise FitError(f"code {code}, Rm {rm:g} ohm: swing and Rd do not separate current from VCTRL")
         step_im, step_v = np.linalg.solve(matrix, [swing - s0, -rm - r0])
-        step_im = max(-0.2 * im, min(0.2 * im, step_im))
-        step_v = max(-0.1, min(0.1, step_v))
         im += step_im
         vctrl += step_v
-        if abs(step_im) < 1e-4 * im and abs(step_v) < 1e-4:
-            break
-    else:
-        raise FitError(f"code {code}, Rm {rm:g} ohm: the balance does not converge")
+        if im <= 0:
+            raise FitError(f"code {code}, Rm {rm:g} ohm: the balance needs a negative current")
     s0, s_im, s_v = plane(reads, "swing", im, vctrl)
     r0, r_im, r_v = plane(reads, "rd", im, vctrl)
     x0 = plane(reads, "xd", im, vctrl)[0]
@@ -427,3 +424,146 @@ def closed_loop_poles(numerator, denominator):
     scaled = np.array([c * unit ** (order - k) for k, c in enumerate(coefficients)])
     scaled = np.trim_zeros(np.where(np.abs(scaled) < 1e-12 * np.abs(scaled).max(), 0, scaled), "f")
     return np.roots(scaled) * unit
+
+
+# Start-up and settling of the envelope, large signal
+
+BOLTZMANN = 1.380649e-23
+
+
+# Motional current that holds kT in L1, the start from rest
+def thermal_current(kelvin):
+    return math.sqrt(2 * BOLTZMANN * kelvin / L1)
+
+
+@dataclass
+class LargeSignal:
+    code: int
+    rm: float
+    swing: float
+    vctrl: float
+    rss_v: list
+    rss: list
+    law_v: list
+    reach: list
+    power: list
+    ratio_v: list
+    ratio: list
+    push_a: list
+    push: list
+    loop_filter: Filter
+    clamp: float
+    rest_v: float
+    rest_push: float
+
+
+# Rd against swing at one VCTRL as Rss (1 - (A / reach)^power), with the
+# reach and power that give Rd = -Rm and the read slope in swing at a
+# balance. Rd passes zero at the reach, because the amplifier's losses at
+# large swing outgrow its gain. Where the small-signal Re Z at the balance
+# VCTRL is within 5 % of -Rm, or weaker, the swing's own bias shift
+# dominates, and the law is the straight line through the balance with the
+# read slope. Returns the Rss used with the reach and power.
+def swing_law(rss, rm, swing, slope):
+    if slope <= 0:
+        raise FitError(f"Rd falls in size as the swing rises only with a positive slope, not {slope:.1f} ohm/V")
+    if -rss < 1.05 * rm:
+        rss = -rm - slope * swing
+    share = 1 - rm / -rss
+    power = slope * swing / (-rss * share)
+    return swing / share ** (1 / power), power, rss
+
+
+# Large-signal Rd at swing A and VCTRL v
+def large_signal_rd(model, swing, vctrl):
+    rss = np.interp(vctrl, model.rss_v, model.rss)
+    reach = np.interp(vctrl, model.law_v, model.reach)
+    power = np.interp(vctrl, model.law_v, model.power)
+    return rss * (1 - (swing / reach) ** power)
+
+
+# Loop current into VCTRL at swing A, from the transconductor's DC curve
+def loop_push(model, swing):
+    return float(np.interp(swing, model.push_a, model.push))
+
+
+# Most loop current that the transconductor's output can give at VCTRL v,
+# the line from its current at zero swing at the balance to its current at
+# rest, where the output runs out of range
+def push_ceiling(model, vctrl):
+    zero = loop_push(model, 0.0)
+    slope = (model.rest_push - zero) / (model.rest_v - model.vctrl)
+    return zero + slope * (vctrl - model.vctrl)
+
+
+# VCTRL from the filter's capacitor voltage, where the loop current meets
+# the current through RZ. The current is the DC curve less the output
+# conductance about the balance, under the output's ceiling, and VCTRL stays
+# at or above VSS. The swing moves with VCTRL through the fast path, so a
+# few passes settle both.
+def control_voltage(model, im, vf):
+    item = model.loop_filter
+    zero = loop_push(model, 0.0)
+    slope = (model.rest_push - zero) / (model.rest_v - model.vctrl)
+    vctrl = vf
+    for _ in range(4):
+        swing = im * np.interp(vctrl, model.ratio_v, model.ratio)
+        push = loop_push(model, swing)
+        free = (push + item.go * model.vctrl + vf / item.rz) / (item.go + 1 / item.rz)
+        ceiling = (zero - slope * model.vctrl + vf / item.rz) / (1 / item.rz - slope)
+        vctrl = max(min(free, ceiling), 0.0)
+    return vctrl, im * np.interp(vctrl, model.ratio_v, model.ratio)
+
+
+def envelope_slopes(model, rm, log_im, vf):
+    im = math.exp(log_im)
+    vctrl, swing = control_voltage(model, im, vf)
+    rd = large_signal_rd(model, swing, vctrl)
+    return (-rd - rm) / (2 * L1), (vctrl - vf) / (model.loop_filter.rz * model.loop_filter.cz)
+
+
+# Swing, motional current and VCTRL against time, by fourth-order Runge-Kutta
+# steps, with the capacitor voltage held between VSS and the clamp
+def envelope(model, rm, im_start, vf_start, stop, step=0.5e-6):
+    count = int(round(stop / step))
+    times = np.arange(count + 1) * step
+    log_im = math.log(im_start)
+    vf = min(vf_start, model.clamp)
+    swings = np.empty(count + 1)
+    currents = np.empty(count + 1)
+    controls = np.empty(count + 1)
+    for index in range(count + 1):
+        currents[index] = math.exp(log_im)
+        controls[index], swings[index] = control_voltage(model, currents[index], vf)
+        if index == count:
+            break
+        k1 = envelope_slopes(model, rm, log_im, vf)
+        k2 = envelope_slopes(model, rm, log_im + step / 2 * k1[0], vf + step / 2 * k1[1])
+        k3 = envelope_slopes(model, rm, log_im + step / 2 * k2[0], vf + step / 2 * k2[1])
+        k4 = envelope_slopes(model, rm, log_im + step * k3[0], vf + step * k3[1])
+        log_im += step / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
+        vf = min(max(vf + step / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1]), 0.0), model.clamp)
+    return times, swings, currents, controls
+
+
+@dataclass
+class StartUp:
+    time_90: float
+    peak_swing: float
+    peak_drive: float
+    final_swing: float
+
+
+# Start from rest: time to 90 % of the regulated swing, and the highest swing
+# and drive on the way
+def start_from_rest(model, kelvin, stop=4e-3):
+    times, swings, currents, _ = envelope(model, model.rm, thermal_current(kelvin), model.clamp, stop)
+    reached = np.nonzero(swings >= 0.9 * model.swing)[0]
+    if not len(reached):
+        raise FitError(f"code {model.code}, Rm {model.rm:g} ohm: the swing stays under 90 % for {stop * 1e3:g} ms")
+    return StartUp(
+        float(times[reached[0]]),
+        float(swings.max()),
+        float(drive_level(currents, model.rm).max()),
+        float(swings[-1]),
+    )

@@ -7,13 +7,14 @@ import numpy as np
 
 from model.ducaro_model import CODES, pulling_from_load
 
-# Running load at tt, Rm 50 ohm, from the model bench: code 0 and the step per code
-NOMINAL_LOAD = 6.96e-12
-NOMINAL_STEP = 0.1155e-12
+# Running load at tt from the model bench, the mean of Rm 10 and 50 ohm:
+# 7.08 pF at code 0 and 10.08 pF at code 31
+NOMINAL_LOAD = 7.08e-12
+NOMINAL_STEP = 0.0968e-12
 
 # Measurements beyond these are refused
 ERROR_LIMIT_PPM = 500.0
-SCALE_RANGE = (0.7, 1.3)
+STEP_RANGE = (0.5, 1.5)
 
 USAGE = "usage: python3 -m model.trim CODE:ERROR_PPM [CODE:ERROR_PPM]"
 
@@ -22,9 +23,9 @@ class TrimError(ValueError):
     pass
 
 
-# Pulling of the nominal design with every load scaled by one factor
+# Pulling of the nominal design with its step per code scaled by one factor
 def nominal_pulling(code, scale=1.0):
-    return pulling_from_load(scale * (NOMINAL_LOAD + code * NOMINAL_STEP))
+    return pulling_from_load(NOMINAL_LOAD + scale * code * NOMINAL_STEP)
 
 
 # Read one CODE:ERROR_PPM measurement
@@ -50,7 +51,7 @@ def check_measurement(code, error):
     return code, error
 
 
-# Load scale whose pulling difference between two codes matches the measured one
+# Step scale whose pulling difference between two codes matches the measured one
 def fit_scale(first, second):
     (code_a, error_a), (code_b, error_b) = first, second
     measured = error_b - error_a
@@ -58,11 +59,11 @@ def fit_scale(first, second):
     def excess(scale):
         return nominal_pulling(code_b, scale) - nominal_pulling(code_a, scale) - measured
 
-    low, high = SCALE_RANGE
+    low, high = STEP_RANGE
     if excess(low) * excess(high) > 0:
         raise TrimError(
             f"the difference of {measured:+.2f} ppm between codes {code_a} and {code_b} "
-            f"fits no load within {low} to {high} of nominal"
+            f"fits no load step within {low} to {high} of nominal"
         )
     for _ in range(60):
         middle = (low + high) / 2
@@ -122,7 +123,7 @@ def main(argv):
         print(USAGE, file=sys.stderr)
         return 2
     if len(measurements) == 2:
-        print(f"trim: load scale {scale:.4f} of nominal from the two codes")
+        print(f"trim: load step {scale:.4f} of nominal from the two codes")
     print(f"trim: load code {code}, predicted error {predicted:+.2f} ppm")
     return 0
 

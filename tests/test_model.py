@@ -308,3 +308,82 @@ def test_closed_loop_poles_of_known_loop():
     expected = np.roots([1.0, 2e4, 2e8])
     assert sorted(poles.real) == pytest.approx(sorted(expected.real), rel=1e-9)
     assert np.all(poles.real < 0)
+
+
+def test_swing_law_meets_value_and_slope():
+    print("checking Rss (1 - (A / reach)^power) against Rd = -Rm and its slope")
+    reach, power, used = dm.swing_law(-100.0, 50.0, 0.3, 500.0)
+    assert used == -100.0
+    assert power == pytest.approx(3.0, rel=1e-12)
+    assert reach == pytest.approx(0.3 / 0.5 ** (1 / 3), rel=1e-12)
+    model = small_loop()
+    model.law_v, model.reach, model.power = [0.3], [reach], [power]
+    model.rss_v, model.rss = [0.3], [-100.0]
+    assert dm.large_signal_rd(model, 0.3, 0.3) == pytest.approx(-50.0, rel=1e-9)
+    slope = (dm.large_signal_rd(model, 0.3001, 0.3) - dm.large_signal_rd(model, 0.2999, 0.3)) / 0.0002
+    assert slope == pytest.approx(500.0, rel=1e-4)
+    with pytest.raises(dm.FitError):
+        dm.swing_law(-100.0, 50.0, 0.3, -5.0)
+
+
+def test_swing_law_line_under_weak_small_signal():
+    print("checking the straight line where the small-signal Re Z is weaker than -Rm")
+    reach, power, used = dm.swing_law(-8.2, 10.0, 0.29, 240.0)
+    assert power == pytest.approx(1.0, rel=1e-12)
+    assert used == pytest.approx(-10.0 - 240.0 * 0.29, rel=1e-12)
+    assert used * (1 - 0.29 / reach) == pytest.approx(-10.0, rel=1e-12)
+
+
+def small_loop(rm=10.0):
+    amplitude = np.linspace(0.0, 1.0, 101)
+    push = np.clip(400e-9 * (0.34 - amplitude), -70e-9, 70e-9)
+    model = dm.LargeSignal(
+        0,
+        rm,
+        0.34,
+        0.30 if rm == 10 else 0.50,
+        [0.30, 0.50, 0.70],
+        [-40.0, -100.0, -200.0],
+        [0.30, 0.50],
+        [dm.swing_law(-40.0, 10.0, 0.34, 100.0)[0], dm.swing_law(-100.0, 50.0, 0.34, 300.0)[0]],
+        [dm.swing_law(-40.0, 10.0, 0.34, 100.0)[1], dm.swing_law(-100.0, 50.0, 0.34, 300.0)[1]],
+        [0.30, 0.50],
+        [180.0, 180.0],
+        list(amplitude),
+        list(push),
+        dm.Filter(4e6, 15e-12, 10e-9, 0.0),
+        0.55,
+        0.70,
+        (0.70 - 0.55) / 4e6,
+    )
+    return model
+
+
+def test_large_signal_rd_at_the_balances():
+    print("checking that the large-signal Rd meets -Rm at each balance")
+    model = small_loop()
+    assert dm.large_signal_rd(model, 0.34, 0.30) == pytest.approx(-10.0, rel=1e-9)
+    assert dm.large_signal_rd(model, 0.34, 0.50) == pytest.approx(-50.0, rel=1e-9)
+    assert dm.large_signal_rd(model, 1e-6, 0.70) == pytest.approx(-200.0, rel=1e-6)
+
+
+def test_envelope_holds_at_balance():
+    print("checking that an envelope started at its balance stays there")
+    model = small_loop()
+    _, swings, _, controls = dm.envelope(model, 10.0, 0.34 / 180, 0.30, 50e-6)
+    assert swings.max() == pytest.approx(0.34, rel=1e-6) and swings.min() == pytest.approx(0.34, rel=1e-6)
+    assert controls[-1] == pytest.approx(0.30, abs=1e-6)
+
+
+def test_start_from_rest_time_and_settling():
+    print("checking the start from rest against its small-signal growth")
+    model = small_loop()
+    result = dm.start_from_rest(model, 300.0)
+    start = dm.thermal_current(300.0) * 180
+    vctrl = dm.control_voltage(model, dm.thermal_current(300.0), model.clamp)[0]
+    rate = dm.growth_rate(float(np.interp(vctrl, model.rss_v, model.rss)), 10.0)
+    pure = math.log(0.9 * 0.34 / start) / rate
+    assert pure < result.time_90 < 1.5 * pure
+    assert result.final_swing == pytest.approx(0.34, rel=0.01)
+    assert result.peak_swing >= 0.34
+    assert result.peak_drive == pytest.approx(dm.drive_level(result.peak_swing / 180, 10.0), rel=0.05)

@@ -146,3 +146,58 @@ def test_settled_needs_swing_and_rd():
     assert not bench.settled(reads, 0.33, 50.0)
     assert bench.settled(reads, 0.32, 40.0)
     assert not bench.settled(reads, 0.36, 40.0)
+
+
+def fake_corner(tmp_path):
+    return bench.Corner("tt", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+def test_dipole_session_reads_a_raised_current(monkeypatch, tmp_path):
+    print("checking that a run with a current step gives two reads, in any order")
+    log = "\n".join(
+        [
+            "model_range: top 0.716 replica 0.47",
+            "model_dipole: code 0 vctrl 0.44 im 0.00153182 swing 0.31 rd -88.3 xd -494.1 centre 0.405",
+            "model_dipole: code 0 vctrl 0.44 im 0.00171564 swing 0.35 rd -80.1 xd -490.0 centre 0.401",
+            "model_dipole: code 31 vctrl 0.26 im 0.00231195 swing 0.37 rd -7.0 xd -315.2 centre 0.298",
+        ]
+    )
+    decks = []
+    monkeypatch.setattr(bench.spice, "run", lambda folder, deck, label: decks.append(deck) or log)
+    runs = [(31, 0.26, 2.31195e-3, 0.0), (0, 0.44, 1.531823e-3, 0.12)]
+    reads, top, start = bench.dipole_session(fake_corner(tmp_path), runs, (0.4, 0.45), 1)
+    assert top == 0.716
+    assert [(r.code, r.vctrl) for r in reads] == [(0, 0.44), (0, 0.44), (31, 0.26)]
+    assert reads[1].im == pytest.approx(1.531823e-3 * 1.12, rel=1e-4)
+    assert start == (0.298, 0.26)
+    assert "let run_code[0] = 0" in decks[0] and "let run_step[0] = 0.12" in decks[0]
+
+
+def test_dipole_session_refuses_a_read_not_asked_for(monkeypatch, tmp_path):
+    print("checking that a read at another current is refused")
+    log = "\n".join(
+        [
+            "model_range: top 0.716 replica 0.47",
+            "model_dipole: code 0 vctrl 0.44 im 0.00163 swing 0.31 rd -88.3 xd -494.1 centre 0.405",
+        ]
+    )
+    monkeypatch.setattr(bench.spice, "run", lambda folder, deck, label: log)
+    with pytest.raises(spice.SpiceError, match="not asked for"):
+        bench.dipole_session(fake_corner(tmp_path), [(0, 0.44, 1.53e-3, 0.0)], (0.4, 0.45), 1)
+
+
+def test_reference_balance_between_two_runs(monkeypatch, tmp_path):
+    print("checking the transistor balance where the loop current changes sign")
+    log = "\n".join(
+        [
+            "model_reference: run 0 im 0.00200 swing 0.357 push -5.6e-09 rd -59.3 xd -390 centre 0.40",
+            "model_reference: run 1 im 0.00187 swing 0.330 push 6e-09 rd -69.7 xd -392 centre 0.39",
+            "model_reference: run 2 im 0.00197 swing 0.350 push -4e-09 rd -62.7 xd -391 centre 0.38",
+        ]
+    )
+    monkeypatch.setattr(bench.spice, "run", lambda folder, deck, label: log)
+    record, read = bench.reference(fake_corner(tmp_path))
+    assert record["swing"] == pytest.approx(0.330 + 0.020 * 0.6, rel=1e-9)
+    assert record["im"] == pytest.approx(0.00187 + 0.0001 * 0.6, rel=1e-9)
+    assert record["centre"] == 0.38
+    assert (read.code, read.vctrl, read.im, read.rd) == (16, bench.REFERENCE_VCTRL, 0.00197, -62.7)

@@ -33,8 +33,8 @@ def test_one_code_cancels_an_exact_error():
     assert scale == 1.0
 
 
-def test_two_codes_find_the_load_scale():
-    print("checking that codes 16 and 0 recover a load 8 % under nominal")
+def test_two_codes_find_the_load_step():
+    print("checking that codes 16 and 0 recover a load step 8 % under nominal")
     curve = scaled_curve(0.92)
     offset = -curve[7]
     code, predicted, scale = trim.pick_code([(16, offset + curve[16]), (0, offset + curve[0])])
@@ -62,8 +62,8 @@ def test_residue_is_half_a_step_on_nominal():
 
 
 def test_second_code_lowers_the_residue():
-    print("checking that a second code helps when the loads are 10 % over nominal")
-    curve = scaled_curve(1.10)
+    print("checking that a second code helps when the load step is 20 % under nominal")
+    curve = scaled_curve(0.80)
     assert trim.worst_residue(curve, codes=(16, 0))[0] < trim.worst_residue(curve, codes=(16,))[0]
 
 
@@ -110,8 +110,8 @@ def test_command_picks_a_code():
         (("16:600",), "beyond 500 ppm"),
         (("16:1", "16:2"), "both measurements"),
         (("16:1", "0:2", "8:3"), "one or two"),
-        (("16:10", "0:15"), "fits no load"),
-        (("16:10", "0:-30"), "fits no load"),
+        (("16:10", "0:15"), "fits no load step"),
+        (("16:10", "0:-30"), "fits no load step"),
     ],
 )
 def test_command_refuses_bad_input(arguments, message):
