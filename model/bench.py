@@ -285,10 +285,15 @@ def sustaining_reads(corner, swing, reference_record, reference_read):
     return reads, top
 
 
-# Two reads at code 16 for one Rm: the read nearest its balance, and the
-# nearest to it in Rd at another VCTRL
+# Two reads at code 16 for one Rm: the nearest reads on either side of its
+# balance in Rd, else the read nearest it and the nearest to it in Rd at
+# another VCTRL
 def line_pair(reads, rm):
     ordered = sorted(reads, key=lambda r: abs(r.rd + rm))
+    stronger = [r for r in ordered if r.rd + rm < 0]
+    weaker = [r for r in ordered if r.rd + rm >= 0]
+    if stronger and weaker and abs(stronger[0].vctrl - weaker[0].vctrl) > 0.02:
+        return [stronger[0], weaker[0]]
     first = ordered[0]
     others = [r for r in ordered[1:] if abs(r.vctrl - first.vctrl) > 0.02]
     if not others:

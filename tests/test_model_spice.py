@@ -201,3 +201,18 @@ def test_reference_balance_between_two_runs(monkeypatch, tmp_path):
     assert record["im"] == pytest.approx(0.00187 + 0.0001 * 0.6, rel=1e-9)
     assert record["centre"] == 0.38
     assert (read.code, read.vctrl, read.im, read.rd) == (16, bench.REFERENCE_VCTRL, 0.00197, -62.7)
+
+
+def test_line_pair_brackets_the_balance():
+    print("checking that code 16's line takes reads on either side of -Rm")
+    from model.ducaro_model import DipoleRead
+
+    reads = [
+        DipoleRead(16, 0.45, 1.79e-3, 0.30, -45.5, -390.0),
+        DipoleRead(16, 0.26, 1.77e-3, 0.30, -4.7, -342.6),
+        DipoleRead(16, 0.285, 1.71e-3, 0.29, -5.3, -341.6),
+    ]
+    pair = bench.line_pair(reads, 10.0)
+    assert [r.vctrl for r in pair] == [0.45, 0.285]
+    pair = bench.line_pair(reads[1:], 10.0)
+    assert [r.vctrl for r in pair] == [0.285, 0.26]
