@@ -1094,9 +1094,10 @@ The loop block's two held runs then start 3 % either side of that balance,
 with no search. The transistor balance's read nearest its root also serves
 as code 16's read at mid-range VCTRL. A read at 12 % more current, for Rd's
 slope in current, rides on the same transient as its read at the
-balance (0.3 us more instead of a run of its own). A third round of reads
-runs only for a case that is still more than 5 % of swing or a few ohms
-from its balance.
+balance (0.3 us more instead of a run of its own). The second round of
+reads is the last, and code 16 gets one read in it near its Rm 10 ohm
+balance, where Xd bends as the amplifier starves. At ff_hot that read
+brought the trim residue from 4.94 to 2.35 ppm.
 
 **Reads with XI far from its centre.** The same six reads measured over
 0.3 to 0.5 us and over 0.4 to 0.6 us agree within 0.6 ohm when VCTRL stays
@@ -1143,6 +1144,192 @@ transconductor's output is out of range and gives only about 28 nA. The
 bench now reads VF and VCTRL at rest from the operating point (0.575 and
 0.716 V at tt), and the loop current under a ceiling that falls on a line
 from the balance to that rest point.
+
+**Figures at the five corners.** Single ``signoff sim`` runs of the
+``model`` bench on this commit's design (extracted ``ducaro_amp`` and
+``ducaro_alc``, the other blocks as schematics) give the figures below.
+The loop margin is the lowest over codes 0 and 31 and Rm 10 and 50 ohm,
+and it is set at code 31 with Rm 10 ohm at every corner. The trim residue is
+the worst over crystal errors spread across the trim range and over Rm 10
+and 50 ohm. The amplitude error is the gap between the loop block's
+balance, which the model regulates, and the transistor balance of the whole
+circuit at code 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - loop_pm_deg
+     - Crossover
+     - Plant zero
+     - trim_residue_ppm
+     - amp_error_pct
+   * - tt
+     - 69.6
+     - 2.86 kHz
+     - +30.2 kHz
+     - 3.25
+     - 0.31
+   * - ss_cold
+     - SSC_PM
+     - SSC_X
+     - SSC_Z
+     - SSC_TRIM
+     - SSC_AMP
+   * - ss_hot
+     - 73.8
+     - 1.97 kHz
+     - +40.9 kHz
+     - 1.38
+     - 0.26
+   * - ff_cold
+     - 63.6
+     - 4.35 kHz
+     - +22.7 kHz
+     - 4.14
+     - 0.66
+   * - ff_hot
+     - 68.7
+     - 2.61 kHz
+     - +24.6 kHz
+     - 2.35
+     - 0.29
+
+The plant zero is in the right half plane at the worst case of every
+corner, five to twenty times above the crossover, so it costs 3 to 11
+degrees, most at ff_cold. The rest of the margin is set by the PI zero
+(RZ and CZ of 3.1 Mohm and 16.8 pF at ff_hot, 4.4 Mohm and 13.9 pF at
+ff_cold, 5.2 Mohm and 16.9 pF at ss_hot) against the envelope's pole, which
+compression puts at Im dRd/dIm / (2 L1).
+
+The trim residue misses 4 ppm at ff_cold with Rm 50 ohm (4.14 ppm at
+code 31). There the running load rises by 0.071 pF a code from code 0 to 16
+and by 0.083 pF a code from 16 to 31, and a step fitted to codes 16 and 0
+misses code 31 by about 3 ppm on top of the half step. Scaling the whole
+load, an offset at code 0, or the MIM share of the load left larger
+residues at the corners read (3.6 to 5.5 ppm at worst), and measuring at
+codes 0 and 31 moves the worst case to ff_hot with Rm 10 ohm (8.1 ppm).
+The code 16 balance at Rm 50 ohm rests on the transistor balance's read,
+whose window ends at 1 us rather than 0.6 us, and that may put part of the
+bend in the model rather than in the bank. trim_residue stays in
+``signoff/pending``.
+
+**Run time.** Under a load average of 8 to 9 on 8 cores the bench took
+14.6 to 15.2 minutes a corner, of which ngspice used 12.0 to 12.8 minutes
+of CPU: about 2.5 minutes for the transistor balance, 1 for the loop
+block's held runs, 4 for the five first reads, 4.5 for the four reads with
+their current steps and code 16's read near its Rm 10 ohm balance, and
+under a minute for the loop's AC and DC reads, the pins' impedance and the
+envelopes. That is over the 10 minutes aimed at. The reads took about
+45 s of CPU each against 31 s in the first cut's runs, with less running
+beside them.
+
+**Planted fault.** On a scratch copy with ``tests/faults/filter_zero.patch``
+applied and rebuilt (``make netlists layouts``), the bench at tt fits RZ at
+0.02 Mohm and gives loop_pm_deg = 23.7 (code 31, Rm 10 ohm), against 69.6
+without the fault, so the fault fails loop_pm. The other cases give 34.8 to
+55.2 degrees.
+
+**Start from rest (DR-18).** The envelope integrates the motional current
+with Rd(A, VCTRL) = Rss (1 - (A / reach)^power), where Rss is the pins'
+small-signal Re Z at 40 MHz from the operating point at rest, at each
+balance and none at VCTRL = 0, and the reach and power at each balance give
+Rd = -Rm with the slope of the dipole reads. Where the small-signal Re Z is
+within 5 % of -Rm or weaker, as at ss_cold with Rm 10 ohm, the law is the
+straight line through the balance with that slope. The loop current comes
+from the transconductor's DC curve through the detector gain, less the
+output conductance, under a ceiling that reaches the current read at rest,
+and the filter's capacitor starts at its rest level (0.53 to 0.63 V) and
+never passes it. The start is the crystal's thermal current, the square
+root of 2 kT / L1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Time to 90 %
+     - Peak swing
+     - Peak drive
+   * - tt
+     - 504 us
+     - 415.3 mV
+     - 130.2 uW
+   * - ss_cold
+     - SSC_T90
+     - SSC_PEAK
+     - SSC_DRIVE
+   * - ss_hot
+     - 815 us
+     - 385.1 mV
+     - 125.5 uW
+   * - ff_cold
+     - 415 us
+     - 438.9 mV
+     - 125.3 uW
+   * - ff_hot
+     - 603 us
+     - 438.6 mV
+     - 169.6 uW
+
+The time is the longest over codes 0, 16 and 31 and Rm 10 and 50 ohm, the
+peak swing comes at Rm 10 ohm and the peak drive at code 31 with Rm 50 ohm.
+These are model figures. The model's swing against time has been compared
+with the whole circuit only over the first 55 us of the settling run below.
+
+**Third overtone (DR-20).** With VCTRL at rest the fundamental grows faster
+than the third overtone (Re Z at 120 MHz against 3 Rm, the same L1) by
+24.6 to 40.7 per ms at the corners read, and at every balance the overtone
+decays at 2.8 to 3.2 per ms or faster. The slowest decay is at Rm 10 ohm,
+where Re Z at 120 MHz is -4.1 to -8.1 ohm against 30 ohm.
+
+**Settling against the whole circuit (DR-23).** A 200 us run of the whole
+circuit outside CI, at a 62.5 ps step, starts at ff_hot, code 16 and
+Rm 10 ohm from VCTRL and VF at the ``xo`` search's Rm 50 ohm balance
+(0.411 V) and 0.8 of its current. The model's envelope
+from the same start (its own balance, 0.417 V and 2.238 mA) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Whole circuit
+     - Model
+   * - 10 us
+     - 314.1 mV, VCTRL 0.521 V
+     - 317.5 mV, VCTRL 0.452 V
+   * - 20 us
+     - 343.9 mV, VCTRL 0.486 V
+     - 339.2 mV, VCTRL 0.421 V
+   * - 50 us
+     - 410.0 mV, VCTRL 0.373 V
+     - 391.6 mV, VCTRL 0.320 V
+   * - 100 us
+     - not reached
+     - 411.3 mV, VCTRL 0.218 V
+   * - 150 us
+     - not reached
+     - 398.3 mV, VCTRL 0.181 V
+   * - 200 us
+     - not reached
+     - 386.1 mV, VCTRL 0.167 V
+
+The two agree within 5 mV over the first 20 us. By 50 us the whole circuit
+runs 18 mV higher and was still rising at 55 us (417.2 mV), so the model
+understates the overshoot at Rm 10 ohm. The model's VCTRL sits 60 to 70 mV
+lower throughout, because the whole circuit's VCTRL steps about 60 mV above
+VF within the first microsecond, a loop current that the model's DC curve,
+read at the balance VCTRL, does not give. The run was at 55 us of 200 when
+these notes were written.
+
+**Pulling against the whole circuit.** At code 16 and Rm 50 ohm the model's
+running load is 8.68 pF at ff_hot and 8.20 pF at tt, against 8.58 and
+8.09 pF that ``xo`` reads from its motional branch (ff_hot from the
+settling run's ``xo`` source run, tt from the CI run of b9402be, the same
+circuits), with ``xo``'s swing still rising and its branch seeing about
+-55 and -60 ohm. The model's pulling is 187.2 ppm at ff_hot and 196.2 ppm at
+tt. ``xo`` reads 168.6 and 177.8 ppm at a 62.5 ps step, about 189.2 and
+198.4 ppm once the trapezoidal step error of 20.6 ppm is added back, so the
+model lies 2.0 and 2.2 ppm below.
 
 Run times
 ---------

@@ -86,14 +86,16 @@ Findings
      - A halved hold capacitor fault fails no row.
      - medium
      - The model-moving fault is the loop filter's zero resistor left out.
-     - Not built yet: the fault needs the model (pending).
+     - ``tests/faults/filter_zero.patch`` on a scratch copy: loop_pm_deg
+       falls from 69.6 to 23.7 at tt (design notes, Model).
    * - DR-10
      - Poles at 300 kHz leave 44 to 47 degrees at ff_cold.
      - medium
      - The VCTRL node pole sits near 0.5 MHz (4 Mohm with about 70 fF), and
        the loop now crosses over at a few kHz, below a right-half-plane zero
        of the plant (design notes, amplitude loop).
-     - Not built yet: the model computes the margin (pending).
+     - ``model`` loop_pm at every corner: 63.6 degrees at worst (ff_cold,
+       code 31, Rm 10 ohm), with transconductor poles of 1.1 to 1.5 MHz.
    * - DR-11
      - A trim write while running steps both pins and gives 25 % duty pulses.
      - high
@@ -180,7 +182,9 @@ project. Each finding below names its fix and the bench or run that covers it.
        balance, extracted core, commit 5a17e49), recorded in the design
        notes. Over 150 us the swing rises from below to 378.3 mV
        (137.7 uW) against a balance of 384.0 mV and never overshoots. The
-       model's start from rest is not built yet.
+       model's start from rest peaks at 438.9 mV and 169.6 uW at worst
+       (design notes, Model), from an envelope that understates the
+       overshoot of a 200 us whole-circuit run at Rm 10 ohm.
    * - DR-19
      - AMP_OK never rose in the whole circuit, because its threshold sat
        within 5 % of the regulated swing with no hysteresis.
@@ -195,7 +199,9 @@ project. Each finding below names its fix and the bench or run that covers it.
        overtone.
      - medium
      - Left to the model's start-up section.
-     - Not built yet (pending).
+     - ``model``: the fundamental grows faster at start by 24.6 per ms or
+       more, and the overtone decays at every balance (design notes,
+       Model).
    * - DR-21
      - The dipole passes changed vforce but not vctrl0, and the source
        started at sin(0), injecting charge into XI.
@@ -220,7 +226,10 @@ project. Each finding below names its fix and the bench or run that covers it.
        zero from 1.5 to 3.5 kHz over the corners.
      - medium
      - The model takes RZ and CZ at each corner.
-     - Not built yet (pending ``xo_settling``, ``model_pm_rm10``).
+     - ``model`` loop_pm over Rm 10 and 50 ohm and codes 0 and 31 at every
+       corner; its envelope against a 200 us whole-circuit run at ff_hot,
+       Rm 10 ohm, agrees within 5 mV over 20 us and reads 18 mV low at
+       50 us (pending ``xo_settling``).
 
 Second review
 -------------

@@ -22,7 +22,6 @@ READ_CODES = (0, 16, 31)
 LOOP_CODES = (0, 31)
 FIRST_VCTRL = (0.44, 0.26)
 CURRENT_STEP = 0.12
-ROUNDS = 1
 
 # Transistor balance at code 16: first swing, current per volt of swing and
 # loop current per volt of swing, from the project's bisection and the
@@ -236,12 +235,6 @@ def propose(reads, swing, rm, top):
     return vctrl, max(im, 0.5 * min(im_a, im_b))
 
 
-# A balance is found once one read sits near it, within 5 % of swing and a few ohms
-def settled(reads, swing, rm):
-    close = [r for r in reads if abs(r.swing / swing - 1) < 0.05 and abs(r.rd + rm) < 0.12 * rm + 1.5]
-    return bool(close)
-
-
 # Reads of the sustaining circuit around the balance at each code and Rm.
 # Code 16 starts from the transistor balance's read at mid-range VCTRL, and
 # gets one read near its Rm 10 ohm balance, where Xd bends as the amplifier
@@ -256,32 +249,19 @@ def sustaining_reads(corner, swing, reference_record, reference_read):
         for vctrl in FIRST_VCTRL
         if code != 16 or vctrl < REFERENCE_VCTRL - 0.1
     ]
-    session = 1
-    found, top, start = dipole_session(corner, first, start, session)
+    found, top, start = dipole_session(corner, first, start, 1)
     for read in found:
         reads[read.code].append(read)
 
-    # Step toward the balances at Rm 50 and 10 at codes 0 and 31, with a
-    # read at a higher current in the same run on the first step of each
-    stepped = set()
-    for round_number in range(ROUNDS):
-        runs = []
-        if round_number == 0:
-            vctrl, im = propose(reads[16], swing, 10.0, top)
-            runs.append((16, vctrl, im, 0.0))
-        for code in LOOP_CODES:
-            for rm in (50.0, 10.0):
-                if (code, rm) in stepped and settled(reads[code], swing, rm):
-                    continue
-                vctrl, im = propose(reads[code], swing, rm, top)
-                runs.append((code, vctrl, im, 0.0 if (code, rm) in stepped else CURRENT_STEP))
-                stepped.add((code, rm))
-        if not runs:
-            break
-        session += 1
-        found, top, start = dipole_session(corner, runs, start, session)
-        for read in found:
-            reads[read.code].append(read)
+    # Step toward the balances at Rm 50 and 10 at codes 0 and 31, each with
+    # a read at a higher current in the same run
+    runs = [(16, *propose(reads[16], swing, 10.0, top), 0.0)]
+    for code in LOOP_CODES:
+        for rm in (50.0, 10.0):
+            runs.append((code, *propose(reads[code], swing, rm, top), CURRENT_STEP))
+    found, top, _ = dipole_session(corner, runs, start, 2)
+    for read in found:
+        reads[read.code].append(read)
     return reads, top
 
 

@@ -140,14 +140,6 @@ def test_propose_stays_inside_the_range():
     assert vctrl == pytest.approx(0.48)
 
 
-def test_settled_needs_swing_and_rd():
-    print("checking the settle test on swing and Rd")
-    reads = line_reads()
-    assert not bench.settled(reads, 0.33, 50.0)
-    assert bench.settled(reads, 0.32, 40.0)
-    assert not bench.settled(reads, 0.36, 40.0)
-
-
 def fake_corner(tmp_path):
     return bench.Corner("tt", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
 

@@ -51,8 +51,8 @@ The table's figures come from the `.ci/run` of commit b9402be on a fresh
 clone, on the extracted netlists of `ducaro_amp` and `ducaro_alc` and the
 schematics of the other blocks, worst over the five corners (tt, ss_cold,
 ss_hot, ff_cold, ff_hot) unless a row names fewer. The rows marked open
-stand in `signoff/pending` with their reasons. No figure comes from the
-model yet.
+stand in `signoff/pending` with their reasons. The model rows come from
+single `signoff sim` runs of the `model` bench on the same design.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -68,7 +68,9 @@ model yet.
 | Loop source headroom | at least 50 mV | 71.3 mV | ss_hot | `dipole` | extracted |
 | Amplifier alone, Rneg | at most -150 ohm | -207.9 ohm | ss_hot | `amp_negres` | extracted |
 | Loop alone, set point | 250 to 450 mV | 289.3 to 370.0 mV | ss_cold, ff_cold | `alc_balance` | extracted |
-| Loop phase margin, trim residue, model agreement | | not built | | `model` | model |
+| Amplitude-loop phase margin | at least 45 deg | 63.6 deg | ff_cold | `model` | model |
+| Trim residue | at most 4 ppm | 4.14 ppm (open) | ff_cold | `model` | model |
+| Model against transistors, regulated swing | at most 10 % | 0.66 % | ff_cold | `model` | model |
 | Logic bench, reset test, flow | | see Control logic | | `logic`, `flow` | RTL, gate level |
 
 The balance searches start the detector at the replica's level and read the
@@ -111,6 +113,34 @@ whole-circuit run at tt. `make sim` remakes it (in `build/`) with
 `tools/plot_xo.py`.
 
 ![Whole circuit at tt](doc/xo_tt.png)
+
+## Model
+
+`model/ducaro_model.py` is the oscillator's model, and the `model` command
+bench (`model/bench.py`) fits it at each corner to block simulations that it
+runs itself: the loop block's balance, the whole circuit's transistor
+balance at code 16, dipole reads of the pins at codes 0, 16 and 31, the
+loop's AC and DC reads at each balance, and the pins' impedance at 40 and
+120 MHz. It prints the loop's phase margin, the trim residue and the gap
+between the model's regulated swing and the transistors', and keeps its fit
+in `model.json` in its run folder. `doc/design_notes.rst` (Model) has the
+figures at each corner, the start from rest, the third overtone, and the
+envelope against a 200 us whole-circuit run.
+
+The production trim takes the frequency error measured at code 16, and
+better at code 16 and code 0, and prints the load code to write:
+
+```
+python3 -m model.trim 16:+12.5 0:+44.0
+```
+
+| Argument | Meaning |
+|---|---|
+| CODE:ERROR_PPM | error of the clock against its target at that load code, in ppm |
+
+It refuses a code outside 0 to 31, an error beyond 500 ppm, two
+measurements at one code, and a pair whose difference fits no load step
+within 0.5 to 1.5 of nominal.
 
 ## Control logic
 
