@@ -1118,10 +1118,14 @@ balances at tt.
 
 **Code 16 balance outside its reads.** At ff_hot the Rm 10 ohm balance at
 code 16 lies below 0.20 V, while code 16 was read only at 0.26 and 0.44 V,
-and the bench stopped. Its balance is now taken on the line through its
-two reads, with Rd's slope in current from codes 0 and 31, up to 0.6 of
-their span beyond either read, and it must lie between the balances of
-codes 0 and 31 at the same Rm, or within 0.05 V of them.
+and the bench stopped. Code 16 now gets a read near its Rm 10 ohm balance,
+and each balance is taken on the line through two reads, with Rd's slope in
+current from codes 0 and 31, up to 0.6 of their span beyond either read. It
+must lie between the balances of codes 0 and 31 at the same Rm, or within
+0.05 V of them. At ss_cold the new read, at 0.285 V, gave -5.3 ohm against
+-4.7 ohm at 0.26 V, and the line through the two reads nearest -10 ohm ran
+far out, so the line now takes the nearest reads on either side of -Rm when
+there are such reads.
 
 **Balance that did not converge.** At ss_cold the damped Newton steps on
 planes through the nearest reads cycled at code 31, Rm 10 ohm, because the

@@ -118,17 +118,18 @@ whole-circuit run at tt. `make sim` remakes it (in `build/`) with
 
 `model/ducaro_model.py` is the oscillator's model, and the `model` command
 bench (`model/bench.py`) fits it at each corner to block simulations that it
-runs itself: the loop block's balance, the whole circuit's transistor
-balance at code 16, dipole reads of the pins at codes 0, 16 and 31, the
-loop's AC and DC reads at each balance, and the pins' impedance at 40 and
-120 MHz. It prints the loop's phase margin, the trim residue and the gap
+runs itself. These are the loop block's balance, the whole circuit's
+transistor balance at code 16, dipole reads of the pins at codes 0, 16 and
+31, the loop's AC and DC reads at each balance, and the pins' impedance at
+40 and 120 MHz. It prints the loop's phase margin, the trim residue and the gap
 between the model's regulated swing and the transistors', and keeps its fit
 in `model.json` in its run folder. `doc/design_notes.rst` (Model) has the
 figures at each corner, the start from rest, the third overtone, and the
 envelope against a 200 us whole-circuit run.
 
-The production trim takes the frequency error measured at code 16, and
-better at code 16 and code 0, and prints the load code to write:
+For the production trim you measure the clock's error at code 16, or
+better at codes 16 and 0, and pass it to the trim procedure, which prints
+the load code to write.
 
 ```
 python3 -m model.trim 16:+12.5 0:+44.0
