@@ -1175,11 +1175,11 @@ circuit at code 16.
      - 3.25
      - 0.31
    * - ss_cold
-     - SSC_PM
-     - SSC_X
-     - SSC_Z
-     - SSC_TRIM
-     - SSC_AMP
+     - 63.1
+     - 2.00 kHz
+     - +71.1 kHz
+     - 3.17
+     - 1.69
    * - ss_hot
      - 73.8
      - 1.97 kHz
@@ -1200,10 +1200,10 @@ circuit at code 16.
      - 0.29
 
 The plant zero is in the right half plane at the worst case of every
-corner, five to twenty times above the crossover, so it costs 3 to 11
+corner, five to 36 times above the crossover, so it costs 2 to 11
 degrees, most at ff_cold. The rest of the margin is set by the PI zero
 (RZ and CZ of 3.1 Mohm and 16.8 pF at ff_hot, 4.4 Mohm and 13.9 pF at
-ff_cold, 5.2 Mohm and 16.9 pF at ss_hot) against the envelope's pole, which
+ff_cold, 7.3 Mohm and 16.9 pF at ss_cold) against the envelope's pole, which
 compression puts at Im dRd/dIm / (2 L1).
 
 The trim residue misses 4 ppm at ff_cold with Rm 50 ohm (4.14 ppm at
@@ -1219,7 +1219,7 @@ bend in the model rather than in the bank. trim_residue stays in
 ``signoff/pending``.
 
 **Run time.** Under a load average of 8 to 9 on 8 cores the bench took
-14.6 to 15.2 minutes a corner, of which ngspice used 12.0 to 12.8 minutes
+13.8 to 15.2 minutes a corner, of which ngspice used 12.0 to 13.4 minutes
 of CPU: about 2.5 minutes for the transistor balance, 1 for the loop
 block's held runs, 4 for the five first reads, 4.5 for the four reads with
 their current steps and code 16's read near its Rm 10 ohm balance, and
@@ -1259,9 +1259,9 @@ root of 2 kT / L1.
      - 415.3 mV
      - 130.2 uW
    * - ss_cold
-     - SSC_T90
-     - SSC_PEAK
-     - SSC_DRIVE
+     - 596 us
+     - 393.1 mV
+     - 137.8 uW
    * - ss_hot
      - 815 us
      - 385.1 mV
@@ -1277,13 +1277,17 @@ root of 2 kT / L1.
 
 The time is the longest over codes 0, 16 and 31 and Rm 10 and 50 ohm, the
 peak swing comes at Rm 10 ohm and the peak drive at code 31 with Rm 50 ohm.
-These are model figures. The model's swing against time has been compared
+These are model figures. At ss_cold the law is extreme at two balances: the
+reads at code 0 with Rm 10 ohm give a power of 21, and at code 31 with
+Rm 10 ohm Rd hardly moves with current (595 ohm/A), which gives a power of
+0.04. The envelope there rests on the reads' slopes more than on a smooth
+law. The model's swing against time has been compared
 with the whole circuit only over the first 55 us of the settling run below.
 
 **Third overtone (DR-20).** With VCTRL at rest the fundamental grows faster
 than the third overtone (Re Z at 120 MHz against 3 Rm, the same L1) by
-24.6 to 40.7 per ms at the corners read, and at every balance the overtone
-decays at 2.8 to 3.2 per ms or faster. The slowest decay is at Rm 10 ohm,
+24.6 to 40.7 per ms, and at every balance the overtone decays at 2.8 to
+3.3 per ms or faster. The slowest decay is at Rm 10 ohm,
 where Re Z at 120 MHz is -4.1 to -8.1 ohm against 30 ohm.
 
 **Settling against the whole circuit (DR-23).** A 200 us run of the whole

@@ -94,8 +94,9 @@ Findings
      - The VCTRL node pole sits near 0.5 MHz (4 Mohm with about 70 fF), and
        the loop now crosses over at a few kHz, below a right-half-plane zero
        of the plant (design notes, amplitude loop).
-     - ``model`` loop_pm at every corner: 63.6 degrees at worst (ff_cold,
-       code 31, Rm 10 ohm), with transconductor poles of 1.1 to 1.5 MHz.
+     - ``model`` loop_pm at every corner: 63.1 degrees at worst (ss_cold,
+       code 31, Rm 10 ohm) and 63.6 at ff_cold, with transconductor poles
+       of 1.1 to 1.5 MHz.
    * - DR-11
      - A trim write while running steps both pins and gives 25 % duty pulses.
      - high
@@ -183,8 +184,9 @@ project. Each finding below names its fix and the bench or run that covers it.
        notes. Over 150 us the swing rises from below to 378.3 mV
        (137.7 uW) against a balance of 384.0 mV and never overshoots. The
        model's start from rest peaks at 438.9 mV and 169.6 uW at worst
-       (design notes, Model), from an envelope that understates the
-       overshoot of a 200 us whole-circuit run at Rm 10 ohm.
+       (project rows start_peak_swing and start_peak_drive, design notes,
+       Model), from an envelope that understates the overshoot of a 200 us
+       whole-circuit run at Rm 10 ohm.
    * - DR-19
      - AMP_OK never rose in the whole circuit, because its threshold sat
        within 5 % of the regulated swing with no hysteresis.
@@ -200,8 +202,8 @@ project. Each finding below names its fix and the bench or run that covers it.
      - medium
      - Left to the model's start-up section.
      - ``model``: the fundamental grows faster at start by 24.6 per ms or
-       more, and the overtone decays at every balance (design notes,
-       Model).
+       more, and the overtone decays at every balance (project rows
+       overtone_start_lead and overtone_regulated, design notes, Model).
    * - DR-21
      - The dipole passes changed vforce but not vctrl0, and the source
        started at sin(0), injecting charge into XI.

@@ -68,9 +68,11 @@ single `signoff sim` runs of the `model` bench on the same design.
 | Loop source headroom | at least 50 mV | 71.3 mV | ss_hot | `dipole` | extracted |
 | Amplifier alone, Rneg | at most -150 ohm | -207.9 ohm | ss_hot | `amp_negres` | extracted |
 | Loop alone, set point | 250 to 450 mV | 289.3 to 370.0 mV | ss_cold, ff_cold | `alc_balance` | extracted |
-| Amplitude-loop phase margin | at least 45 deg | 63.6 deg | ff_cold | `model` | model |
+| Amplitude-loop phase margin | at least 45 deg | 63.1 deg | ss_cold | `model` | model |
 | Trim residue | at most 4 ppm | 4.14 ppm (open) | ff_cold | `model` | model |
-| Model against transistors, regulated swing | at most 10 % | 0.66 % | ff_cold | `model` | model |
+| Model against transistors, regulated swing | at most 10 % | 1.69 % | ss_cold | `model` | model |
+| Start from rest, peak swing and drive (project rows) | at most 450 mV, 200 uW | 438.9 mV, 169.6 uW | ff_cold, ff_hot | `model` | model |
+| Third overtone once regulated (project row) | decays | -2.76 per ms | ff_cold | `model` | model |
 | Logic bench, reset test, flow | | see Control logic | | `logic`, `flow` | RTL, gate level |
 
 The balance searches start the detector at the replica's level and read the
