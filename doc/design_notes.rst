@@ -1322,11 +1322,12 @@ from the same start (its own balance, 0.417 V and 2.238 mA) reads:
      - 386.1 mV, VCTRL 0.167 V
 
 The two agree within 5 mV over the first 20 us. By 50 us the whole circuit
-runs 18 mV higher and was still rising at 55 us (417.2 mV), so the model
-understates the overshoot at Rm 10 ohm. The model's VCTRL sits 60 to 70 mV
+runs 18 mV higher and was still rising at 69 us (432.1 mV, VCTRL 0.313 V),
+above the model's highest swing of 411 mV, so the model understates the
+overshoot at Rm 10 ohm. The model's VCTRL sits 60 to 70 mV
 lower throughout, because the whole circuit's VCTRL steps about 60 mV above
 VF within the first microsecond, a loop current that the model's DC curve,
-read at the balance VCTRL, does not give. The run was at 55 us of 200 when
+read at the balance VCTRL, does not give. The run was at 69 us of 200 when
 these notes were written.
 
 **Pulling against the whole circuit.** At code 16 and Rm 50 ohm the model's
