@@ -10,6 +10,8 @@ BLOCKS := ducaro_amp ducaro_alc ducaro_bias ducaro_bank ducaro_squarer
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 DRAWN := $(patsubst layout/%.tcl,%,$(filter-out layout/wiring.tcl,$(wildcard layout/*.tcl)))
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+CELL_MODELS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
+COSIM := build/logic/ducaro_ctrl.vvp
 MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -17,11 +19,11 @@ SIM_RUN := build/signoff/ducaro.sim.xo/spec/xo/tt
 FLOW_GDS := build/flow/results/ihp-sg13g2/ducaro_ctrl/base/6_final.gds
 
 .PHONY: all netlists layouts layout-plots sim check test signoff converge kicks windup balance-mismatch crossings clean \
-  logic flow flow-plot
+  logic flow flow-plot running-write
 
 all: netlists layouts
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(COSIM)
 
 # Netlist one leaf as a subcircuit
 build/xschem/%.spice: xschem/%.sch
@@ -30,6 +32,21 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@ names a missing symbol"; exit 1; }
+
+# Compile the control logic for d_cosim in the whole circuit
+# Icarus gives SystemVerilog a $unit scope ahead of the top module, where
+# d_cosim looks for the ports, so Yosys first writes the block as plain
+# Verilog. Only the clock gate is taken from the kit's models, because
+# Icarus refuses the ifnone edge paths of other cells in the same file.
+$(COSIM): logic/ducaro_ctrl_cosim.v logic/ducaro_ctrl.sv logic/cosim.ys
+	@mkdir -p build/logic
+	yosys -q -s logic/cosim.ys
+	{ echo '`timescale 1ns/10ps'; sed -n '/^module sg13g2_lgcp_1 /,/^endmodule/p' $(CELL_MODELS)/sg13g2_stdcell.v; } \
+	  > build/logic/sg13g2_lgcp_1.v
+	@grep -q '^endmodule' build/logic/sg13g2_lgcp_1.v || { echo "no sg13g2_lgcp_1 in the kit's models"; exit 1; }
+	iverilog -s ducaro_ctrl_cosim -o $@ logic/ducaro_ctrl_cosim.v build/logic/ducaro_ctrl.v \
+	  build/logic/sg13g2_lgcp_1.v $(CELL_MODELS)/sg13g2_udp.v
+	@! grep -q '"\$$unit"' $@ || { echo "$@ has a \$$unit scope, which hides the ports from d_cosim"; exit 1; }
 
 layouts: $(LAYOUTS) $(MERGED)
 
@@ -103,3 +120,10 @@ balance-mismatch: netlists
 # Shortest block benches at the crossings of the ranges, run once outside CI
 crossings: netlists
 	tools/crossings.sh
+
+# Whole circuit writing code 16 to 15 and back while running, at ss_cold
+# and ff_hot, run once outside CI; make -j2 runs both corners at once
+running-write: running-write-ss_cold running-write-ff_hot
+
+running-write-%: netlists layouts
+	$(PYTHON) tools/running_write.py $*

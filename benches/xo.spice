@@ -124,6 +124,11 @@ if (vctrl_bal < 0.2) or (vctrl_bal > vctrl_top) or (amp_bal < 0.1) or (amp_bal >
 end
 
 * Run the whole circuit on the crystal for 10 us
+* Bring the control logic in, hold RST_N low for 10 ns and write the code
+* with a TRIM_WE pulse at 20 ns, as a user would.
+alterparam logic=1
+alterparam reset_end=10n
+alterparam write1=20n
 alterparam rforce=1e12
 alterparam idip=0
 alterparam rm=$&rm_run
@@ -131,8 +136,8 @@ alterparam ikick=$&ikick_now
 alterparam vctrl0=$&vctrl_bal
 alterparam vpk0=$&vpk_bal
 reset
-save xi xo xxtal.m2 clk ready vdd xd.vctrl vdd#branch
-echo "xo: 10 us with the motional current started at 0.975 of balance"
+save xi xo xxtal.m2 clk ready vdd xd.xanalog.vctrl xd.amp_ok vdd#branch
+echo "xo: 10 us with the motional current started at 0.975 of balance, the logic in"
 tran 62.5p 10u 0 62.5p
 
 * Read the swing at 4, 6, 8 and 10 us
@@ -210,23 +215,83 @@ echo "xo: without C0 the pins present Rd $&rd_pins ohm and Xd $&xd_pins ohm, a l
 
 * Read supply current and VCTRL
 meas tran idd avg vdd#branch from=8u to=10u
-meas tran vcmax max v(xd.vctrl) from=8u to=10u
-meas tran vcmin min v(xd.vctrl) from=8u to=10u
+meas tran vcmax max v(xd.xanalog.vctrl) from=8u to=10u
+meas tran vcmin min v(xd.xanalog.vctrl) from=8u to=10u
 let swing_change_pct = change_pct(swing[2], swing[3])
 let idd_ma = -idd * 1e3
 let vctrl_margin_mv = 1e3 * min(vcmin, vctrl_top - vcmax)
-meas tran ready_min min v(ready) from=8u to=10u
+meas tran amp_ok_min min v(xd.amp_ok) from=8u to=10u
 meas tran xi_centre avg v(xi) from=8u to=10u
 meas tran vdd_level avg v(vdd) from=8u to=10u
-let amp_ok_min_pct = 100 * ready_min / vdd_level
+let amp_ok_min_pct = 100 * amp_ok_min / vdd_level
 echo "xo: VCTRL from $&vcmin to $&vcmax V over the last 2 us, range 0 to $&vctrl_top V"
-echo "xo: READY at least $&ready_min V over the last 2 us"
+echo "xo: AMP_OK at least $&amp_ok_min V over the last 2 us"
 echo "xo: XI centre $&xi_centre V over the last 2 us"
 echo "freq_offset_ppm = $&freq_offset_ppm"
 echo "swing_change_pct = $&swing_change_pct"
 echo "idd_ma = $&idd_ma"
 echo "vctrl_margin_mv = $&vctrl_margin_mv"
 echo "amp_ok_min_pct = $&amp_ok_min_pct"
+
+* Read when AMP_OK, READY and CLK rise
+let half = vdd_level / 2
+* The kicked start holds VPK at its balance, so AMP_OK is often high from
+* the operating point and has no rising edge.
+let t_amp_ok = -1
+let t_ready = -1
+let t_clk = -1
+let amp_ok_start = v(xd.amp_ok)[0]
+if amp_ok_start > half
+  let t_amp_ok = 0
+else
+  meas tran t_amp_ok when v(xd.amp_ok)=$&half rise=1
+end
+meas tran t_ready when v(ready)=$&half rise=1
+meas tran t_clk when v(clk)=$&half rise=1
+if t_amp_ok < 0
+  echo "xo: AMP_OK did not rise within the run, no READY figures"
+  quit 1
+end
+let amp_ok_rise_us = t_amp_ok * 1e6
+echo "xo: AMP_OK rises at $&amp_ok_rise_us us"
+if (t_ready < 0) or (t_clk < 0)
+  echo "xo: READY or CLK did not rise within the run, no READY figures"
+  quit 1
+end
+let ready_rise_us = t_ready * 1e6
+let clk_start_us = t_clk * 1e6
+
+* Check for CLK before READY, and READY low again
+meas tran clk_early_v max v(clk) from=0 to=$&t_ready
+let ready_after = t_ready + 1n
+meas tran ready_low_v min v(ready) from=$&ready_after to=10u
+echo "xo: READY rises at $&ready_rise_us us, CLK at $&clk_start_us us, CLK up to $&clk_early_v V before READY"
+echo "xo: READY at least $&ready_low_v V after it rose"
+
+* Read CLK's duty over the last 2 us, or from READY if later
+* A ramp of the drive counts half high and half low, so the average level
+* over whole periods gives the duty at half the supply.
+let t_duty = 8u
+if t_ready > 7.9u
+  let t_duty = t_ready + 100n
+end
+let ta_clk = -1
+let tb_clk = -1
+meas tran ta_clk when v(clk)=$&half rise=1 td=$&t_duty
+let last_rise = floor((10u - ta_clk) / 25.1n) + 1
+meas tran tb_clk when v(clk)=$&half rise=$&last_rise td=$&t_duty
+if (ta_clk < t_duty) or (tb_clk < ta_clk + 1u)
+  echo "xo: under 1 us of CLK after READY, no duty figure"
+  quit 1
+end
+meas tran clk_level avg v(clk) from=$&ta_clk to=$&tb_clk
+let clk_duty_pct = 100 * clk_level / vdd_level
+let duty_window_us = (tb_clk - ta_clk) * 1e6
+echo "xo: CLK duty $&clk_duty_pct % over $&duty_window_us us"
+echo "ready_rise_us = $&ready_rise_us"
+echo "clk_start_us = $&clk_start_us"
+echo "clk_early_v = $&clk_early_v"
+echo "clk_duty_pct = $&clk_duty_pct"
 
 * Keep the last 50 ns of XI, XO and CLK for the plot
 linearize v(xi) v(xo) v(clk)

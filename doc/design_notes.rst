@@ -1229,3 +1229,78 @@ failures in each of its three runs, from the first qualification on.
 
 The logic bench takes about 3 s for its three runs. The flow takes about
 80 s on one core, and the bench on the routed netlist adds about 2 s.
+
+Control logic in the whole circuit
+----------------------------------
+
+``ducaro`` in ``spice/ducaro.spice`` now adds ``ducaro_ctrl`` to the analog
+part, ``ducaro_analog``, through ngspice's ``d_cosim`` with Icarus. A
+transistor netlist of the synthesised block was the other choice. It would
+add a few hundred standard-cell transistors switching at 40 MHz to every
+whole-circuit run, so ``d_cosim`` was tried first, and it works with the
+measures below. A deck of ideal sources, ``d_cosim`` and the bridges
+(``build/cosim_test``, outside the project's files) showed the mechanics
+before any transistor run.
+
+**Icarus runs once in an ngspice process.** After the first analysis that
+holds the instance, an ``op`` followed by a ``tran`` or a ``reset`` and a
+second ``tran`` prints "This VVP simulation has already run and can not be
+reused". The instance then finds no ports ("mismatched XSPICE/co-simulator
+input counts: 10/0") and its outputs stay where they were. ``xo`` runs one
+operating point and several search runs before its long run, so
+``benches/ducaro_pins.spice`` places the macro under ``.if (logic == 1)``
+and the analog part with the code held otherwise. ``alterparam logic=1``
+and the one ``reset`` before the long run bring the instance in for that
+run alone, and the ``.if`` is evaluated again on each ``reset``. ``idle``
+runs its two codes in one transient.
+
+**SystemVerilog hides the ports.** Icarus compiles ``-g2012`` sources with a
+``$unit`` scope ahead of the top module, and ``d_cosim`` takes the first
+root scope as the top, so it found no ports. ``logic/cosim.ys`` has Yosys
+write ``logic/ducaro_ctrl.sv`` as plain Verilog after ``proc`` alone, with
+the clock gate left a black box. Icarus then compiles it with the wrapper
+``logic/ducaro_ctrl_cosim.v`` and the kit's ``sg13g2_lgcp_1`` model, and the
+build refuses a compiled file that has a ``$unit`` scope.
+
+**Bit order and names.** The first node of an instance's vector is the
+most significant bit of the Verilog port. A node name with brackets, such
+as ``TRIM[4]``, cannot stand in an XSPICE vector, so voltage-controlled
+sources copy TRIM[4:0] to plain names inside ``ducaro``.
+
+**Outputs in the operating point.** ``d_cosim`` sets every output to 0 when
+the instance is made, and Icarus first runs at the start of the transient.
+The operating point therefore sees CODE at 0, CLK and READY low, whatever
+the inputs. ``xo`` holds RST_N low for its first 10 ns, so the logic starts
+from the same state.
+
+**Unknowns.** With RST_N high from the start and no write, CODE and CLK are
+unknown, and the ``dac_bridge`` drove its ``out_undef`` level, 0.5 V by
+default, onto them. ``ducaro`` sets ``out_undef`` to 0 and scales the
+bridges' 0 and 1 by VDD, so an unknown output is driven to VSS, as after a
+reset, and no bank switch or CLK sits at mid-supply.
+
+**Inputs read twice an edge.** The first ``xo`` runs at ss_cold and ff_hot
+read the inputs with ``adc_bridge`` thresholds at half the supply less and
+plus 50 mV. READY rose at 4.35 and 3.80 us, about 170 and 150 cycles of
+CLK_XO after the write, against the 260 that the logic counts. A short run
+at ss_cold showed CLK_XO clean, 59 rising edges in 1.5 us. The bridge gives
+an unknown between its two thresholds, and Icarus counts 0 to X and X to 1
+as two rising edges, so every edge whose crossing fell across a time point
+counted twice. Both thresholds are now at half the supply.
+
+**Block benches on the analog part.** ``negres``, ``loadcap``, ``dipole``,
+``balance`` and the bisection runs hold the code at the TRIM pins on
+``ducaro_analog``, because the code register does not move while they read
+and Icarus could not follow their many analyses. The ``xo`` run at tt with
+the logic reads a running load of 8.106 pF at -60.24 ohm and a swing of
+340.5 mV at 10 us. The CI run of b9402be, on the same analog design with the
+code held at the pins, read 8.09 pF at -60.3 ohm and 340 mV, so the two
+agree within 0.02 pF and 1 mV.
+
+**READY within the 10 us run.** ``xo`` holds RST_N low for 10 ns and writes
+code 16 at 20 ns. The kicked start holds VPK at its balance, so AMP_OK is
+high from the operating point, and READY rises 260 cycles of CLK_XO after
+the write, at 6.50 us at tt. CLK starts on the next edge, 25 ns later, and
+its duty is read over the last 2 us. The 10 us run is long enough, with
+3.5 us to spare, so it stays. A start from rest, where AMP_OK rises late,
+is the model's (DR-18), and READY there follows AMP_OK by 258 cycles.

@@ -98,9 +98,9 @@ Findings
      - A trim write while running steps both pins and gives 25 % duty pulses.
      - high
      - A running write drops READY, gates CLK and requalifies.
-     - The ``logic`` bench on the block alone. The whole-circuit run that
-       writes while running needs the logic in the hierarchy (pending
-       ``dr11_running_write``).
+     - The ``logic`` bench on the block alone, and ``make running-write``,
+       which writes code 16 to 15 and back in the whole circuit at ss_cold
+       and ff_hot (``doc/design_notes.rst``, running write).
    * - DR-12
      - TRIM_WE synchronised to CLK_XO is never seen before the crystal runs.
      - medium

@@ -5,28 +5,31 @@ main clock, on IHP SG13G2 with the 1.2 V sg13_lv devices (1.08 to 1.32 V, -40
 to 105 C). A current-starved CMOS inverter sustains the crystal, a peak-detector
 loop with a PI filter regulates the swing at XI, a beta multiplier biases the
 loop, a 5-bit MIM bank on each pin trims the load capacitance, and a
-self-biased squarer turns the sine into the clock.
+self-biased squarer turns the sine into the clock. A small logic block,
+`ducaro_ctrl`, holds the trim code and releases the clock once the swing is
+regulated.
 
 Every analog block is a transistor schematic, and the amplifier
 (`ducaro_amp`) and the amplitude loop (`ducaro_alc`) are drawn in Magic and
-simulated from their extraction in every whole-circuit bench. CI runs every
-transistor bench at the five corners and the mismatch samples. The rows that
-are not met yet, the model and the logic's place in the whole circuit stand
-in `signoff/pending`.
+simulated from their extraction in every whole-circuit bench. The whole
+circuit runs `ducaro_ctrl` from its RTL in Icarus through ngspice's
+`d_cosim`. CI runs every transistor bench at the five corners and the
+mismatch samples. The rows that are not met yet and the model stand in
+`signoff/pending`.
 
 ```
-            VDD                                   EN      TRIM[4:0]
-             |                                    |          |
-      +------+------+  IREF   +------------+      |          |
-      | ducaro_bias |-------->| ducaro_alc |--> READY (AMP_OK until the logic joins)
-      +-------------+         | peak det.  |      |          |
-                              | PI loop    |      |          v
-                      VCTRL   +-----^------+      |   +-------------+
-                  +-----------------|-------------+   | ducaro_bank | x2, on XI and XO
-                  v                 | XI              +-------------+
-           +-------------+          |
-  XI o-----+ ducaro_amp  +----------+        +----------------+
-     |     | starved inv.|---------------+-->| ducaro_squarer |--> CLK
+            VDD                                        EN  RST_N  TRIM[4:0]  TRIM_WE
+             |                                          |    |       |          |
+      +------+------+  IREF   +------------+  AMP_OK   +-v----v-------v----------v-+
+      | ducaro_bias |-------->| ducaro_alc |---------->|        ducaro_ctrl        |--> CLK
+      +-------------+         | peak det.  |           | trim register, READY,     |--> READY
+                              | PI loop    |           | clock gate                |
+                      VCTRL   +-----^------+           +----^-------------+--------+
+                  +-----------------|                 CLK_XO|             | CODE[4:0]
+                  v                 | XI                    |             v
+           +-------------+          |                       |      +-------------+
+  XI o-----+ ducaro_amp  +----------+        +----------------+    | ducaro_bank | x2, on XI and XO
+     |     | starved inv.|---------------+-->| ducaro_squarer |    +-------------+
      |     +-------------+               |   +----------------+
   [crystal]                          XO  o
      |___________________________________|
@@ -39,11 +42,17 @@ in `signoff/pending`.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | XI, XO | analog | crystal pins; XI is the amplifier input |
 | EN | input | high runs the oscillator; low cuts every static path and holds CLK and READY low |
-| RST_N | input | reserved for the logic, not connected in the whole circuit yet |
-| TRIM[4:0] | input | load code; TRIM[k] high switches in 2^k units on both pins |
-| TRIM_WE | input | reserved for the logic, not connected in the whole circuit yet |
-| CLK | output | squared clock, rated load 100 fF |
-| READY | output | the loop's AMP_OK until the logic joins the whole circuit: rises at about 80 % of the set point swing, with hysteresis |
+| RST_N | input | low clears READY and the code (to 0) |
+| TRIM[4:0] | input | load code, written on the rising edge of TRIM_WE; code k switches in k units on both pins |
+| TRIM_WE | input | write strobe: each rising edge is one write |
+| CLK | output | gated clock from `ducaro_ctrl`, 0 until READY, rated load 100 fF |
+| READY | output | high once the loop's AMP_OK has held for 256 cycles of the crystal clock with no write waiting |
+
+The ports are those of the first cut. RST_N and TRIM_WE are now live: the
+banks take the code that `ducaro_ctrl` holds, not TRIM itself, so you write
+a code with a TRIM_WE pulse after RST_N has risen. READY is the logic's
+qualified READY, and CLK the squarer's output through the logic's clock
+gate. The section Control logic gives the timing.
 
 ## Results
 
@@ -116,9 +125,8 @@ whole-circuit run at tt. `make sim` remakes it (in `build/`) with
 
 `ducaro_ctrl` (`logic/ducaro_ctrl.sv`) holds the trim code and releases the
 clock once the swing is regulated. It is built, simulated and routed on its
-own. The whole circuit does not include it yet, so the macro's READY is
-still AMP_OK and its CLK the squarer's output (`ducaro_ctrl` in
-`signoff/pending`).
+own, and the whole circuit runs its RTL in Icarus (see In the whole circuit
+below).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -162,6 +170,39 @@ cut a pulse, so use them to abort, not to stop the clock.
 | AMP_OK rises, held | READY rises at the 258th |
 | A write while running | READY falls at the 3rd, CODE loads at the 4th, READY returns at the 260th |
 | EN or RST_N rises | the block counts from the 3rd |
+
+### In the whole circuit
+
+`spice/ducaro.spice` holds two levels. `ducaro_analog` is the analog part:
+bias, loop, amplifier, both banks on CODE[4:0], and the squarer, whose
+output is CLK_XO. `ducaro` is the macro with the ports above: it adds
+`ducaro_ctrl` through ngspice's `d_cosim` code model with Icarus, and an
+estimated 30 fF for the logic's clock pins on CLK_XO.
+
+| Piece | What it does |
+|---|---|
+| `adc_bridge` | reads CLK_XO, RST_N, EN, TRIM[4:0], TRIM_WE and AMP_OK at half the supply, 50 mV hysteresis |
+| `d_cosim` | runs `build/logic/ducaro_ctrl.vvp`, one input vector and one output vector, 100 ps output delay |
+| `dac_bridge` and B sources | drive CODE[4:0], CLK and READY between VSS and VDD, 100 ps edges; an unknown is driven low |
+| `logic/ducaro_ctrl_cosim.v` | the wrapper that unpacks the two vectors into the block's ports |
+| `logic/cosim.ys` | Yosys writes the block as plain Verilog, which Icarus then compiles with the kit's `sg13g2_lgcp_1` model |
+
+`make netlists` (and so `make all` and CI) builds `build/logic/ducaro_ctrl.vvp`.
+The logic draws no supply current in the whole circuit: the bridges drive
+from ideal sources, so `xo`'s idd_ma leaves out the logic's budget of
+0.05 mA and the 100 fF CLK load.
+
+Icarus runs once in an ngspice process. After its first analysis a
+`reset` or a second analysis finds the simulation spent, and the instance
+then runs with no ports. `benches/ducaro_pins.spice` therefore takes the
+parameter `logic`. With `logic` at 0, the default, the bench holds the
+analog part at the code on its TRIM pins, with CLK at CLK_XO and READY at
+AMP_OK. With `logic` at 1 it places the macro. The block benches (`negres`,
+`loadcap`, `dipole`, `balance`, and the bisection runs) keep the analog
+part, since the code register is static while they read. `xo` runs its
+balance search on the analog part, then sets `logic` to 1 for its one long
+run. `idle` runs one transient with the macro. Inner nodes of the macro
+bench are under `xd.xanalog`, for example `xd.xanalog.vctrl`.
 
 ### Bench and flow
 
@@ -234,6 +275,7 @@ make windup            # whole circuit at ff_hot started with the filter wound u
 make converge kicks    # xo at three time steps, and with kicks of 0.90 and 1.10
 make logic             # control logic bench, RTL and gate level
 make flow              # stock flow on the control logic, and the bench on its routed netlist
+make -j2 running-write # whole circuit at ss_cold and ff_hot, code 16 to 15 and back while running
 ```
 
 The longer targets run outside CI, and `doc/design_notes.rst` records their
