@@ -1304,3 +1304,133 @@ the write, at 6.50 us at tt. CLK starts on the next edge, 25 ns later, and
 its duty is read over the last 2 us. The 10 us run is long enough, with
 3.5 us to spare, so it stays. A start from rest, where AMP_OK rises late,
 is the model's (DR-18), and READY there follows AMP_OK by 258 cycles.
+
+**Whole-circuit runs with the logic.** These are single ``signoff sim`` runs
+of this design on the extracted amplifier and loop, two at a time on a
+shared machine. The ss_cold figures come from the ``make running-write``
+run, whose deck is the ``xo`` deck with its long run extended past 10 us.
+The ff_hot and ss_cold runs with the 50 mV band gave the same old figures
+at ss_cold, but a swing of 424 mV at ff_hot, and are not used. ``xo`` was
+not run at ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - freq_offset_ppm
+     - 177.75
+     - 156.48
+     - 168.64
+   * - swing_change_pct
+     - 0.238
+     - 0.054
+     - 0.110
+   * - idd_ma
+     - 0.2795
+     - 0.1739
+     - 0.5104
+   * - vctrl_margin_mv
+     - 302.3
+     - 238.0
+     - 296.7
+   * - amp_ok_min_pct
+     - 99.993
+     - 99.992
+     - 99.995
+   * - Swing at 10 us
+     - 340.5 mV
+     - 296.8 mV
+     - 360.2 mV
+   * - Running load
+     - 8.106 pF
+     - 9.321 pF
+     - 8.587 pF
+   * - ready_rise_us
+     - 6.501
+     - 6.503
+     - 6.501
+   * - clk_start_us
+     - 6.526
+     - 6.528
+     - 6.526
+   * - clk_early_v
+     - 0
+     - 0
+     - 0
+   * - clk_duty_pct
+     - 50.68
+     - 50.43
+     - 51.49
+   * - Run time
+     - 26.5 min
+     - 51 min with the running write
+     - 19.9 min
+
+The README's CI figures of b9402be, with the code held at the pins, were
+340 and 360 mV at 10 us at tt and ff_hot, 296 mV at ss_cold, 177.8 ppm at
+tt, and 8.09 and 8.58 pF at tt and ff_hot. ``idle`` with the logic read
+0.0124 uA at tt and 0.104 uA at ss_hot, with CLK and READY at 0 V, in
+9 s each.
+
+Running write
+-------------
+
+``make -j2 running-write`` runs ``tools/running_write.py`` at ss_cold and
+ff_hot. It takes the corner's ``xo`` deck, lets the long run go on to
+24.2 us, switches TRIM to 15 at 10.1 us and writes it at 10.2 us, then
+switches TRIM back to 16 at 17.1 us and writes it at 17.2 us. It reads
+CLK, READY, AMP_OK and XI from the wave and prints, for each write, when
+READY drops and returns, when CLK stops and restarts, the shortest CLK high
+and low time among the pulses before the stop and after the restart, and
+the swing at XI over the 250 ns before the write and before READY returns.
+The run at ss_cold took 51 minutes. The ff_hot run did not fit in the time
+of this change and stays open (``dr11_running_write`` in
+``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - ss_cold
+     - Code 16 to 15
+     - Code 15 to 16
+   * - Write
+     - 10.200 us
+     - 17.200 us
+   * - READY drops after the write
+     - 52.4 ns
+     - 51.3 ns
+   * - CLK's last falling edge
+     - 10.26 us
+     - 17.26 us
+   * - READY returns
+     - 16.68 us (259.1 cycles)
+     - 23.68 us (259.0 cycles)
+   * - CLK restarts
+     - 16.70 us
+     - 23.70 us
+   * - CLK edges while stopped
+     - 0
+     - 0
+   * - Shortest CLK high and low, stop
+     - 12.57 and 12.36 ns
+     - 12.56 and 12.38 ns
+   * - Shortest CLK high and low, restart
+     - 12.53 and 12.40 ns
+     - 12.51 and 12.42 ns
+   * - Swing before the write
+     - 296.8 mV
+     - 299.2 mV
+   * - Swing when READY returns
+     - 299.4 mV
+     - 295.2 mV
+   * - AMP_OK falls
+     - 0
+     - 0
+
+No pulse is shorter than 49.4 % of the 25 ns period, so the stop and the
+restart leave no runt. AMP_OK stays high through both writes, the swing
+moves by under 1.4 % for the one-LSB step, and READY requalifies 259 cycles
+after each write.

@@ -231,7 +231,7 @@ def main():
         sys.exit(f"running_write {args.corner}: no xo deck in {source}")
     vdd = float(re.search(r"^\.param vdd=(\S+)", (source / "run.sp").read_text(), re.MULTILINE).group(1))
     writes = build_deck(source, out / "run")
-    print(f"running_write {args.corner}: ngspice on one thread, about 40 minutes", flush=True)
+    print(f"running_write {args.corner}: ngspice on one thread, about 50 minutes", flush=True)
     with open(out / "run" / "run.log", "w") as handle:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out / "run", stdout=handle,
                                 stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))

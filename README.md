@@ -204,6 +204,24 @@ balance search on the analog part, then sets `logic` to 1 for its one long
 run. `idle` runs one transient with the macro. Inner nodes of the macro
 bench are under `xd.xanalog`, for example `xd.xanalog.vctrl`.
 
+The figures below come from single `signoff sim` runs of this design on
+the extracted amplifier and loop (`doc/design_notes.rst`, whole-circuit
+runs with the logic). `xo` has not yet run with the logic at ss_hot and
+ff_cold.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| READY rises (project row) | by 10 us | 6.501 us | 6.503 us | 6.501 us | `xo` |
+| CLK starts (project row) | by 10 us | 6.526 us | 6.528 us | 6.526 us | `xo` |
+| CLK before READY (project row) | at most 0.05 V | 0 V | 0 V | 0 V | `xo` |
+| CLK duty after READY (project row) | 45 to 55 % | 50.68 % | 50.43 % | 51.49 % | `xo` |
+| READY with EN low (project row) | at most 0.05 V | 0 V | | | `idle` (0 V at ss_hot too) |
+
+A write while running (DR-11) was run once at ss_cold with `make
+running-write`. READY dropped about 52 ns after each write, CLK stopped
+after a whole pulse and restarted 259 cycles later, no CLK pulse was shorter
+than 12.36 ns of the 25 ns period, and AMP_OK stayed high.
+
 ### Bench and flow
 
 The bench, its reference model and the synthesis scripts are in `logic/`.
