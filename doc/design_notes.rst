@@ -1495,3 +1495,208 @@ failures in each of its three runs, from the first qualification on.
 
 The logic bench takes about 3 s for its three runs. The flow takes about
 80 s on one core, and the bench on the routed netlist adds about 2 s.
+
+Control logic in the whole circuit
+----------------------------------
+
+``ducaro`` in ``spice/ducaro.spice`` now adds ``ducaro_ctrl`` to the analog
+part, ``ducaro_analog``, through ngspice's ``d_cosim`` with Icarus. A
+transistor netlist of the synthesised block was the other choice. It would
+add a few hundred standard-cell transistors switching at 40 MHz to every
+whole-circuit run, so ``d_cosim`` was tried first, and it works with the
+measures below. A deck of ideal sources, ``d_cosim`` and the bridges
+(``build/cosim_test``, outside the project's files) showed the mechanics
+before any transistor run.
+
+**Icarus runs once in an ngspice process.** After the first analysis that
+holds the instance, an ``op`` followed by a ``tran`` or a ``reset`` and a
+second ``tran`` prints "This VVP simulation has already run and can not be
+reused". The instance then finds no ports ("mismatched XSPICE/co-simulator
+input counts: 10/0") and its outputs stay where they were. ``xo`` runs one
+operating point and several search runs before its long run, so
+``benches/ducaro_pins.spice`` places the macro under ``.if (logic == 1)``
+and the analog part with the code held otherwise. ``alterparam logic=1``
+and the one ``reset`` before the long run bring the instance in for that
+run alone, and the ``.if`` is evaluated again on each ``reset``. ``idle``
+runs its two codes in one transient.
+
+**SystemVerilog hides the ports.** Icarus compiles ``-g2012`` sources with a
+``$unit`` scope ahead of the top module, and ``d_cosim`` takes the first
+root scope as the top, so it found no ports. ``logic/cosim.ys`` has Yosys
+write ``logic/ducaro_ctrl.sv`` as plain Verilog after ``proc`` alone, with
+the clock gate left a black box. Icarus then compiles it with the wrapper
+``logic/ducaro_ctrl_cosim.v`` and the kit's ``sg13g2_lgcp_1`` model, and the
+build refuses a compiled file that has a ``$unit`` scope.
+
+**Bit order and names.** The first node of an instance's vector is the
+most significant bit of the Verilog port. A node name with brackets, such
+as ``TRIM[4]``, cannot stand in an XSPICE vector, so voltage-controlled
+sources copy TRIM[4:0] to plain names inside ``ducaro``.
+
+**Outputs in the operating point.** ``d_cosim`` sets every output to 0 when
+the instance is made, and Icarus first runs at the start of the transient.
+The operating point therefore sees CODE at 0, CLK and READY low, whatever
+the inputs. ``xo`` holds RST_N low for its first 10 ns, so the logic starts
+from the same state.
+
+**Unknowns.** With RST_N high from the start and no write, CODE and CLK are
+unknown, and the ``dac_bridge`` drove its ``out_undef`` level, 0.5 V by
+default, onto them. ``ducaro`` sets ``out_undef`` to 0 and scales the
+bridges' 0 and 1 by VDD, so an unknown output is driven to VSS, as after a
+reset, and no bank switch or CLK sits at mid-supply.
+
+**Inputs read twice an edge.** The first ``xo`` runs at ss_cold and ff_hot
+read the inputs with ``adc_bridge`` thresholds at half the supply less and
+plus 50 mV. READY rose at 4.35 and 3.80 us, about 170 and 150 cycles of
+CLK_XO after the write, against the 260 that the logic counts. A short run
+at ss_cold showed CLK_XO clean, 59 rising edges in 1.5 us. The bridge gives
+an unknown between its two thresholds, and Icarus counts 0 to X and X to 1
+as two rising edges, so every edge whose crossing fell across a time point
+counted twice. Both thresholds are now at half the supply.
+
+**Block benches on the analog part.** ``negres``, ``loadcap``, ``dipole``,
+``balance`` and the bisection runs hold the code at the TRIM pins on
+``ducaro_analog``, because the code register does not move while they read
+and Icarus could not follow their many analyses. The ``xo`` run at tt with
+the logic reads a running load of 8.106 pF at -60.24 ohm and a swing of
+340.5 mV at 10 us. The CI run of b9402be, on the same analog design with the
+code held at the pins, read 8.09 pF at -60.3 ohm and 340 mV, so the two
+agree within 0.02 pF and 1 mV.
+
+**READY within the 10 us run.** ``xo`` holds RST_N low for 10 ns and writes
+code 16 at 20 ns. The kicked start holds VPK at its balance, so AMP_OK is
+high from the operating point, and READY rises 260 cycles of CLK_XO after
+the write, at 6.50 us at tt. CLK starts on the next edge, 25 ns later, and
+its duty is read over the last 2 us. The 10 us run is long enough, with
+3.5 us to spare, so it stays. A start from rest, where AMP_OK rises late,
+is the model's (DR-18), and READY there follows AMP_OK by 258 cycles.
+
+**Whole-circuit runs with the logic.** These are single ``signoff sim`` runs
+of this design on the extracted amplifier and loop, two at a time on a
+shared machine. The ss_cold figures come from the ``make running-write``
+run, whose deck is the ``xo`` deck with its long run extended past 10 us.
+The ff_hot and ss_cold runs with the 50 mV band gave the same old figures
+at ss_cold, but a swing of 424 mV at ff_hot, and are not used. ``xo`` was
+not run at ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - freq_offset_ppm
+     - 177.75
+     - 156.48
+     - 168.64
+   * - swing_change_pct
+     - 0.238
+     - 0.054
+     - 0.110
+   * - idd_ma
+     - 0.2795
+     - 0.1739
+     - 0.5104
+   * - vctrl_margin_mv
+     - 302.3
+     - 238.0
+     - 296.7
+   * - amp_ok_min_pct
+     - 99.993
+     - 99.992
+     - 99.995
+   * - Swing at 10 us
+     - 340.5 mV
+     - 296.8 mV
+     - 360.2 mV
+   * - Running load
+     - 8.106 pF
+     - 9.321 pF
+     - 8.587 pF
+   * - ready_rise_us
+     - 6.501
+     - 6.503
+     - 6.501
+   * - clk_start_us
+     - 6.526
+     - 6.528
+     - 6.526
+   * - clk_early_v
+     - 0
+     - 0
+     - 0
+   * - clk_duty_pct
+     - 50.68
+     - 50.43
+     - 51.49
+   * - Run time
+     - 26.5 min
+     - 51 min with the running write
+     - 19.9 min
+
+The README's CI figures of b9402be, with the code held at the pins, were
+340 and 360 mV at 10 us at tt and ff_hot, 296 mV at ss_cold, 177.8 ppm at
+tt, and 8.09 and 8.58 pF at tt and ff_hot. ``idle`` with the logic read
+0.0124 uA at tt and 0.104 uA at ss_hot, with CLK and READY at 0 V, in
+9 s each.
+
+Running write
+-------------
+
+``make -j2 running-write`` runs ``tools/running_write.py`` at ss_cold and
+ff_hot. It takes the corner's ``xo`` deck, lets the long run go on to
+24.2 us, switches TRIM to 15 at 10.1 us and writes it at 10.2 us, then
+switches TRIM back to 16 at 17.1 us and writes it at 17.2 us. It reads
+CLK, READY, AMP_OK and XI from the wave and prints, for each write, when
+READY drops and returns, when CLK stops and restarts, the shortest CLK high
+and low time among the pulses before the stop and after the restart, and
+the swing at XI over the 250 ns before the write and before READY returns.
+The run at ss_cold took 51 minutes. The ff_hot run did not fit in the time
+of this change and stays open (``dr11_running_write`` in
+``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - ss_cold
+     - Code 16 to 15
+     - Code 15 to 16
+   * - Write
+     - 10.200 us
+     - 17.200 us
+   * - READY drops after the write
+     - 52.4 ns
+     - 51.3 ns
+   * - CLK's last falling edge
+     - 10.26 us
+     - 17.26 us
+   * - READY returns
+     - 16.68 us (259.1 cycles)
+     - 23.68 us (259.0 cycles)
+   * - CLK restarts
+     - 16.70 us
+     - 23.70 us
+   * - CLK edges while stopped
+     - 0
+     - 0
+   * - Shortest CLK high and low, stop
+     - 12.57 and 12.36 ns
+     - 12.56 and 12.38 ns
+   * - Shortest CLK high and low, restart
+     - 12.53 and 12.40 ns
+     - 12.51 and 12.42 ns
+   * - Swing before the write
+     - 296.8 mV
+     - 299.2 mV
+   * - Swing when READY returns
+     - 299.4 mV
+     - 295.2 mV
+   * - AMP_OK falls
+     - 0
+     - 0
+
+No pulse is shorter than 49.4 % of the 25 ns period, so the stop and the
+restart leave no runt. AMP_OK stays high through both writes, the swing
+moves by under 1.4 % for the one-LSB step, and READY requalifies 259 cycles
+after each write.
