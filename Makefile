@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_RUN := build/signoff/ducaro.sim.xo/spec/xo/tt
 FLOW_GDS := build/flow/results/ihp-sg13g2/ducaro_ctrl/base/6_final.gds
 
-.PHONY: all netlists layouts layout-plots sim check test signoff converge kicks windup balance-mismatch crossings clean \
+.PHONY: all netlists layouts layout-plots sim check test signoff converge kicks windup settling balance-mismatch dipole-codes crossings clean \
   logic flow flow-plot
 
 all: netlists layouts
@@ -95,6 +95,18 @@ kicks: netlists
 # Whole circuit at ff_hot started wound up, 150 us, run once outside CI
 windup: netlists layouts
 	tools/windup.sh
+
+# Whole circuit at ff_hot and Rm 10 ohm started from the balance VCTRL at
+# 0.8 of the balance current, 200 us at a 62.5 ps step, run once outside CI
+settling: netlists layouts
+	WINDUP_LABEL=settling WINDUP_OUT=build/settling WINDUP_US=200 WINDUP_REPORT_US=1 \
+	  WINDUP_RM=10 WINDUP_KICK=0.8 WINDUP_START=balance nice -n 19 tools/windup.sh
+
+# dipole balance at tt over all 32 codes, split over two runs, run once outside CI
+dipole-codes: netlists layouts
+	signoff sim signoff/ducaro.toml dipole --corner tt --samples 0 -j 2 --out build/dipole_codes \
+	  --at code_first=0,16 --at code_count=16 --at code_stride=1
+	grep -h "^dipole: code .*\(Rm\|slope\|load\)" build/dipole_codes/spec/dipole/*/run.log
 
 # balance at ff_hot with 10 mismatch samples, run once outside CI
 balance-mismatch: netlists

@@ -16,6 +16,14 @@ Vcopy_gate_p copy_gate_p 0 0.6
 Vcopy_tail copy_tail 0 0.6
 Xcopy_tail copy_tail copy_gate_p copy_top copy_top sg13_lv_pmos w=4u l=4u ng=1 m=1
 
+* Codes read, code_first + k code_stride rounded for k below code_count
+* The default gives codes 0, 16 and 31. make dipole-codes sets other lists
+* with --at, which signoff writes ahead of these lines.
+.param code_first=0 code_count=3 code_stride=15.5
+.csparam code_first={code_first}
+.csparam code_count={code_count}
+.csparam code_stride={code_stride}
+
 .control
 set noaskquit
 save xi xo vdd xd.vctrl vforce#branch xd.iref xd.xalc.vpk xd.xalc.vrep xd.xalc.vr9 xd.xalc.pb xd.xalc.cs xd.xalc.cs2
@@ -33,13 +41,29 @@ let amp_bal = 0
 let rd_run = 0
 let plate_run = 0
 let im_code = 0
-let codes = vector(3)
-let codes[1] = 16
-let codes[2] = 31
-let rd_high = vector(3)
-let rd_low = vector(3)
-let amp_code = vector(3)
-let im_codes = vector(3)
+let code_total = code_count
+let codes = vector(code_total)
+let index = 0
+while index < code_total
+  let codes[index] = floor(code_first + index * code_stride + 0.5)
+  let index = index + 1
+end
+let rd_high = vector(code_total)
+let rd_low = vector(code_total)
+let amp_code = vector(code_total)
+let im_codes = vector(code_total)
+let load_high_pf = vector(code_total)
+let load_low_pf = vector(code_total)
+let c0_bench = 2p
+let integ_cos = 0
+let xd_run = 0
+let load_run = 0
+let rd_slope = 0
+let load_mid_pf = 0
+let rd_at_low = 0
+let rd_at_high = 0
+let load_at_low = 0
+let load_at_high = 0
 let amp_min = 10
 let amp_max = 0
 let drive_max = 0
@@ -73,6 +97,7 @@ op
 let vctrl_top = v(xd.vctrl)
 let v_high = vctrl_top - 0.05
 echo "dipole: VCTRL rests at $&vctrl_top V with no swing, reads Rd at $&v_low and $&v_high V"
+echo "dipole: codes $&codes"
 
 .endc
 
@@ -119,9 +144,9 @@ echo "dipole: Vds of MSD MSR MS9 MSP MPT MPT2 $&vds_source V"
 echo "dipole: Vdsat $&vdsat_source V, headroom $&headroom_mv mV"
 let headroom_min_mv = vecmin(headroom_mv)
 
-* Read Rd at both ends of the VCTRL range, codes 0, 16 and 31, swing held at balance
+* Read Rd at both ends of the VCTRL range at each code, swing held at balance
 let index = 0
-while index < 3
+while index < code_total
   let code = codes[index]
   foreach bit 0 1 2 3 4
     let level = code_bit(code, $bit)
@@ -161,6 +186,12 @@ while index < 3
     let amp_run = half_swing(xmax, xmin)
     let rd_run = rd_dipole(integ, 0.2u, im_code)
     echo "dipole: code $&code, Im $&im_code A, swing $&amp_run V, Rd $&rd_run ohm, XI centre $&xi_centre V"
+
+    * Read the running load besides C0 from the same window
+    let vprod_cos = (v(xi) - v(xo)) * cos(w * time)
+    meas tran integ_cos integ vprod_cos from=0.4u to=0.6u
+    let xd_run = xd_dipole(integ_cos, 0.2u, im_code)
+    let load_run = 1e12 * (1 / (w * abs(xd_run)) - c0_bench)
     if pass = 0
       let im_code = im_code * amp_bal / amp_run
     end
@@ -168,6 +199,7 @@ while index < 3
       let rd_high[index] = rd_run
       let amp_code[index] = amp_run
       let im_codes[index] = im_code
+      let load_high_pf[index] = load_run
       if code = 0
         foreach plate xbank_xi.plate0 xbank_xi.plate1 xbank_xi.plate2 xbank_xi.plate3 xbank_xi.plate4 xbank_xo.plate0 xbank_xo.plate1 xbank_xo.plate2 xbank_xo.plate3 xbank_xo.plate4
           meas tran plate_run max v(xd.$plate) from=0.4u to=0.6u
@@ -179,15 +211,26 @@ while index < 3
     end
     if pass = 3
       let rd_low[index] = rd_run
+      let load_low_pf[index] = load_run
     end
     let pass = pass + 1
   end
+
+  * Report the Rd slope over VCTRL and the load where Rd crosses -50 ohm
+  let rd_at_low = rd_low[index]
+  let rd_at_high = rd_high[index]
+  let load_at_low = load_low_pf[index]
+  let load_at_high = load_high_pf[index]
+  let rd_slope = (rd_at_high - rd_at_low) / (v_high - v_low)
+  let load_mid_pf = load_at_high + (load_at_low - load_at_high) * (-50 - rd_at_high) / (rd_at_low - rd_at_high)
+  echo "dipole: code $&code, Rd $&rd_at_low ohm at $&v_low V and $&rd_at_high ohm at $&v_high V, slope $&rd_slope ohm/V"
+  echo "dipole: code $&code, running load $&load_at_low pF at $&v_low V and $&load_at_high pF at $&v_high V besides C0, $&load_mid_pf pF at Rd -50 ohm"
   let index = index + 1
 end
 
 * Judge Rm 10 and 50 at each code, and find the crossing where one falls outside
 let index = 0
-while index < 3
+while index < code_total
   let code = codes[index]
   foreach bit 0 1 2 3 4
     let level = code_bit(code, $bit)

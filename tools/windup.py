@@ -1,12 +1,9 @@
 """Wound-up start deck"""
+import argparse
 import re
 import sys
 
-TOTAL_US = 150
-REPORT_US = 5
 WINDOW_US = 0.5
-RM = 50
-KICK = 0.6
 
 BALANCE = re.compile(
     r"xo search: balance swing (\S+) V at Im (\S+) A, VCTRL (\S+) V")
@@ -24,7 +21,7 @@ let rm_run = {rm}
 let drive_bal_uw = round_to(1e8 * drive_level(im_bal, rm_run), 1) / 100
 
 * Declare the values before the first analysis, which later plots would hide
-foreach name vctrl_top vf_top vpk_top xi_top ikick_now step t_done tnext tl ta tb
+foreach name vctrl_top vf_top vpk_top vrep_top xi_top ikick_now step t_done tnext tl ta tb
   let $name = 0
 end
 foreach name smax smin imax s_now d_now vc vfa okmin t_us
@@ -37,32 +34,11 @@ foreach name r_swing r_vc r_vf r_drive r_ok r_peak_swing r_peak_drive r_settled 
   let $name = 0
 end
 
-* Rest with EN high and no swing
-op
-let vctrl_top = v(xd.vctrl)
-let vf_top = v(xd.xalc.vf)
-let vpk_top = v(xd.xalc.vpk)
-let xi_top = v(xi)
-echo "windup: at rest VCTRL $&vctrl_top V, VF $&vf_top V, VPK $&vpk_top V, XI $&xi_top V"
-if (vctrl_top < 0.3) or (vf_top < 0.3)
-  echo "windup: the rest point is not wound up, no figures"
-  quit 1
-end
-
-* Start from the rest point with the motional current at {kick} of balance
-let ikick_now = {kick} * im_bal
-alterparam rm = {rm}
-alterparam ikick = $&ikick_now
-alterparam vctrl0 = $&vctrl_top
-alterparam vf0 = $&vf_top
-alterparam vpk0 = $&vpk_top
-alterparam xi0 = $&xi_top
-reset
-
+{start}
 * Save only the figures' nodes, after the reset, which drops the save list
 save xi xo ready xd.vctrl xd.xalc.vf xxtal.m2
-echo "windup: balance {amp_bal_mv} mV at Im {im_bal_ma} mA and VCTRL {vctrl_bal} V from the xo search, drive $&drive_bal_uw uW"
-echo "windup: {total} us from Im $&ikick_now A, report every {report} us"
+echo "{label}: balance {amp_bal_mv} mV at Im {im_bal_ma} mA and VCTRL {vctrl_bal} V from the xo search, drive $&drive_bal_uw uW"
+echo "{label}: {total} us from Im $&ikick_now A, report every {report} us"
 
 * Run one report step at a time
 * A stop condition fires again at every step once it holds, so each one is
@@ -70,11 +46,11 @@ echo "windup: {total} us from Im $&ikick_now A, report every {report} us"
 let step = 1
 let tnext = step * report
 stop when time > $&tnext
-tran 62.5p {total}u 0 62.5p
+tran {step}p {total}u 0 {step}p
 while t_done < total - tiny
   let tl = time[length(time) - 1]
   if tl < tnext - tiny
-    echo "windup: the run stopped at $&tl s, no figures"
+    echo "{label}: the run stopped at $&tl s, no figures"
     quit 1
   end
 
@@ -90,7 +66,7 @@ while t_done < total - tiny
     meas tran smin min v(xi) from=$&ta to=$&tb
     meas tran imax max motional from=$&ta to=$&tb
     if (smax < 0) or (smin > 1.5) or (imax < 0)
-      echo "windup: no reading from $&ta to $&tb s, no figures"
+      echo "{label}: no reading from $&ta to $&tb s, no figures"
       quit 1
     end
     let s_now = 1e3 * half_swing(smax, smin)
@@ -115,7 +91,7 @@ while t_done < total - tiny
   meas tran vfa avg v(xd.xalc.vf) from=$&ta to=$&tnext
   meas tran okmin min v(ready) from=$&ta to=$&tnext
   if (vc < 0) or (vfa < 0) or (okmin < -0.5)
-    echo "windup: no reading at $&tnext s, no figures"
+    echo "{label}: no reading at $&tnext s, no figures"
     quit 1
   end
   let t_us = round_to(tnext * 1e6, 0.1)
@@ -124,7 +100,7 @@ while t_done < total - tiny
   let r_vf = round_to(vfa, 0.001)
   let r_drive = round_to(d_now, 0.1)
   let r_ok = round_to(okmin, 0.01)
-  echo "windup: $&t_us us, swing $&r_swing mV, VCTRL $&r_vc V, VF $&r_vf V, drive $&r_drive uW, AMP_OK at least $&r_ok V"
+  echo "{label}: $&t_us us, swing $&r_swing mV, VCTRL $&r_vc V, VF $&r_vf V, drive $&r_drive uW, AMP_OK at least $&r_ok V"
 
   * Go on to the next step
   let t_done = tnext
@@ -145,11 +121,54 @@ let r_peak_drive = round_to(peak_drive, 0.1)
 let r_settled = round_to(s_now, 0.1)
 let r_bal = round_to(1e3 * amp_bal, 0.1)
 let settled_pct = round_to(100 * (s_now / (1e3 * amp_bal) - 1), 0.1)
-echo "windup: peak swing $&r_peak_swing mV at $&peak_swing_t us, limit 450 mV"
-echo "windup: peak drive $&r_peak_drive uW at $&peak_drive_t us, limit 200 uW"
-echo "windup: swing $&r_settled mV at {total} us against $&r_bal mV at balance, $&settled_pct %"
+echo "{label}: peak swing $&r_peak_swing mV at $&peak_swing_t us, limit 450 mV"
+echo "{label}: peak drive $&r_peak_drive uW at $&peak_drive_t us, limit 200 uW"
+echo "{label}: swing $&r_settled mV at {total} us against $&r_bal mV at balance, $&settled_pct %"
 quit 0
 .endc
+"""
+
+REST = """* Rest with EN high and no swing
+op
+let vctrl_top = v(xd.vctrl)
+let vf_top = v(xd.xalc.vf)
+let vpk_top = v(xd.xalc.vpk)
+let xi_top = v(xi)
+echo "{label}: at rest VCTRL $&vctrl_top V, VF $&vf_top V, VPK $&vpk_top V, XI $&xi_top V"
+if (vctrl_top < 0.3) or (vf_top < 0.3)
+  echo "{label}: the rest point is not wound up, no figures"
+  quit 1
+end
+
+* Start from the rest point with the motional current at {kick} of balance
+let ikick_now = {kick} * im_bal
+alterparam rm = {rm}
+alterparam ikick = $&ikick_now
+alterparam vctrl0 = $&vctrl_top
+alterparam vf0 = $&vf_top
+alterparam vpk0 = $&vpk_top
+alterparam xi0 = $&xi_top
+reset
+"""
+
+# VPK starts at the replica level as in the xo search, since the balance
+# search does not print the detector level it found.
+BALANCE_START = """* Read the replica level and XI with EN high and no swing
+op
+let vctrl_top = v(xd.vctrl)
+let vrep_top = v(xd.xalc.vrep)
+let xi_top = v(xi)
+echo "{label}: at rest VCTRL $&vctrl_top V, replica $&vrep_top V, XI $&xi_top V"
+
+* Start from the balance VCTRL with the motional current at {kick} of balance
+let ikick_now = {kick} * im_bal
+alterparam rm = {rm}
+alterparam ikick = $&ikick_now
+alterparam vctrl0 = {vctrl_bal}
+alterparam vf0 = {vctrl_bal}
+alterparam vpk0 = $&vrep_top
+alterparam xi0 = $&xi_top
+reset
 """
 
 
@@ -157,12 +176,12 @@ def balance(log_text):
     """Read the balance the xo search found"""
     found = BALANCE.findall(log_text)
     if not found:
-        sys.exit("windup: the xo log has no balance")
+        sys.exit("{label}: the xo log has no balance")
     amp, im, vctrl = (float(value) for value in found[-1])
     return amp, im, vctrl
 
 
-def deck(text, amp_bal, im_bal, vctrl_bal, total_us, report_us):
+def deck(text, amp_bal, im_bal, vctrl_bal, settings):
     # Drop the xo control block and start VF apart from VCTRL
     start = text.index(".control\nset noaskquit")
     end = text.index(".endc\n", start) + len(".endc\n")
@@ -173,25 +192,44 @@ def deck(text, amp_bal, im_bal, vctrl_bal, total_us, report_us):
     ]
     for old, new in swaps:
         if body.count(old) != 1:
-            sys.exit(f"windup: '{old}' is not in the xo deck once")
+            sys.exit(f"{settings.label}: '{old}' is not in the xo deck once")
         body = body.replace(old, new)
-    control = CONTROL.format(
-        total=total_us, report=report_us, window=WINDOW_US, rm=RM, kick=KICK,
+    values = dict(
+        label=settings.label, total=f"{settings.us:g}", report=f"{settings.report_us:g}",
+        window=WINDOW_US, rm=f"{settings.rm:g}", kick=f"{settings.kick:g}",
+        step=f"{settings.step_ps:g}",
         im_bal=im_bal, amp_bal=amp_bal, vctrl_bal=round(vctrl_bal, 3),
         amp_bal_mv=round(amp_bal * 1e3, 1), im_bal_ma=round(im_bal * 1e3, 3))
+    first = REST if settings.start == "rest" else BALANCE_START
+    control = CONTROL.replace("{start}", first).format(**values)
     return body.replace("{control}", control)
 
 
+def settings_from(argv):
+    parser = argparse.ArgumentParser(description="Long whole-circuit run deck")
+    parser.add_argument("source")
+    parser.add_argument("log")
+    parser.add_argument("target")
+    parser.add_argument("--us", type=float, default=150)
+    parser.add_argument("--report-us", type=float, default=5)
+    parser.add_argument("--rm", type=float, default=50)
+    parser.add_argument("--kick", type=float, default=0.6)
+    parser.add_argument("--start", choices=["rest", "balance"], default="rest")
+    parser.add_argument("--step-ps", type=float, default=62.5)
+    parser.add_argument("--label", default="windup")
+    settings = parser.parse_args(argv)
+    settings.report_us = min(settings.report_us, settings.us)
+    return settings
+
+
 if __name__ == "__main__":
-    source, log, target = sys.argv[1:4]
-    total_us = int(sys.argv[4]) if len(sys.argv) > 4 else TOTAL_US
-    report_us = int(sys.argv[5]) if len(sys.argv) > 5 else REPORT_US
-    report_us = min(report_us, total_us)
-    with open(log, errors="replace") as handle:
+    settings = settings_from(sys.argv[1:])
+    with open(settings.log, errors="replace") as handle:
         amp_bal, im_bal, vctrl_bal = balance(handle.read())
-    with open(source) as handle:
+    with open(settings.source) as handle:
         text = handle.read()
-    with open(target, "w") as handle:
-        handle.write(deck(text, amp_bal, im_bal, vctrl_bal, total_us, report_us))
-    print(f"windup: wrote {target} for {total_us} us from the balance at "
-          f"Im {im_bal * 1e3:.3f} mA, swing {amp_bal * 1e3:.1f} mV")
+    with open(settings.target, "w") as handle:
+        handle.write(deck(text, amp_bal, im_bal, vctrl_bal, settings))
+    print(f"{settings.label}: wrote {settings.target} for {settings.us:g} us from the "
+          f"{settings.start} start at {settings.kick:g} of Im {im_bal * 1e3:.3f} mA, "
+          f"Rm {settings.rm:g} ohm, swing {amp_bal * 1e3:.1f} mV at balance")
