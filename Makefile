@@ -16,7 +16,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_RUN := build/signoff/ducaro.sim.xo/spec/xo/tt
 FLOW_GDS := build/flow/results/ihp-sg13g2/ducaro_ctrl/base/6_final.gds
 
-.PHONY: all netlists layouts layout-plots sim check test signoff converge kicks windup settling balance-mismatch dipole-codes crossings clean \
+.PHONY: all netlists layouts layout-plots sim check test signoff converge kicks windup settling balance-mismatch dipole-codes supply \
+  noise-corners negres-corners datasheet-plots crossings clean \
   logic flow flow-plot
 
 all: netlists layouts
@@ -102,11 +103,30 @@ settling: netlists layouts
 	WINDUP_LABEL=settling WINDUP_OUT=build/settling WINDUP_US=200 WINDUP_REPORT_US=1 \
 	  WINDUP_RM=10 WINDUP_KICK=0.8 WINDUP_START=balance nice -n 19 tools/windup.sh
 
-# dipole balance at tt over all 32 codes, split over two runs, run once outside CI
+# dipole balance at tt over all 32 codes, run once outside CI
+# The bench's 30-minute limit stopped two runs of 16 codes in the last pass,
+# so four runs of 8 codes share the two cores.
 dipole-codes: netlists layouts
 	signoff sim signoff/ducaro.toml dipole --corner tt --samples 0 -j 2 --out build/dipole_codes \
-	  --at code_first=0,16 --at code_count=16 --at code_stride=1
+	  --at code_first=0,8,16,24 --at code_count=8 --at code_stride=1
 	grep -h "^dipole: code .*\(Rm\|slope\|load\)" build/dipole_codes/spec/dipole/*/run.log
+
+# xo at tt at the supply's ends and middle, run once outside CI
+supply: netlists layouts
+	signoff sim signoff/ducaro.toml xo --corner tt --at vdd=1.08,1.2,1.32 --samples 0 -j 1 --out build/xo_supply
+	grep -H "^freq_offset_ppm" build/xo_supply/spec/xo/*/run.log
+
+# noise and negres at the five corners, for the plots
+noise-corners: netlists layouts
+	signoff sim signoff/ducaro.toml noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out build/noise
+
+negres-corners: netlists layouts
+	signoff sim signoff/ducaro.toml negres --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 1 --out build/negres
+
+# Datasheet plots from the runs above
+datasheet-plots:
+	$(PYTHON) tools/plot_datasheet.py --out doc --rd build/negres build/dipole_codes \
+	  --codes build/dipole_codes --supply build/xo_supply --noise build/noise
 
 # balance at ff_hot with 10 mismatch samples, run once outside CI
 balance-mismatch: netlists

@@ -1229,3 +1229,407 @@ failures in each of its three runs, from the first qualification on.
 
 The logic bench takes about 3 s for its three runs. The flow takes about
 80 s on one core, and the bench on the routed netlist adds about 2 s.
+
+Long runs, noise and datasheet
+------------------------------
+
+**Settling at Rm 10 ohm (DR-23).** ``make settling`` runs
+``tools/windup.sh`` with its settings for this case: Rm 10 ohm, 200 us, a
+report every 1 us, and the start from the balance instead of the wound-up
+rest. The ``xo`` bench at ff_hot finds the balance first (at Rm 50 ohm, as
+it stands), and ``tools/windup.py`` then builds a deck on the same netlist,
+with the amplifier and the loop extracted, at code 16. VCTRL and VF start at
+the balance VCTRL, VPK at the replica level as in the ``xo`` search, and the
+motional current at 0.8 of the balance current. The run keeps
+``method=trap`` and the 62.5 ps largest step on one thread at nice 19, because
+it may run past the other work, and the step then needs no note against
+``make converge``. Every microsecond it prints a ``settling:`` line with the
+swing at XI and the drive over the last 0.5 us, VCTRL, VF and AMP_OK, to
+``build/settling/run/run.log``.
+
+The run started on the circuit of commit 563fa72. Its ``xo`` search found
+370.1 mV at 2.247 mA and VCTRL 0.411 V, which is a drive of 25.3 uW at
+Rm 10 ohm. The run takes about a minute a microsecond, so it ends about
+3.5 hours after the start. The first readings are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Swing
+     - VCTRL
+     - VF
+     - Drive
+   * - 1 us
+     - 290.4 mV
+     - 0.474 V
+     - 0.411 V
+     - 16.5 uW
+   * - 12 us
+     - 320.3 mV
+     - 0.514 V
+     - 0.434 V
+     - 20.2 uW
+   * - 22 us
+     - 349.4 mV
+     - 0.478 V
+     - 0.444 V
+     - 23.4 uW
+   * - 32 us
+     - 374.8 mV
+     - 0.440 V
+     - 0.447 V
+     - 26.3 uW
+   * - 42 us
+     - 396.1 mV
+     - 0.402 V
+     - 0.441 V
+     - 28.7 uW
+
+The proportional path lifts VCTRL by 63 mV in the first microsecond. The
+swing then climbs at about 3 mV a microsecond and passes the Rm 50 ohm
+balance at about 30 us, while VCTRL comes down at about 1.9 mV a microsecond.
+At Rm 10 ohm the amplifier needs less current for the same swing, so the
+loop settles lower in VCTRL than the ``xo`` search's Rm 50 ohm balance. The
+envelope's approach, its overshoot and the settled swing are to be compared
+with the model, which is not built yet (``xo_settling``).
+
+**Dipole balance over all 32 codes.** The ``dipole`` bench reads the codes
+``code_first + k code_stride`` for k below ``code_count``, three parameters
+that default to codes 0, 16 and 31, so that CI's runs and figures stay as
+they were. ``make dipole-codes`` sets them with ``--at``. It first ran two
+runs of 16 codes on two cores, and the bench's 30-minute limit stopped both
+in the last pass, after the Rd and load reads of codes 0 to 11 and 16 to 27
+but before the pass that prints the drive at Rm 10 and 50 ohm. A second
+command read the remaining codes:
+
+::
+
+  signoff sim signoff/ducaro.toml dipole --corner tt --samples 0 -j 2 \
+    --out build/dipole_codes_rest --at code_first=12,28 --at code_count=4 --at code_stride=1
+
+The target now runs four runs of 8 codes, each well inside the limit. Both
+commands ran at tt on the circuit of commit 563fa72, with the amplifier and
+the loop extracted from their layouts and the bias, bank and squarer
+schematic. The bisection at code 16 found 339.0 mV at 1.922 mA.
+
+In the table, the swing and Im are the held balance read at the top of the
+VCTRL range, at which the bench judges Rm 10 and 50 ohm. The drive is
+Im^2 Rm / 2 at that current. At every code Rd runs from about +9 ohm at
+VCTRL 0.05 V to about -77 ohm at 0.666 V, so both Rm 10 and 50 ohm lie inside
+the range, and the bench's last pass takes this same current. Where the
+second command printed the drive, it agrees with the table to 0.1 uW. The
+Rd slope is the change of Rd over that range of VCTRL. The running load is
+the load besides C0 that the pins and C0 present to the motional branch,
+read at each end of the VCTRL range, and interpolated in Rd to the VCTRL at
+which Rd is -50 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Swing
+     - Im
+     - Drive, Rm 10 ohm
+     - Drive, Rm 50 ohm
+     - Rd slope
+     - Load at 0.05 V
+     - Load at 0.666 V
+     - Load at Rd -50 ohm
+   * - 0
+     - 330.2 mV
+     - 1.682 mA
+     - 14.1 uW
+     - 70.7 uW
+     - -152.1 ohm/V
+     - 7.26 pF
+     - 5.22 pF
+     - 5.93 pF
+   * - 1
+     - 331.9 mV
+     - 1.705 mA
+     - 14.5 uW
+     - 72.7 uW
+     - -151.2 ohm/V
+     - 7.36 pF
+     - 5.32 pF
+     - 6.03 pF
+   * - 2
+     - 332.7 mV
+     - 1.726 mA
+     - 14.9 uW
+     - 74.5 uW
+     - -150.6 ohm/V
+     - 7.47 pF
+     - 5.41 pF
+     - 6.12 pF
+   * - 3
+     - 333.4 mV
+     - 1.745 mA
+     - 15.2 uW
+     - 76.1 uW
+     - -150.1 ohm/V
+     - 7.57 pF
+     - 5.50 pF
+     - 6.21 pF
+   * - 4
+     - 334.2 mV
+     - 1.767 mA
+     - 15.6 uW
+     - 78.0 uW
+     - -149.5 ohm/V
+     - 7.68 pF
+     - 5.59 pF
+     - 6.31 pF
+   * - 5
+     - 334.8 mV
+     - 1.786 mA
+     - 15.9 uW
+     - 79.7 uW
+     - -149.0 ohm/V
+     - 7.78 pF
+     - 5.68 pF
+     - 6.40 pF
+   * - 6
+     - 335.5 mV
+     - 1.806 mA
+     - 16.3 uW
+     - 81.6 uW
+     - -148.4 ohm/V
+     - 7.88 pF
+     - 5.77 pF
+     - 6.50 pF
+   * - 7
+     - 336.1 mV
+     - 1.825 mA
+     - 16.7 uW
+     - 83.3 uW
+     - -147.8 ohm/V
+     - 7.98 pF
+     - 5.86 pF
+     - 6.59 pF
+   * - 8
+     - 336.8 mV
+     - 1.846 mA
+     - 17.0 uW
+     - 85.2 uW
+     - -147.0 ohm/V
+     - 8.09 pF
+     - 5.95 pF
+     - 6.68 pF
+   * - 9
+     - 337.3 mV
+     - 1.865 mA
+     - 17.4 uW
+     - 86.9 uW
+     - -146.4 ohm/V
+     - 8.19 pF
+     - 6.04 pF
+     - 6.77 pF
+   * - 10
+     - 337.9 mV
+     - 1.885 mA
+     - 17.8 uW
+     - 88.8 uW
+     - -145.8 ohm/V
+     - 8.29 pF
+     - 6.14 pF
+     - 6.86 pF
+   * - 11
+     - 338.5 mV
+     - 1.904 mA
+     - 18.1 uW
+     - 90.6 uW
+     - -145.2 ohm/V
+     - 8.39 pF
+     - 6.23 pF
+     - 6.95 pF
+   * - 12
+     - 338.3 mV
+     - 1.922 mA
+     - 18.5 uW
+     - 92.3 uW
+     - -144.9 ohm/V
+     - 8.49 pF
+     - 6.32 pF
+     - 7.05 pF
+   * - 13
+     - 339.6 mV
+     - 1.944 mA
+     - 18.9 uW
+     - 94.5 uW
+     - -143.8 ohm/V
+     - 8.60 pF
+     - 6.41 pF
+     - 7.14 pF
+   * - 14
+     - 340.1 mV
+     - 1.964 mA
+     - 19.3 uW
+     - 96.5 uW
+     - -143.1 ohm/V
+     - 8.70 pF
+     - 6.51 pF
+     - 7.24 pF
+   * - 15
+     - 340.6 mV
+     - 1.983 mA
+     - 19.7 uW
+     - 98.3 uW
+     - -142.5 ohm/V
+     - 8.80 pF
+     - 6.60 pF
+     - 7.33 pF
+   * - 16
+     - 340.5 mV
+     - 2.004 mA
+     - 20.1 uW
+     - 100.4 uW
+     - -141.8 ohm/V
+     - 8.92 pF
+     - 6.71 pF
+     - 7.43 pF
+   * - 17
+     - 341.6 mV
+     - 2.025 mA
+     - 20.5 uW
+     - 102.6 uW
+     - -140.8 ohm/V
+     - 9.02 pF
+     - 6.80 pF
+     - 7.52 pF
+   * - 18
+     - 342.0 mV
+     - 2.045 mA
+     - 20.9 uW
+     - 104.6 uW
+     - -140.1 ohm/V
+     - 9.13 pF
+     - 6.90 pF
+     - 7.62 pF
+   * - 19
+     - 342.4 mV
+     - 2.064 mA
+     - 21.3 uW
+     - 106.5 uW
+     - -139.4 ohm/V
+     - 9.22 pF
+     - 6.99 pF
+     - 7.71 pF
+   * - 20
+     - 342.8 mV
+     - 2.085 mA
+     - 21.7 uW
+     - 108.7 uW
+     - -138.6 ohm/V
+     - 9.33 pF
+     - 7.09 pF
+     - 7.81 pF
+   * - 21
+     - 343.2 mV
+     - 2.103 mA
+     - 22.1 uW
+     - 110.6 uW
+     - -138.0 ohm/V
+     - 9.43 pF
+     - 7.18 pF
+     - 7.90 pF
+   * - 22
+     - 343.6 mV
+     - 2.123 mA
+     - 22.5 uW
+     - 112.7 uW
+     - -137.2 ohm/V
+     - 9.54 pF
+     - 7.28 pF
+     - 7.99 pF
+   * - 23
+     - 343.9 mV
+     - 2.141 mA
+     - 22.9 uW
+     - 114.6 uW
+     - -136.5 ohm/V
+     - 9.63 pF
+     - 7.37 pF
+     - 8.08 pF
+   * - 24
+     - 344.2 mV
+     - 2.161 mA
+     - 23.4 uW
+     - 116.8 uW
+     - -135.7 ohm/V
+     - 9.74 pF
+     - 7.47 pF
+     - 8.17 pF
+   * - 25
+     - 344.5 mV
+     - 2.179 mA
+     - 23.7 uW
+     - 118.7 uW
+     - -135.0 ohm/V
+     - 9.84 pF
+     - 7.56 pF
+     - 8.26 pF
+   * - 26
+     - 344.8 mV
+     - 2.199 mA
+     - 24.2 uW
+     - 120.9 uW
+     - -134.2 ohm/V
+     - 9.94 pF
+     - 7.66 pF
+     - 8.35 pF
+   * - 27
+     - 345.1 mV
+     - 2.217 mA
+     - 24.6 uW
+     - 122.9 uW
+     - -133.5 ohm/V
+     - 10.04 pF
+     - 7.75 pF
+     - 8.44 pF
+   * - 28
+     - 345.4 mV
+     - 2.237 mA
+     - 25.0 uW
+     - 125.1 uW
+     - -132.7 ohm/V
+     - 10.15 pF
+     - 7.86 pF
+     - 8.54 pF
+   * - 29
+     - 345.6 mV
+     - 2.255 mA
+     - 25.4 uW
+     - 127.1 uW
+     - -132.1 ohm/V
+     - 10.25 pF
+     - 7.95 pF
+     - 8.63 pF
+   * - 30
+     - 345.8 mV
+     - 2.274 mA
+     - 25.9 uW
+     - 129.3 uW
+     - -131.3 ohm/V
+     - 10.35 pF
+     - 8.05 pF
+     - 8.73 pF
+   * - 31
+     - 346.0 mV
+     - 2.292 mA
+     - 26.3 uW
+     - 131.3 uW
+     - -130.6 ohm/V
+     - 10.45 pF
+     - 8.14 pF
+     - 8.82 pF
+
+The bench scales each code's Im only once toward the code 16 swing of
+339.0 mV, so the held swing spreads from 330.2 mV at code 0 to 346.0 mV at
+code 31. The current for that swing grows with the load, and the drive at
+Rm 50 ohm rises from 70.7 to 131.3 uW. The running
+load at Rd -50 ohm rises by 0.09 to 0.10 pF a code, from 5.93 to 8.82 pF,
+with no step out of line at the MSB. These figures are kept for the model's
+comparison at codes 0, 16 and 31.
+

@@ -57,7 +57,7 @@ def test_pulling_known_answer():
 @pytest.mark.parametrize("reader, text", [
     ("read_codes", DIPOLE_LOG.replace("8.2 pF at Rd", "8.2.1 pF at Rd")),
     ("read_codes", "dipole: code 0, running load eight pF\n"),
-    ("read_codes", DIPOLE_LOG.replace("Rm 50 ohm", "Rm 51 ohm")),
+    ("read_codes", DIPOLE_LOG.replace("code 0, Rm 50 ohm", "code 7, Rm 50 ohm")),
     ("read_rd_points", "dipole: code 0, Im 1e-3 A, swing 0.3.4 V, Rd -98 ohm\n"),
     ("read_frequency", "freq_offset_ppm = \n"),
     ("read_noise", NOISE_LOG.splitlines()[0]),

@@ -76,7 +76,7 @@ def read_rd_points(log):
 
 
 def read_codes(log):
-    """Running load in pF and drive in uW at Rm 10 and 50 ohm for each code"""
+    """Running load in pF for each code, and its drive in uW at Rm 10 and 50 ohm where printed"""
     text = log.read_text(errors="replace")
     codes = {}
     for code, low, high, mid in CODE_LOAD.findall(text):
@@ -89,9 +89,6 @@ def read_codes(log):
             raise RunError(f"{log}: code {code} has a drive but no running load")
         codes[int(code)][f"swing_mv_{rm}"] = number(swing, log)
         codes[int(code)][f"drive_uw_{rm}"] = number(drive, log)
-    for code, entry in codes.items():
-        if "drive_uw_50" not in entry:
-            raise RunError(f"{log}: code {code} has no drive at Rm 50 ohm")
     return codes
 
 

@@ -232,6 +232,10 @@ make crossings         # shortest block benches at the crossings of the ranges
 make balance-mismatch  # balance at ff_hot with 10 mismatch samples
 make windup            # whole circuit at ff_hot started with the filter wound up
 make converge kicks    # xo at three time steps, and with kicks of 0.90 and 1.10
+make settling          # whole circuit at ff_hot, Rm 10 ohm, 200 us from 0.8 of balance
+make dipole-codes      # dipole balance, drive, Rd slope and running load at all 32 codes, tt
+make supply            # xo at tt with VDD 1.08, 1.2 and 1.32 V
+make datasheet-plots   # doc/ducaro_*.png from the runs above, negres and noise
 make logic             # control logic bench, RTL and gate level
 make flow              # stock flow on the control logic, and the bench on its routed netlist
 ```
