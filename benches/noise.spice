@@ -64,16 +64,16 @@ let load_small_pf = 1e12 * (1 / (w * abs(x_small)) - c0_bench)
 echo "noise: small-signal pins and C0 at 40 MHz, $&r_small ohm and $&x_small ohm, a load of $&load_small_pf pF besides C0"
 
 * Open-circuit noise across the pins, in series with the motional branch
-* Each noise analysis writes its spectrum plot first and its totals next
+* Each noise analysis leaves its totals plot current, after its spectrum
 noise v(xi, xo) Iprobe lin 21 39.9e6 40.1e6
-setplot noise1
+setplot previous
 let e_pins = onoise_spectrum[10]
 let e_pins_min = vecmin(onoise_spectrum)
 let e_pins_max = vecmax(onoise_spectrum)
 
 * Noise at XO alone
 noise v(xo) Iprobe lin 21 39.9e6 40.1e6
-setplot noise3
+setplot previous
 let e_xo = onoise_spectrum[10]
 let e_xo_min = vecmin(onoise_spectrum)
 let e_xo_max = vecmax(onoise_spectrum)

@@ -1285,13 +1285,35 @@ Rm 10 ohm. The run takes about a minute a microsecond, so it ends about
      - 0.402 V
      - 0.441 V
      - 28.7 uW
+   * - 52 us
+     - 413.0 mV
+     - 0.366 V
+     - 0.431 V
+     - 30.7 uW
+   * - 62 us
+     - 425.6 mV
+     - 0.334 V
+     - 0.415 V
+     - 32.2 uW
+   * - 72 us
+     - 434.3 mV
+     - 0.305 V
+     - 0.398 V
+     - 33.2 uW
+   * - 80 us
+     - 438.8 mV
+     - 0.285 V
+     - 0.382 V
+     - 33.6 uW
 
 The proportional path lifts VCTRL by 63 mV in the first microsecond. The
 swing then climbs at about 3 mV a microsecond and passes the Rm 50 ohm
 balance at about 30 us, while VCTRL comes down at about 1.9 mV a microsecond.
-At Rm 10 ohm the amplifier needs less current for the same swing, so the
-loop settles lower in VCTRL than the ``xo`` search's Rm 50 ohm balance. The
-envelope's approach, its overshoot and the settled swing are to be compared
+At 80 us the swing reads 438.8 mV, 12 mV under the 450 mV limit and still
+rising at about 0.5 mV a microsecond, while VCTRL and VF keep falling. The
+run had not reached its peak or the settled swing when this record was
+written. Its last lines give the peak swing and drive over 0.5 us windows
+and the settled swing against the balance. The envelope is to be compared
 with the model, which is not built yet (``xo_settling``).
 
 **Dipole balance over all 32 codes.** The ``dipole`` bench reads the codes
@@ -1632,4 +1654,171 @@ Rm 50 ohm rises from 70.7 to 131.3 uW. The running
 load at Rd -50 ohm rises by 0.09 to 0.10 pF a code, from 5.93 to 8.82 pF,
 with no step out of line at the MSB. These figures are kept for the model's
 comparison at codes 0, 16 and 31.
+
+**Noise bench.** ``noise`` finds the dipole balance at code 16 with the
+bisection of the ``dipole`` bench, VCTRL held at 0.45 V, and reads the
+running load from the last bisection run. It then holds VCTRL at 0.45 V with
+no swing and opens the motional branch, and runs ``.noise`` at that
+operating point from 39.9 to 40.1 MHz, once across the pins and once at XO.
+The open-circuit noise across the pins lies in series with the motional
+branch, so ``model/noise.py``, the bench's post script, takes it as the
+amplifier's added noise against the thermal noise of Rm 50 ohm. With C1
+4 fF, C0 2 pF, the running load, the balance current as carrier power at
+Rm 50 ohm and the corner's temperature, Leeson's formula gives the floor at
+100 kHz as ``pn_floor_dbc``. The figure is an estimate from ``.noise`` at
+the DC bias, not at the running point, and it leaves out the flicker corner
+and the squarer's own input noise. At 100 kHz the resonator term adds under
+0.001 dB, so the crystal's Q does not move the floor.
+
+The kit's poly resistors make thermal noise in ``.noise``:
+``tests/cases/poly_noise.spice`` puts a lone rhigh, rppd and ideal resistor
+on a probe current, and each reads 4kTR to 0.1 % (``tests/test_noise.py``).
+Neither the kit's ``.spiceinit`` nor signoff's decks set KLU, which breaks
+``.noise``.
+
+The corners ran with ``signoff sim signoff/ducaro.toml noise --corner C
+--samples 0 -j 1``, four of them in one command into ``build/noise`` and
+ff_cold alone into ``build/noise_ff_cold``, on the circuit of commit 563fa72
+with the amplifier and the loop extracted and VCTRL held at 0.45 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Balance swing
+     - Im
+     - Running load
+     - Pins noise
+     - XO noise
+     - F
+     - pn_floor_dbc
+   * - tt
+     - 339.0 mV
+     - 1.922 mA
+     - 7.86 pF
+     - 2.41 nV/rtHz
+     - 2.69 nV/rtHz
+     - 8.02
+     - -157.45 dBc/Hz
+   * - ss_cold
+     - 296.8 mV
+     - 1.766 mA
+     - 9.24 pF
+     - 1.69 nV/rtHz
+     - 1.87 nV/rtHz
+     - 5.45
+     - -159.49 dBc/Hz
+   * - ss_hot
+     - 307.5 mV
+     - 1.859 mA
+     - 8.92 pF
+     - 2.16 nV/rtHz
+     - 2.38 nV/rtHz
+     - 5.45
+     - -157.83 dBc/Hz
+   * - ff_cold
+     - 369.5 mV
+     - 1.953 mA
+     - 6.79 pF
+     - 2.70 nV/rtHz
+     - 3.03 nV/rtHz
+     - 12.28
+     - -156.83 dBc/Hz
+   * - ff_hot
+     - 363.8 mV
+     - 2.234 mA
+     - 8.46 pF
+     - 2.73 nV/rtHz
+     - 3.00 nV/rtHz
+     - 8.13
+     - -157.70 dBc/Hz
+
+The pins noise is the open-circuit density across XI and XO at 40 MHz, and
+it varies by under 0.6 % over 39.9 to 40.1 MHz at every corner. F is the
+amplifier's noise over that of Rm 50 ohm. The floor stays between -156.8
+and -159.5 dBc/Hz, 11.8 dB or more inside the -145 dBc/Hz stretch row, and
+the hand estimate of the architecture (3 nV/rtHz at 325 mV, -161 dBc/Hz)
+lies about 3 dB lower. The small-signal pins at the DC bias present -175
+to -347 ohm, against -46 to -68 ohm at the running balance, so the device
+noise at the DC bias may differ from the running circuit's. The bench
+takes about 7 minutes a corner, most of it in the bisection, against the
+20 s that the architecture's table names.
+
+**Frequency against supply.** ``xo`` ran at tt at the ends of the supply
+range, each a single run of the command below with one value of ``vdd``, on
+the circuit of commit 563fa72 with the amplifier and the loop extracted.
+The 1.2 V run was stopped to give its core to the ``noise`` corners and did
+not run again before this record, so the middle of the range comes from
+``make supply`` later.
+
+::
+
+  signoff sim signoff/ducaro.toml xo --corner tt --at vdd=1.08 --samples 0 -j 1 --out build/xo_supply_1v08
+  signoff sim signoff/ducaro.toml xo --corner tt --at vdd=1.32 --samples 0 -j 1 --out build/xo_supply_1v32
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD
+     - Balance swing
+     - Swing at 10 us
+     - VCTRL, last 2 us
+     - freq_offset_ppm
+   * - 1.08 V
+     - 318.2 mV
+     - 313.3 mV
+     - 0.393 to 0.398 V
+     - 176.2
+   * - 1.32 V
+     - 376.5 mV
+     - 367.6 mV
+     - 0.424 to 0.431 V
+     - 178.3
+
+The frequency moves by 2.0 ppm over the 0.24 V range, about 8.4 ppm/V, while
+the swing scales with VDD through the set-point ladder. Both runs use the
+62.5 ps step, whose error is about 20 ppm at tt (``make converge``) and
+cancels in the difference.
+
+**Datasheet plots.** ``tools/plot_datasheet.py`` reads the run folders it is
+given, a signoff ``--out`` folder or a single run folder, and writes
+600 by 400 pixel PNGs to ``doc/``. It stops with the folder and the line it
+could not read when a folder, a ``run.log``, the deck's header or a number
+is missing or garbled. ``make datasheet-plots`` passes the folders of the
+targets above. This first cut was drawn with the venv's Python from the
+folders of these runs:
+
+::
+
+  build/venv/bin/python tools/plot_datasheet.py --out doc \
+    --rd build/negres build/dipole_codes_first build/dipole_codes_rest \
+    --codes build/dipole_codes_first build/dipole_codes_rest \
+    --supply build/xo_supply_1v08 build/xo_supply_1v32 \
+    --noise build/noise build/noise_ff_cold
+
+.. list-table::
+   :header-rows: 1
+
+   * - Picture
+     - Content
+     - Runs behind it
+   * - ``doc/ducaro_rd_swing.png``
+     - Rd against the swing at XI
+     - ``negres`` at the five corners (no swing, code 31), and every held
+       read of ``make dipole-codes`` at tt at both ends of the VCTRL range,
+       extracted core
+   * - ``doc/ducaro_codes.png``
+     - Running load at Rd -50 ohm, and the pulling C1 / (2 (C0 + CL)) it
+       gives, against code
+     - ``make dipole-codes`` at tt, extracted core
+   * - ``doc/ducaro_supply.png``
+     - freq_offset_ppm against VDD
+     - ``xo`` at tt, code 16, Rm 50 ohm, extracted core
+   * - ``doc/ducaro_phase_noise.png``
+     - Leeson estimate against offset
+     - ``noise`` at the five corners, extracted core
+
+The model's loop step or Bode plot and its start-up join the script's
+``PLOTS`` table as readers of the model bench's run folders, once that bench
+exists.
 

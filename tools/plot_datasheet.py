@@ -55,7 +55,7 @@ def number(text, log):
 
 
 def corner_of(log):
-    """Corner, supply and temperature from the deck's header beside the log"""
+    """Process, supply and temperature from the deck's header beside the log"""
     deck = log.with_name("run.sp")
     if not deck.is_file():
         raise RunError(f"{log}: no run.sp beside it for the corner")
@@ -130,17 +130,18 @@ def plot_rd(folders, out):
     by_corner = {}
     for folder in folders:
         for log in run_logs(folder):
-            corner = corner_of(log)[0]
-            by_corner.setdefault(corner, []).extend(read_rd_points(log))
-    for corner, points in sorted(by_corner.items()):
+            process, vdd, temp_c = corner_of(log)
+            label = f"{process}, {vdd:g} V, {temp_c:g} C"
+            by_corner.setdefault(label, []).extend(read_rd_points(log))
+    for label, points in sorted(by_corner.items()):
         points.sort()
         axis.plot([1e3 * swing for swing, _ in points], [rd for _, rd in points], "o",
-                  markersize=3, label=corner)
+                  markersize=3, label=label)
     for rm in (10, 50):
         axis.axhline(-rm, color="grey", linewidth=0.8, linestyle="--")
     axis.set_xlabel("Swing at XI (mV peak)")
     axis.set_ylabel("Rd (ohm)")
-    axis.set_title("Pin resistance against swing, negres at 0 mV, dipole reads")
+    axis.set_title("Rd against swing, negres at 0 mV, dipole at both VCTRL ends")
     axis.legend(fontsize=8)
     save(fig, out / "ducaro_rd_swing.png")
 
@@ -185,13 +186,13 @@ def plot_noise(folders, out):
     fig, axis = plt.subplots(figsize=SIZE_INCH)
     for folder in folders:
         for log in run_logs(folder):
-            corner, _, temp_c = corner_of(log)
+            process, vdd, temp_c = corner_of(log)
             found = read_noise(log)
             _, factor, power, q_loaded, frequency = noise.floor_estimate(found, temp_c)
             temp_k = temp_c + 273.15
             curve = [noise.leeson_dbc(offset, frequency, q_loaded, factor, power, temp_k)
                      for offset in offsets]
-            axis.semilogx(offsets, curve, label=corner)
+            axis.semilogx(offsets, curve, label=f"{process}, {vdd:g} V, {temp_c:g} C")
     axis.axvline(noise.OFFSET_HZ, color="grey", linewidth=0.8, linestyle="--")
     axis.axhline(-145, color="grey", linewidth=0.8, linestyle=":")
     axis.set_xlabel("Offset (Hz)")

@@ -106,6 +106,15 @@ raises the set point. `doc/design_notes.rst` records
 the runs outside CI (crossings, mismatch at ff_hot, the ladder attempts,
 the wound-up start).
 
+The `noise` bench estimates the phase-noise floor at 100 kHz from `.noise`
+at the dipole's balance bias, with Leeson's formula in `model/noise.py`
+(stretch row `pn_floor`, at most -145 dBc/Hz, which gates nothing).
+`doc/design_notes.rst` records its figures at the five corners, the dipole
+balance over all 32 codes, the frequency against supply, and the pictures
+that `tools/plot_datasheet.py` draws from those runs.
+
+![Running load and pulling against code](doc/ducaro_codes.png)
+
 `doc/xo_tt.png` shows XI, XO and CLK for the last 50 ns of the 10 us
 whole-circuit run at tt. `make sim` remakes it (in `build/`) with
 `tools/plot_xo.py`.
