@@ -119,6 +119,15 @@ raises the set point. `doc/design_notes.rst` records
 the runs outside CI (crossings, mismatch at ff_hot, the ladder attempts,
 the wound-up start).
 
+The `noise` bench estimates the phase-noise floor at 100 kHz from `.noise`
+at the dipole's balance bias, with Leeson's formula in `model/noise.py`
+(stretch row `pn_floor`, at most -145 dBc/Hz, which gates nothing).
+`doc/design_notes.rst` records its figures at the five corners, the dipole
+balance over all 32 codes, the frequency against supply, and the pictures
+that `tools/plot_datasheet.py` draws from those runs.
+
+![Running load and pulling against code](doc/ducaro_codes.png)
+
 `doc/xo_tt.png` shows XI, XO and CLK for the last 50 ns of the 10 us
 whole-circuit run at tt. `make sim` remakes it (in `build/`) with
 `tools/plot_xo.py`.
@@ -324,6 +333,10 @@ make crossings         # shortest block benches at the crossings of the ranges
 make balance-mismatch  # balance at ff_hot with 10 mismatch samples
 make windup            # whole circuit at ff_hot started with the filter wound up
 make converge kicks    # xo at three time steps, and with kicks of 0.90 and 1.10
+make settling          # whole circuit at ff_hot, Rm 10 ohm, 200 us from 0.8 of balance
+make dipole-codes      # dipole balance, drive, Rd slope and running load at all 32 codes, tt
+make supply            # xo at tt with VDD 1.08, 1.2 and 1.32 V
+make datasheet-plots   # doc/ducaro_*.png from the runs above, negres and noise
 make logic             # control logic bench, RTL and gate level
 make flow              # stock flow on the control logic, and the bench on its routed netlist
 make -j2 running-write # whole circuit at ss_cold and ff_hot, code 16 to 15 and back while running
