@@ -16,6 +16,7 @@ MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_RUN := build/signoff/ducaro.sim.xo/spec/xo/tt
+MODEL_RUNS := build/signoff/ducaro/spec/model
 FLOW_GDS := build/flow/results/ihp-sg13g2/ducaro_ctrl/base/6_final.gds
 
 .PHONY: all netlists layouts layout-plots sim check test signoff converge kicks windup settling balance-mismatch dipole-codes supply \
@@ -115,10 +116,13 @@ windup: netlists layouts
 	tools/windup.sh
 
 # Whole circuit at ff_hot and Rm 10 ohm started from the balance VCTRL at
-# 0.8 of the balance current, 200 us at a 62.5 ps step, run once outside CI
+# 0.8 of the balance current, 200 us, run once outside CI
+# The 125 ps step halves the run time. It moves the frequency by about
+# 60 ppm against 62.5 ps, and the swing by at most 0.1 mV over the 81 us
+# that a 62.5 ps run reached.
 settling: netlists layouts
 	WINDUP_LABEL=settling WINDUP_OUT=build/settling WINDUP_US=200 WINDUP_REPORT_US=1 \
-	  WINDUP_RM=10 WINDUP_KICK=0.8 WINDUP_START=balance nice -n 19 tools/windup.sh
+	  WINDUP_RM=10 WINDUP_KICK=0.8 WINDUP_START=balance WINDUP_STEP_PS=125 nice -n 19 tools/windup.sh
 
 # dipole balance at tt over all 32 codes, run once outside CI
 # The bench's 30-minute limit stopped two runs of 16 codes in the last pass,
@@ -143,7 +147,8 @@ negres-corners: netlists layouts
 # Datasheet plots from the runs above
 datasheet-plots:
 	$(PYTHON) tools/plot_datasheet.py --out doc --rd build/negres build/dipole_codes \
-	  --codes build/dipole_codes --supply build/xo_supply --noise build/noise
+	  --codes build/dipole_codes --supply build/xo_supply --noise build/noise \
+	  --load $(MODEL_RUNS) --start $(MODEL_RUNS) --settling $(MODEL_RUNS) build/settling/run
 
 # balance at ff_hot with 10 mismatch samples, run once outside CI
 balance-mismatch: netlists

@@ -1,5 +1,6 @@
 """Run folder readers of the datasheet plots"""
 
+import json
 import sys
 from pathlib import Path
 
@@ -7,6 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parents[1] / "tools"))
 import plot_datasheet  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
 
 DIPOLE_LOG = """dipole: code 0, Im 0.00194 A, swing 0.3421 V, Rd -98.5 ohm, XI centre 0.38 V
 dipole: code 0, Im 0.0019 A, swing 0.3380 V, Rd -101.2 ohm, XI centre 0.38 V
@@ -99,3 +102,50 @@ def test_main_fails_clearly_on_a_missing_folder(tmp_path, capsys):
     with pytest.raises(SystemExit) as failure:
         plot_datasheet.main(["--out", str(tmp_path), "--supply", str(tmp_path / "absent")])
     assert "no such run folder" in str(failure.value.code)
+
+
+def model_folder(root, corner="tt", temp=27, **changes):
+    fit = json.loads((CASES / "model_fit.json").read_text())
+    fit.update(changes)
+    folder = root / corner
+    folder.mkdir(parents=True)
+    (folder / "model.json").write_text(json.dumps(fit))
+    (folder / "header.spice").write_text(f"* {corner}\n.temp {temp}\n.param vdd=1.2\n")
+    return folder
+
+
+def test_reads_the_model_fit(tmp_path):
+    print("checking the fit's corner, temperature and large-signal law")
+    folder = model_folder(tmp_path, temp=-40)
+    fits = plot_datasheet.model_fits([tmp_path])
+    assert [fit["corner"] for fit in fits] == ["tt"]
+    assert fits[0]["celsius"] == -40.0
+    model = plot_datasheet.large_signal(fits[0], 16, 50.0)
+    assert model.loop_filter.rz == pytest.approx(4.0e6)
+    assert plot_datasheet.balance_of(fits[0], 16, 50.0)["im"] == pytest.approx(1.9e-3)
+    with pytest.raises(plot_datasheet.RunError, match="code 31"):
+        plot_datasheet.large_signal(fits[0], 31, 50.0)
+    (folder / "model.json").write_text("{\"corner\": ")
+    with pytest.raises(plot_datasheet.RunError):
+        plot_datasheet.model_fits([tmp_path])
+
+
+def test_fit_without_its_parts_fails(tmp_path):
+    model_folder(tmp_path, start_up=None)
+    fit = json.loads((tmp_path / "tt" / "model.json").read_text())
+    del fit["start_up"]
+    (tmp_path / "tt" / "model.json").write_text(json.dumps(fit))
+    with pytest.raises(plot_datasheet.RunError, match="no start_up"):
+        plot_datasheet.model_fits([tmp_path])
+    (tmp_path / "tt" / "header.spice").write_text("* no temperature\n")
+    with pytest.raises(plot_datasheet.RunError):
+        plot_datasheet.model_fits([tmp_path])
+
+
+def test_reads_settling_reports(tmp_path):
+    folder = run_folder(tmp_path, "settling", "settling: 1 us, swing 290.4 mV, VCTRL 0.47 V\n"
+                        "settling: 2 us, swing 288.4 mV, VCTRL 0.53 V\n")
+    assert plot_datasheet.read_settling(folder / "run.log") == [(1.0, 290.4), (2.0, 288.4)]
+    (folder / "run.log").write_text("settling: at rest VCTRL 0.73 V\n")
+    with pytest.raises(plot_datasheet.RunError, match="no settling"):
+        plot_datasheet.read_settling(folder / "run.log")

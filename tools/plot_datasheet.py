@@ -1,6 +1,7 @@
 """Datasheet plots"""
 
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -11,11 +12,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).parents[1]))
-from model import noise  # noqa: E402
+from model import ducaro_model, noise  # noqa: E402
+from model.bench import SETTLE_SHARE  # noqa: E402
 
 C1_F = 4e-15
 C0_F = 2e-12
 SIZE_INCH = (6, 4)
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 DPI = 100
 
 NUMBER = r"([-+0-9.eE]+)"
@@ -30,6 +33,9 @@ CODE_LOAD = re.compile(
 CODE_DRIVE = re.compile(rf"^dipole: code (\d+), Rm (\d+) ohm: swing {NUMBER} mV, drive {NUMBER} uW",
                         re.MULTILINE)
 FREQ = re.compile(rf"^freq_offset_ppm = {NUMBER}$", re.MULTILINE)
+SETTLING = re.compile(rf"^settling: {NUMBER} us, swing {NUMBER} mV", re.MULTILINE)
+TEMP = re.compile(rf"^\.temp {NUMBER}$", re.MULTILINE)
+FIT_KEYS = ("corner", "balances", "pulling_ppm", "start_up")
 
 
 class RunError(Exception):
@@ -108,6 +114,63 @@ def read_noise(log):
     except ValueError as error:
         raise RunError(f"{log}: {error}") from None
     return found
+
+
+def read_fit(path):
+    """The model bench's fit and the temperature of its corner"""
+    path = Path(path)
+    try:
+        fit = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise RunError(f"{path}: {error}") from None
+    missing = [key for key in FIT_KEYS if key not in fit]
+    if missing:
+        raise RunError(f"{path}: no {', '.join(missing)}")
+    header = path.with_name("header.spice")
+    found = TEMP.search(header.read_text()) if header.is_file() else None
+    if not found:
+        raise RunError(f"{header}: no .temp line")
+    fit["celsius"] = number(found.group(1), header)
+    return fit
+
+
+def model_fits(folders):
+    """Every model.json under the folders, in corner order"""
+    fits = []
+    for folder in folders:
+        folder = Path(folder)
+        if not folder.is_dir():
+            raise RunError(f"{folder}: no such run folder")
+        fits.extend(read_fit(path) for path in sorted(folder.rglob("model.json")))
+    if not fits:
+        raise RunError(f"no model.json under {', '.join(str(f) for f in folders)}")
+    order = list(CORNERS)
+    return sorted(fits, key=lambda fit: order.index(fit["corner"]) if fit["corner"] in order else len(order))
+
+
+def large_signal(fit, code, rm):
+    """The model's large-signal law at one code and Rm, as the bench fitted it"""
+    for entry in fit["start_up"]:
+        if entry["code"] == code and entry["rm"] == rm:
+            record = dict(entry["model"])
+            record["loop_filter"] = ducaro_model.Filter(**record["loop_filter"])
+            return ducaro_model.LargeSignal(**record)
+    raise RunError(f"{fit['corner']}: no start-up fit at code {code}, Rm {rm:g} ohm")
+
+
+def balance_of(fit, code, rm):
+    for item in fit["balances"]:
+        if item["code"] == code and item["rm"] == rm:
+            return item
+    raise RunError(f"{fit['corner']}: no balance at code {code}, Rm {rm:g} ohm")
+
+
+def read_settling(log):
+    """Time and swing of each report of a settling run"""
+    points = [(number(t, log), number(s, log)) for t, s in SETTLING.findall(log.read_text(errors="replace"))]
+    if not points:
+        raise RunError(f"{log}: no settling reports")
+    return points
 
 
 def pulling_ppm(load_pf):
@@ -202,13 +265,68 @@ def plot_noise(folders, out):
     save(fig, out / "ducaro_phase_noise.png")
 
 
-# The model's loop step or Bode plot and its start-up join this table as
-# readers of the model bench's run folders.
+def plot_load(folders, out):
+    fig, (load_axis, pull_axis) = plt.subplots(1, 2, figsize=SIZE_INCH)
+    for fit in model_fits(folders):
+        pulling = fit["pulling_ppm"]["50.0"]
+        load = [1e12 * (C1_F / (2e-6 * ppm) - C0_F) for ppm in pulling]
+        load_axis.plot(range(len(load)), load, label=fit["corner"])
+        pull_axis.plot(range(len(pulling)), pulling)
+    for axis in (load_axis, pull_axis):
+        axis.set_xlabel("Load code")
+    load_axis.set_ylabel("Running load besides C0 (pF)")
+    pull_axis.set_ylabel("Pulling above series resonance (ppm)")
+    load_axis.legend(fontsize=7)
+    fig.suptitle("Running load and pulling against code, model, Rm 50 ohm", fontsize=10)
+    save(fig, out / "ducaro_load_code.png")
+
+
+def plot_start(folders, out):
+    fig, axis = plt.subplots(figsize=SIZE_INCH)
+    for fit in model_fits(folders):
+        model = large_signal(fit, 16, 50.0)
+        kelvin = fit["celsius"] + 273.15
+        times, swings, _, _ = ducaro_model.envelope(
+            model, model.rm, ducaro_model.thermal_current(kelvin), model.clamp, 2e-3, step=1e-6)
+        axis.plot(1e3 * times, 1e3 * swings, label=fit["corner"])
+    axis.axhline(450, color="grey", linewidth=0.8, linestyle=":")
+    axis.set_xlabel("Time from EN (ms)")
+    axis.set_ylabel("Swing at XI (mV peak)")
+    axis.set_title("Start from rest, model, code 16, Rm 50 ohm")
+    axis.legend(fontsize=8)
+    save(fig, out / "ducaro_start.png")
+
+
+def plot_settling(folders, out):
+    fits = [fit for fit in model_fits(folders) if fit["corner"] == "ff_hot"]
+    if not fits:
+        raise RunError("no model fit at ff_hot")
+    logs = [log for folder in folders for log in Path(folder).rglob("run.log")
+            if SETTLING.search(log.read_text(errors="replace"))]
+    if not logs:
+        raise RunError("no settling run log")
+    model = large_signal(fits[0], 16, 10.0)
+    start = balance_of(fits[0], 16, 50.0)
+    times, swings, _, _ = ducaro_model.envelope(model, 10.0, SETTLE_SHARE * start["im"], start["vctrl"], 200e-6)
+    fig, axis = plt.subplots(figsize=SIZE_INCH)
+    axis.plot(1e6 * times, 1e3 * swings, label="model")
+    points = read_settling(logs[0])
+    axis.plot([t for t, _ in points], [s for _, s in points], "o", markersize=2, label="whole circuit")
+    axis.set_xlabel("Time (us)")
+    axis.set_ylabel("Swing at XI (mV peak)")
+    axis.set_title("Loop step at ff_hot, code 16, Rm 10 ohm")
+    axis.legend(fontsize=8)
+    save(fig, out / "ducaro_settling.png")
+
+
 PLOTS = {
     "rd": plot_rd,
     "codes": plot_codes,
     "supply": plot_supply,
     "noise": plot_noise,
+    "load": plot_load,
+    "start": plot_start,
+    "settling": plot_settling,
 }
 
 
