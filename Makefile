@@ -148,7 +148,8 @@ negres-corners: netlists layouts
 datasheet-plots:
 	$(PYTHON) tools/plot_datasheet.py --out doc --rd build/negres build/dipole_codes \
 	  --codes build/dipole_codes --supply build/xo_supply --noise build/noise \
-	  --load $(MODEL_RUNS) --start $(MODEL_RUNS) --settling $(MODEL_RUNS) build/settling/run
+	  --load $(MODEL_RUNS) --rd_model $(MODEL_RUNS) --start $(MODEL_RUNS) \
+	  --settling $(MODEL_RUNS) build/settling/run
 
 # balance at ff_hot with 10 mismatch samples, run once outside CI
 balance-mismatch: netlists

@@ -125,6 +125,9 @@ def test_reads_the_model_fit(tmp_path):
     assert plot_datasheet.balance_of(fits[0], 16, 50.0)["im"] == pytest.approx(1.9e-3)
     with pytest.raises(plot_datasheet.RunError, match="code 31"):
         plot_datasheet.large_signal(fits[0], 31, 50.0)
+    plot_datasheet.main(["--out", str(tmp_path / "doc"), "--rd_model", str(tmp_path), "--start", str(tmp_path)])
+    for name in ("rd_model", "start"):
+        assert 1000 < (tmp_path / "doc" / f"ducaro_{name}.png").stat().st_size < 80 * 1024
     (folder / "model.json").write_text("{\"corner\": ")
     with pytest.raises(plot_datasheet.RunError):
         plot_datasheet.model_fits([tmp_path])

@@ -319,12 +319,29 @@ def plot_settling(folders, out):
     save(fig, out / "ducaro_settling.png")
 
 
+def plot_rd_model(folders, out):
+    fig, axis = plt.subplots(figsize=SIZE_INCH)
+    swings = [0.005 * step for step in range(1, 101)]
+    for fit in model_fits(folders):
+        model = large_signal(fit, 16, 50.0)
+        curve = [ducaro_model.large_signal_rd(model, swing, model.vctrl) for swing in swings]
+        axis.plot([1e3 * swing for swing in swings], curve, label=f"{fit['corner']}, VCTRL {model.vctrl:.2f} V")
+    for rm in (10, 50):
+        axis.axhline(-rm, color="grey", linewidth=0.8, linestyle="--")
+    axis.set_xlabel("Swing at XI (mV peak)")
+    axis.set_ylabel("Rd (ohm)")
+    axis.set_title("Rd against swing, model, code 16, Rm 50 ohm balance VCTRL", fontsize=10)
+    axis.legend(fontsize=8)
+    save(fig, out / "ducaro_rd_model.png")
+
+
 PLOTS = {
     "rd": plot_rd,
     "codes": plot_codes,
     "supply": plot_supply,
     "noise": plot_noise,
     "load": plot_load,
+    "rd_model": plot_rd_model,
     "start": plot_start,
     "settling": plot_settling,
 }
