@@ -223,12 +223,25 @@ def amplitude_grid(balances, swing, vctrl_range, rm_steps=9):
     return rm_values, swings, drives, controls
 
 
+# Quantity over the 32 codes on the least-squares line through its reads
+def line_over_codes(values):
+    codes = sorted(values)
+    if len(codes) < 2:
+        raise FitError("a code line needs two codes or more")
+    coefficients = np.polyfit(codes, [values[c] for c in codes], 1)
+    return np.polyval(coefficients, CODES)
+
+
 # Pulling over the 32 codes from the balance reactance at each Rm
+# The load takes a line, not a curve through its three reads. The bank is
+# binary weighted, and the dipole over all 32 codes at tt put code 16 within
+# 0.02 pF of the line through codes 0 and 31, while the model's own code 16
+# reads sit up to 0.18 pF off it, and a curve carries that into every code.
 def pulling_curves(balances):
     curves = {}
     for rm in RM_RANGE:
         total = {b.code: C0 + running_load(b.xd) for b in balances if b.rm == rm}
-        loads = over_codes(total) - C0
+        loads = line_over_codes(total) - C0
         curves[rm] = np.array([pulling_ppm(load_reactance(cl)) for cl in loads])
     return curves
 

@@ -8,9 +8,9 @@ import numpy as np
 from model.ducaro_model import CODES, pulling_from_load
 
 # Running load at tt from the model bench, the mean of Rm 10 and 50 ohm:
-# 7.08 pF at code 0 and 10.08 pF at code 31
-NOMINAL_LOAD = 7.08e-12
-NOMINAL_STEP = 0.0968e-12
+# 7.10 pF at code 0 and 10.08 pF at code 31
+NOMINAL_LOAD = 7.10e-12
+NOMINAL_STEP = 0.0962e-12
 
 # Measurements beyond these are refused
 ERROR_LIMIT_PPM = 500.0

@@ -233,6 +233,18 @@ def test_over_codes_quadratic():
         dm.over_codes({16: 1.0})
 
 
+def test_line_over_codes():
+    print("checking the least-squares line through codes 0, 16 and 31")
+    values = {0: 1.0, 16: 2.9, 31: 4.1}
+    line = dm.line_over_codes(values)
+    slope = (31 * 4.1 + 16 * 2.9 - 47 / 3 * 8.0) / (31 * 31 + 16 * 16 - 47 * 47 / 3)
+    assert line[20] - line[10] == pytest.approx(10 * slope, rel=1e-9)
+    assert np.mean([line[0], line[16], line[31]]) == pytest.approx(8.0 / 3, rel=1e-9)
+    assert line[16] < 2.9
+    with pytest.raises(dm.FitError):
+        dm.line_over_codes({16: 1.0})
+
+
 def grid_balances(vctrl_10=0.25):
     items = []
     for code in (0, 16, 31):
@@ -269,12 +281,12 @@ def test_amplitude_grid_above_range():
 def test_pulling_curves():
     print("checking pulling over the codes from the balance reactances")
     items = []
-    for code, load in ((0, 7.0e-12), (16, 8.8e-12), (31, 10.6e-12)):
+    for code, load in ((0, 7.0e-12), (16, 8.92e-12), (31, 10.72e-12)):
         for rm in dm.RM_RANGE:
             items.append(dm.Balance(code, rm, 0.4, 2e-3, 0.33, dm.load_reactance(load), 1, 1, 1, 1))
     curves = dm.pulling_curves(items)
     assert curves[50.0][0] == pytest.approx(dm.pulling_from_load(7.0e-12), abs=0.1)
-    assert curves[50.0][31] == pytest.approx(dm.pulling_from_load(10.6e-12), abs=0.1)
+    assert curves[50.0][31] == pytest.approx(dm.pulling_from_load(10.72e-12), abs=0.1)
     assert np.all(np.diff(curves[10.0]) < 0)
 
 
