@@ -2123,8 +2123,19 @@ The bench scales each code's Im only once toward the code 16 swing of
 code 31. The current for that swing grows with the load, and the drive at
 Rm 50 ohm rises from 70.7 to 131.3 uW. The running
 load at Rd -50 ohm rises by 0.09 to 0.10 pF a code, from 5.93 to 8.82 pF,
-with no step out of line at the MSB. These figures are kept for the model's
-comparison at codes 0, 16 and 31.
+with no step out of line at the MSB.
+
+This load is read where the pins' own Rd, without C0, is -50 ohm. ``loadcap``
+and the model read the load where Rd with C0 across it balances Rm, a
+weaker drive, and there the load sits about 0.9 pF higher (6.86 pF at code
+0 and 9.61 pF at code 31 in the model at tt, Rm 50 ohm). Compare the two
+only in their steps.
+
+The model reads codes 0, 16 and 31 and interpolates the others on a line
+through them. Applied to this table, that line predicts every other code
+within 1.45 mV of swing (code 8), 0.68 uW of drive at Rm 50 ohm (code 12),
+0.53 ohm/V of Rd slope and 0.021 pF of load (code 13). The bank and the
+amplifier therefore need no more reads between those three codes.
 
 **Noise bench.** ``noise`` finds the dipole balance at code 16 with the
 bisection of the ``dipole`` bench, VCTRL held at 0.45 V, and reads the

@@ -62,8 +62,8 @@ Findings
      - A proportional loop leaves a static amplitude error of about 9 %.
      - medium
      - PI filter: 4 Mohm rhigh in series with 15 pF MIM from VCTRL.
-     - ``dipole`` over Rm 10 and 50 at codes 0, 16 and 31, every corner. The
-       model's loop_pm_deg is not built yet.
+     - ``dipole`` over Rm 10 and 50 at codes 0, 16 and 31, every corner, and
+       the ``model`` bench's loop_pm_deg (63.1 degrees at worst, ss_cold).
    * - DR-06
      - ``xo`` started 25 % from the regulated swing cannot show held.
      - high
@@ -80,8 +80,10 @@ Findings
      - The dipole budget was 17 times too low.
      - high
      - Bisection at code 16, then Rd at both ends of the control range.
-     - Run times at tt in the design notes. The dipole reads codes 0, 16 and
-       31, not all 32 (pending).
+     - Run times at tt in the design notes. CI's dipole reads codes 0, 16
+       and 31. ``make dipole-codes`` read all 32 at tt once, and a line
+       through codes 0, 16 and 31 predicts every code within 1.5 mV of
+       swing, 0.7 uW of drive and 0.021 pF of load (design notes).
    * - DR-09
      - A halved hold capacitor fault fails no row.
      - medium
@@ -102,8 +104,10 @@ Findings
      - high
      - A running write drops READY, gates CLK and requalifies.
      - The ``logic`` bench on the block alone, and ``make running-write``,
-       which writes code 16 to 15 and back in the whole circuit at ss_cold
-       and ff_hot (``doc/design_notes.rst``, running write).
+       which writes code 16 to 15 and back in the whole circuit. It is
+       recorded at ss_cold (no pulse under 49.4 % of the period, READY back
+       after 259 cycles). The ff_hot run is not made yet (pending
+       ``dr11_running_write``).
    * - DR-12
      - TRIM_WE synchronised to CLK_XO is never seen before the crystal runs.
      - medium
@@ -194,8 +198,10 @@ project. Each finding below names its fix and the bench or run that covers it.
      - The threshold rises at about 80 % of the set point (264 mV at tt) and
        falls about 43 mV lower, and EN low holds it low.
      - Project row amp_ok_high (``xo``, every corner), met at all five
-       corners on the drawn core (lowest 99.99 % of VDD). READY and CLK need
-       the logic (pending).
+       corners on the drawn core (lowest 99.99 % of VDD). With the logic in
+       the whole circuit, ``xo`` shows READY rising at 6.50 us and CLK
+       starting at 6.53 us at every corner, with no CLK before READY
+       (project rows ready_rise, clk_start, clk_before_ready, clk_duty).
    * - DR-20
      - At full current the amplifier's real part is negative at the third
        overtone.
@@ -229,9 +235,10 @@ project. Each finding below names its fix and the bench or run that covers it.
      - medium
      - The model takes RZ and CZ at each corner.
      - ``model`` loop_pm over Rm 10 and 50 ohm and codes 0 and 31 at every
-       corner; its envelope against a 200 us whole-circuit run at ff_hot,
-       Rm 10 ohm, agrees within 5 mV over 20 us and reads 18 mV low at
-       50 us (pending ``xo_settling``).
+       corner. Against ``make settling`` (200 us of the whole circuit at
+       ff_hot, Rm 10 ohm) the model's envelope agrees within 5 mV over the
+       first 20 us, but the circuit peaks at 442 mV near 100 us where the
+       model peaks at 412 mV (pending ``xo_settling``).
 
 Second review
 -------------
@@ -272,8 +279,6 @@ its status.
    * - 4
      - The loop phase margin, budgeted at Rm 50 ohm, falls to about 41 degrees
        at Rm 10 ohm.
-     - Not built yet. loop_pm_deg is the lowest margin over Rm 10 and 50 ohm
-       and codes 0 and 31, with the plant gain fitted at each (pending row
-       ``model_pm_rm10``). The first-cut filter puts the zero near 2.7 kHz and
-       the crossover at a few kHz, from hand figures that no bench has
-       confirmed.
+     - loop_pm_deg is the lowest margin over Rm 10 and 50 ohm and codes 0
+       and 31, with the plant gain fitted at each. The worst case is code 31
+       with Rm 10 ohm at every corner, 63.1 to 73.8 degrees (``model``).
