@@ -1206,17 +1206,23 @@ degrees, most at ff_cold. The rest of the margin is set by the PI zero
 ff_cold, 7.3 Mohm and 16.9 pF at ss_cold) against the envelope's pole, which
 compression puts at Im dRd/dIm / (2 L1).
 
-The trim residue misses 4 ppm at ff_cold with Rm 50 ohm (4.14 ppm at
-code 31). There the running load rises by 0.071 pF a code from code 0 to 16
-and by 0.083 pF a code from 16 to 31, and a step fitted to codes 16 and 0
-misses code 31 by about 3 ppm on top of the half step. Scaling the whole
-load, an offset at code 0, or the MIM share of the load left larger
-residues at the corners read (3.6 to 5.5 ppm at worst), and measuring at
-codes 0 and 31 moves the worst case to ff_hot with Rm 10 ohm (8.1 ppm).
-The code 16 balance at Rm 50 ohm rests on the transistor balance's read,
-whose window ends at 1 us rather than 0.6 us, and that may put part of the
-bend in the model rather than in the bank. trim_residue stays in
-``signoff/pending``.
+**Bend in the load at code 16.** The trim residue first missed 4 ppm at
+ff_cold with Rm 50 ohm (4.14 ppm at code 31). There the model's running
+load rose by 0.071 pF a code from code 0 to 16 and by 0.083 pF a code from
+16 to 31, and a step fitted to codes 16 and 0 missed code 31 by about 3 ppm
+on top of the half step. Scaling the whole load, an offset at code 0, or
+the MIM share of the load in the trim procedure left larger residues at the
+corners read (3.6 to 5.5 ppm at worst), and measuring at codes 0 and 31
+moved the worst case to ff_hot with Rm 10 ohm (8.1 ppm). The bend was in
+the model, not in the bank. The model put a parabola through its three
+load reads, and its code 16 read sat -0.05 to +0.18 pF off the line
+through codes 0 and 31 over the corners, while ``make dipole-codes`` put
+the transistors' code 16 within 0.01 pF of that line at tt and every code
+within 0.021 pF of the line through codes 0, 16 and 31. The model now
+takes the load on the least-squares line through its three reads, and the
+trim procedure's nominal curve on the tt line (7.10 pF at code 0 and
+0.0962 pF a code). On the fits of the runs above, the worst residue is then
+1.05 to 1.24 ppm at every corner and both Rm, about half a step.
 
 **Run time.** Under a load average of 8 to 9 on 8 cores the bench took
 13.8 to 15.2 minutes a corner, of which ngspice used 12.0 to 13.4 minutes
@@ -1281,8 +1287,8 @@ These are model figures. At ss_cold the law is extreme at two balances: the
 reads at code 0 with Rm 10 ohm give a power of 21, and at code 31 with
 Rm 10 ohm Rd hardly moves with current (595 ohm/A), which gives a power of
 0.04. The envelope there rests on the reads' slopes more than on a smooth
-law. The model's swing against time has been compared
-with the whole circuit only over the first 55 us of the settling run below.
+law. The model's swing against time is compared with the whole circuit
+in the settling run below.
 
 **Third overtone (DR-20).** With VCTRL at rest the fundamental grows faster
 than the third overtone (Re Z at 120 MHz against 3 Rm, the same L1) by
@@ -1290,11 +1296,14 @@ than the third overtone (Re Z at 120 MHz against 3 Rm, the same L1) by
 3.3 per ms or faster. The slowest decay is at Rm 10 ohm,
 where Re Z at 120 MHz is -4.1 to -8.1 ohm against 30 ohm.
 
-**Settling against the whole circuit (DR-23).** A 200 us run of the whole
-circuit outside CI, at a 62.5 ps step, starts at ff_hot, code 16 and
-Rm 10 ohm from VCTRL and VF at the ``xo`` search's Rm 50 ohm balance
-(0.411 V) and 0.8 of its current. The model's envelope
-from the same start (its own balance, 0.417 V and 2.238 mA) reads:
+**Settling against the whole circuit (DR-23).** ``make settling`` runs 200 us
+of the whole circuit outside CI, at ff_hot, code 16 and Rm 10 ohm, from
+VCTRL and VF at the ``xo`` search's Rm 50 ohm balance (0.411 V) and 0.8 of
+its current, on the extracted core of commit 563fa72. The run recorded here
+used a 125 ps step, from 0.8 us to 200 us in about 2 hours, and the same
+deck at 62.5 ps gave the same swing within 0.1 mV over the 81 us that it
+reached before it was stopped. The model's envelope from the same start
+(its own balance, 0.417 V and 2.238 mA) reads:
 
 .. list-table::
    :header-rows: 1
@@ -1306,29 +1315,33 @@ from the same start (its own balance, 0.417 V and 2.238 mA) reads:
      - 314.1 mV, VCTRL 0.521 V
      - 317.5 mV, VCTRL 0.452 V
    * - 20 us
-     - 343.9 mV, VCTRL 0.486 V
+     - 343.8 mV, VCTRL 0.486 V
      - 339.2 mV, VCTRL 0.421 V
    * - 50 us
-     - 410.0 mV, VCTRL 0.373 V
+     - 409.9 mV, VCTRL 0.374 V
      - 391.6 mV, VCTRL 0.320 V
    * - 100 us
-     - not reached
+     - 442.7 mV, VCTRL 0.247 V
      - 411.3 mV, VCTRL 0.218 V
    * - 150 us
-     - not reached
+     - 429.1 mV, VCTRL 0.200 V
      - 398.3 mV, VCTRL 0.181 V
    * - 200 us
-     - not reached
+     - 408.5 mV, VCTRL 0.195 V
      - 386.1 mV, VCTRL 0.167 V
 
-The two agree within 5 mV over the first 20 us. By 50 us the whole circuit
-runs 18 mV higher and was still rising at 69 us (432.1 mV, VCTRL 0.313 V),
-above the model's highest swing of 411 mV, so the model understates the
-overshoot at Rm 10 ohm. The model's VCTRL sits 60 to 70 mV
-lower throughout, because the whole circuit's VCTRL steps about 60 mV above
-VF within the first microsecond, a loop current that the model's DC curve,
-read at the balance VCTRL, does not give. The run was at 69 us of 200 when
-these notes were written.
+The two agree within 5 mV over the first 20 us. The whole circuit then
+overshoots further: it peaks at 442.7 mV at 99.5 us, 7 mV under the 450 mV
+limit and 72.6 mV over its 370.1 mV balance, where the model peaks at
+about 411 mV at the same time. Both then fall at about the same rate, and
+at 200 us the circuit is still 10.4 % above its balance. The drive stays
+under 34 uW at Rm 10 ohm. The model's VCTRL sits 20 to 70 mV lower
+throughout, because the whole circuit's VCTRL steps about 60 mV above VF
+within the first microsecond, a loop current that the model's DC curve,
+read at the balance VCTRL, does not give. The model therefore has the
+loop's time scale right and understates the overshoot at Rm 10 ohm by
+about 30 mV, and its start-from-rest peak of 438.9 mV at ff_cold may read
+low by as much. ``xo_settling`` and ``dr18_start_from_rest`` stay open.
 
 **Pulling against the whole circuit.** At code 16 and Rm 50 ohm the model's
 running load is 8.68 pF at ff_hot and 8.20 pF at tt, against 8.58 and
@@ -1706,86 +1719,21 @@ Long runs, noise and datasheet
 
 **Settling at Rm 10 ohm (DR-23).** ``make settling`` runs
 ``tools/windup.sh`` with its settings for this case: Rm 10 ohm, 200 us, a
-report every 1 us, and the start from the balance instead of the wound-up
-rest. The ``xo`` bench at ff_hot finds the balance first (at Rm 50 ohm, as
+report every 1 us, the start from the balance instead of the wound-up
+rest, and a 125 ps step. The ``xo`` bench at ff_hot finds the balance first (at Rm 50 ohm, as
 it stands), and ``tools/windup.py`` then builds a deck on the same netlist,
 with the amplifier and the loop extracted, at code 16. VCTRL and VF start at
 the balance VCTRL, VPK at the replica level as in the ``xo`` search, and the
 motional current at 0.8 of the balance current. The run keeps
-``method=trap`` and the 62.5 ps largest step on one thread at nice 19, because
-it may run past the other work, and the step then needs no note against
-``make converge``. Every microsecond it prints a ``settling:`` line with the
+``method=trap`` on one thread at nice 19. Every microsecond it prints a ``settling:`` line with the
 swing at XI and the drive over the last 0.5 us, VCTRL, VF and AMP_OK, to
 ``build/settling/run/run.log``.
 
 The run started on the circuit of commit 563fa72. Its ``xo`` search found
 370.1 mV at 2.247 mA and VCTRL 0.411 V, which is a drive of 25.3 uW at
-Rm 10 ohm. The run takes about a minute a microsecond, so it ends about
-3.5 hours after the start. The first readings are:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Time
-     - Swing
-     - VCTRL
-     - VF
-     - Drive
-   * - 1 us
-     - 290.4 mV
-     - 0.474 V
-     - 0.411 V
-     - 16.5 uW
-   * - 12 us
-     - 320.3 mV
-     - 0.514 V
-     - 0.434 V
-     - 20.2 uW
-   * - 22 us
-     - 349.4 mV
-     - 0.478 V
-     - 0.444 V
-     - 23.4 uW
-   * - 32 us
-     - 374.8 mV
-     - 0.440 V
-     - 0.447 V
-     - 26.3 uW
-   * - 42 us
-     - 396.1 mV
-     - 0.402 V
-     - 0.441 V
-     - 28.7 uW
-   * - 52 us
-     - 413.0 mV
-     - 0.366 V
-     - 0.431 V
-     - 30.7 uW
-   * - 62 us
-     - 425.6 mV
-     - 0.334 V
-     - 0.415 V
-     - 32.2 uW
-   * - 72 us
-     - 434.3 mV
-     - 0.305 V
-     - 0.398 V
-     - 33.2 uW
-   * - 80 us
-     - 438.8 mV
-     - 0.285 V
-     - 0.382 V
-     - 33.6 uW
-
-The proportional path lifts VCTRL by 63 mV in the first microsecond. The
-swing then climbs at about 3 mV a microsecond and passes the Rm 50 ohm
-balance at about 30 us, while VCTRL comes down at about 1.9 mV a microsecond.
-At 80 us the swing reads 438.8 mV, 12 mV under the 450 mV limit and still
-rising at about 0.5 mV a microsecond, while VCTRL and VF keep falling. The
-run had not reached its peak or the settled swing when this record was
-written. Its last lines give the peak swing and drive over 0.5 us windows
-and the settled swing against the balance. The envelope is to be compared
-with the model, which is not built yet (``xo_settling``).
+Rm 10 ohm. At 62.5 ps the run takes about a minute a microsecond, so the
+recorded run used 125 ps (``WINDUP_STEP_PS``), and the comparison with the
+model is under Model, settling against the whole circuit.
 
 **Dipole balance over all 32 codes.** The ``dipole`` bench reads the codes
 ``code_first + k code_stride`` for k below ``code_count``, three parameters
