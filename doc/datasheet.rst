@@ -128,7 +128,7 @@ is any of 0 to 31. Each figure names its source: extracted (the amplifier
 and loop from their layout, with the bias, bank, squarer and logic as
 schematic or RTL), model (``model/ducaro_model.py`` fitted at that corner
 by the ``model`` bench) or RTL and gate level. Every figure in this table
-comes from the ``.ci/run`` of commit 3af7f66 on a fresh clone, except
+comes from the ``.ci/run`` of commit 0c2dde5 on a fresh clone, except
 where the last column names another run.
 
 .. list-table::
@@ -279,8 +279,8 @@ where the last column names another run.
      - model, ``model``
    * - Frequency error after trim
      -
-     - 3.25
-     - 4.14
+     - 1.17
+     - 1.24
      - ppm
      - model, ``model``
    * - Model swing against the transistors
@@ -395,9 +395,8 @@ them, which takes out most of the process spread. It refuses a code outside
 0 to 31, an error beyond 500 ppm, two measurements at one code, and a pair
 whose difference fits no load step within 0.5 to 1.5 of nominal. The
 worst error left after trim, over crystal errors spread across the trim
-range, is 4.14 ppm at ff_cold with Rm 50 ohm and 1.38 to 3.25 ppm at the
-other corners (model, the ``model`` bench). The 4 ppm of the specification
-is therefore not met at ff_cold (see Open items).
+range and Rm 10 to 50 ohm, is 1.16 to 1.24 ppm at the five corners, about
+half a code step (model, the ``model`` bench).
 
 Main curves
 -----------
@@ -428,7 +427,10 @@ Main curves
 
 .. figure:: ducaro_supply.png
 
-   Frequency against supply at tt, code 16, Rm 50 ohm (``xo``).
+   Frequency against supply at tt, code 16, Rm 50 ohm (``xo``, extracted
+   core), at 1.08 and 1.32 V on commit 563fa72 and at 1.2 V from the CI
+   run of 0c2dde5, whose logic does not move the frequency (177.75 ppm on
+   both).
 
 .. figure:: xo_tt.png
 
@@ -476,15 +478,6 @@ The items below are open in ``signoff/pending``.
 
    * - Item
      - State
-   * - Trim residue
-     - 4.14 ppm at ff_cold with Rm 50 ohm against 4 ppm, from the model.
-       The running load rises faster per code above code 16 than below
-       it at that corner, and a step fitted to codes 16 and 0 misses code
-       31. Four other fits were tried and left larger residues.
-   * - Running write at ff_hot
-     - A write of code 16 to 15 and back while running is recorded at
-       ss_cold (no runt, READY requalifies after 259 cycles). The same
-       run at ff_hot is not made yet.
    * - Loop envelope at Rm 10 ohm
      - The model's envelope follows a 200 us whole-circuit run at ff_hot
        over the first 20 us but peaks 30 mV lower, so the model's

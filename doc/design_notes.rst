@@ -1408,6 +1408,16 @@ logic_bench in seconds, and the bank fault reran ``loadcap`` for most of
 that time. Simulations of the model, at the lowest priority, shared the
 machine during part of the run.
 
+The ``.ci/run`` of commit 0c2dde5 on a fresh clone, which adds the model,
+the ``noise`` bench and the logic in the whole circuit, took 109 minutes:
+74 minutes for the spec section and 32 for the three planted faults, which
+run side by side. The filter-zero fault reruns the ``model`` bench at every
+corner and sets that time, and the bank fault, now judged on the mismatch
+row, took 13 minutes. The ``model`` bench took 13 to 15 minutes a corner
+and ``xo`` with the logic 19 to 25. A whole-circuit run on one core
+(``make running-write-ff_hot``) shared the machine for about 50 minutes of
+it. Every configuration ended SIGNOFF PASS.
+
 The first cut's run times, with eight runs at once on 8 cores:
 
 .. list-table::
@@ -1665,9 +1675,8 @@ CLK, READY, AMP_OK and XI from the wave and prints, for each write, when
 READY drops and returns, when CLK stops and restarts, the shortest CLK high
 and low time among the pulses before the stop and after the restart, and
 the swing at XI over the 250 ns before the write and before READY returns.
-The run at ss_cold took 51 minutes. The ff_hot run did not fit in the time
-of this change and stays open (``dr11_running_write`` in
-``signoff/pending``).
+The run at ss_cold took 51 minutes, and the ff_hot run, made later on
+commit 0c2dde5 beside a CI run, about 50 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1713,6 +1722,49 @@ No pulse is shorter than 49.4 % of the 25 ns period, so the stop and the
 restart leave no runt. AMP_OK stays high through both writes, the swing
 moves by under 1.4 % for the one-LSB step, and READY requalifies 259 cycles
 after each write.
+
+At ff_hot, ``make running-write-ff_hot`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ff_hot
+     - Code 16 to 15
+     - Code 15 to 16
+   * - READY drops after the write
+     - 75.1 ns
+     - 73.9 ns
+   * - CLK stops
+     - 10.29 us
+     - 17.29 us
+   * - READY returns
+     - 16.70 us (260 cycles)
+     - 23.70 us (259.9 cycles)
+   * - CLK restarts
+     - 16.72 us
+     - 23.72 us
+   * - CLK edges while stopped
+     - 0
+     - 0
+   * - Shortest CLK high and low, stop
+     - 12.85 and 12.12 ns
+     - 12.85 and 12.12 ns
+   * - Shortest CLK high and low, restart
+     - 12.86 and 12.12 ns
+     - 12.85 and 12.12 ns
+   * - Swing before the write
+     - 360.2 mV
+     - 365.9 mV
+   * - Swing when READY returns
+     - 365.9 mV
+     - 362.4 mV
+   * - AMP_OK falls
+     - 0
+     - 0
+
+The shortest pulse is 48.5 % of the period, so there is no runt at ff_hot
+either. The swing moves by under 1.6 % for the one-LSB step, and READY
+requalifies 260 cycles after each write.
 
 Long runs, noise and datasheet
 ------------------------------
@@ -2177,9 +2229,10 @@ takes about 7 minutes a corner, most of it in the bisection, against the
 **Frequency against supply.** ``xo`` ran at tt at the ends of the supply
 range, each a single run of the command below with one value of ``vdd``, on
 the circuit of commit 563fa72 with the amplifier and the loop extracted.
-The 1.2 V run was stopped to give its core to the ``noise`` corners and did
-not run again before this record, so the middle of the range comes from
-``make supply`` later.
+The 1.2 V run was stopped to give its core to the ``noise`` corners, and
+the middle of the range is the ``xo`` run at tt of the CI run of 0c2dde5,
+177.75 ppm, the same as on commit 563fa72 before the logic joined the
+whole circuit.
 
 ::
 

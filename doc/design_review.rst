@@ -104,10 +104,10 @@ Findings
      - high
      - A running write drops READY, gates CLK and requalifies.
      - The ``logic`` bench on the block alone, and ``make running-write``,
-       which writes code 16 to 15 and back in the whole circuit. It is
-       recorded at ss_cold (no pulse under 49.4 % of the period, READY back
-       after 259 cycles). The ff_hot run is not made yet (pending
-       ``dr11_running_write``).
+       which writes code 16 to 15 and back in the whole circuit, recorded at
+       ss_cold and ff_hot: no CLK pulse under 48.5 % of the period, no edge
+       while stopped, AMP_OK never falls, and READY returns after 259 to
+       260 cycles.
    * - DR-12
      - TRIM_WE synchronised to CLK_XO is never seen before the crystal runs.
      - medium
