@@ -1149,9 +1149,10 @@ bench now reads VF and VCTRL at rest from the operating point (0.575 and
 0.716 V at tt), and the loop current under a ceiling that falls on a line
 from the balance to that rest point.
 
-**Figures at the five corners.** Single ``signoff sim`` runs of the
-``model`` bench on this commit's design (extracted ``ducaro_amp`` and
-``ducaro_alc``, the other blocks as schematics) give the figures below.
+**Figures at the five corners.** The ``model`` bench in the CI run of
+0c2dde5 (extracted ``ducaro_amp`` and ``ducaro_alc``, the other blocks as
+schematics) gives the figures below. Single runs before the load line gave
+the same figures except the trim residue (1.38 to 4.14 ppm).
 The loop margin is the lowest over codes 0 and 31 and Rm 10 and 50 ohm,
 and it is set at code 31 with Rm 10 ohm at every corner. The trim residue is
 the worst over crystal errors spread across the trim range and over Rm 10
@@ -1172,31 +1173,31 @@ circuit at code 16.
      - 69.6
      - 2.86 kHz
      - +30.2 kHz
-     - 3.25
+     - 1.17
      - 0.31
    * - ss_cold
      - 63.1
      - 2.00 kHz
      - +71.1 kHz
-     - 3.17
+     - 1.20
      - 1.69
    * - ss_hot
      - 73.8
      - 1.97 kHz
      - +40.9 kHz
-     - 1.38
+     - 1.16
      - 0.26
    * - ff_cold
      - 63.6
      - 4.35 kHz
      - +22.7 kHz
-     - 4.14
+     - 1.23
      - 0.66
    * - ff_hot
      - 68.7
      - 2.61 kHz
      - +24.6 kHz
-     - 2.35
+     - 1.24
      - 0.29
 
 The plant zero is in the right half plane at the worst case of every
