@@ -496,3 +496,6 @@ The items below are open in ``signoff/pending``.
        of -200 ohm. The specification's -150 ohm is met.
    * - CI run time
      - The whole check takes well over the 30 minutes aimed at.
+   * - READY held after it rises
+     - The whole-circuit run prints READY's lowest level after it rises
+       (at VDD at every corner), but no row judges it yet.
