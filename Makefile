@@ -4,7 +4,11 @@ override PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 export PDK PDK_ROOT
 
-PYTHON ?= python3
+# Python with the packages in requirements.txt, made on first use
+VENV := $(CURDIR)/build/venv
+PYTHON ?= $(VENV)/bin/python
+export PYTHON
+PYENV := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BLOCKS := ducaro_amp ducaro_alc ducaro_bias ducaro_bank ducaro_squarer
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
@@ -24,6 +28,12 @@ FLOW_GDS := build/flow/results/ihp-sg13g2/ducaro_ctrl/base/6_final.gds
   logic flow flow-plot running-write
 
 all: netlists layouts
+
+# Make the virtual environment, with the system's packages for KLayout's module
+$(VENV)/installed: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS) $(COSIM)
 
@@ -53,7 +63,7 @@ $(COSIM): logic/ducaro_ctrl_cosim.v logic/ducaro_ctrl.sv logic/cosim.ys
 layouts: $(LAYOUTS) $(MERGED)
 
 # Draw one cell in Magic, then add the resistor markers that Magic leaves out
-build/gds/%.gds: layout/%.tcl $(wildcard layout/wiring.tcl) tools/gds_markers.py
+build/gds/%.gds: layout/%.tcl $(wildcard layout/wiring.tcl) tools/gds_markers.py $(PYENV)
 	@mkdir -p build/layout build/gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null \
 	  || { tail -20 $*.log; echo "magic failed on $<"; exit 1; }
@@ -62,27 +72,27 @@ build/gds/%.gds: layout/%.tcl $(wildcard layout/wiring.tcl) tools/gds_markers.py
 
 # Extract a drawn cell and merge its parallel fingers, which Magic writes one
 # device each and which would slow every whole-circuit run about twenty times
-build/merged/%.spice: build/gds/%.gds build/xschem/%.spice tools/merge_fingers.py
+build/merged/%.spice: build/gds/%.gds build/xschem/%.spice tools/merge_fingers.py $(PYENV)
 	@mkdir -p build/merged
 	signoff extract -D merged= signoff/$*.toml $*
 	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
 # Layout pictures for the documents
-layout-plots: $(LAYOUTS)
+layout-plots: $(LAYOUTS) $(PYENV)
 	for cell in $(DRAWN); do $(PYTHON) tools/plot_layout.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # Whole circuit at tt, figures and a plot of XI, XO and CLK
-sim: netlists
+sim: netlists layouts $(PYENV)
 	signoff sim signoff/ducaro.toml xo --corner tt
 	$(PYTHON) tools/plot_xo.py $(SIM_RUN)/xo_wave.txt build/xo_tt.png
 
 # Control logic bench: RTL against the model, then gate level with the
 # kit's slow and fast cell delays
-logic:
+logic: $(PYENV)
 	$(PYTHON) tools/logic_bench.py
 
 # Stock flow on the control logic, and the picture of the routed block
-flow:
+flow: $(PYENV)
 	$(PYTHON) tools/flow.py
 
 flow-plot: flow
@@ -91,13 +101,13 @@ flow-plot: flow
 # Tests: build, every sign-off configuration, own tests
 check: netlists layouts test signoff
 
-signoff: netlists layouts
+signoff: netlists layouts $(PYENV)
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test:
+test: $(PYENV)
 	$(PYTHON) -m pytest -q tests
 
 clean:
@@ -145,7 +155,7 @@ negres-corners: netlists layouts
 	signoff sim signoff/ducaro.toml negres --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 1 --out build/negres
 
 # Datasheet plots from the runs above
-datasheet-plots:
+datasheet-plots: $(PYENV)
 	$(PYTHON) tools/plot_datasheet.py --out doc --rd build/negres build/dipole_codes \
 	  --codes build/dipole_codes --supply build/xo_supply --noise build/noise \
 	  --load $(MODEL_RUNS) --rd_model $(MODEL_RUNS) --start $(MODEL_RUNS) \
@@ -163,5 +173,5 @@ crossings: netlists
 # and ff_hot, run once outside CI; make -j2 runs both corners at once
 running-write: running-write-ss_cold running-write-ff_hot
 
-running-write-%: netlists layouts
+running-write-%: netlists layouts $(PYENV)
 	$(PYTHON) tools/running_write.py $*
