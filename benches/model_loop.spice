@@ -11,7 +11,8 @@ Rctrl_hold xd.vctrl ctrl_hold 1
 Vctrl_hold ctrl_hold 0 dc {vctrl_hold} ac {ac_ctrl}
 
 * The model bench sets run_code and run_vctrl, each with its _count, in a
-* control block ahead of this one.
+* control block ahead of this one. The loop block's large-signal table is
+* read first, and the AC reads then follow at each case.
 .control
 set noaskquit
 setplot const
@@ -25,6 +26,29 @@ let j = 0
 let f_now = 0
 let re_now = 0
 let im_now = 0
+let v_sweep = 0
+let vf_sweep = 0
+
+* Loop current into VCTRL over the detector level and VCTRL, with the
+* filter's node VF, for the large-signal envelope. The loop block does not
+* see the code, so one table serves every case.
+reset
+save xd.xalc.vpk xd.vctrl xd.xalc.vf vctrl_hold#branch
+dc vpk_hold 0.1 1.1 0.02 vctrl_hold 0 0.8 0.025
+let vpk_sweep = v(xd.xalc.vpk)
+let push_sweep = i(vctrl_hold)
+let v_sweep = v(xd.vctrl)
+let vf_sweep = v(xd.xalc.vf)
+let n = length(vpk_sweep)
+let j = 0
+while j < n
+  let f_now = vpk_sweep[j]
+  let v_now = v_sweep[j]
+  let re_now = push_sweep[j]
+  let im_now = vf_sweep[j]
+  echo "model_loop_table: vpk $&f_now vctrl $&v_now push $&re_now vf $&im_now"
+  let j = j + 1
+end
 
 while k < run_code_count
   let code = run_code[k]
@@ -40,21 +64,9 @@ while k < run_code_count
   save xd.xalc.vpk xd.vctrl vctrl_hold#branch
 
   * Find the detector level at which the loop current into VCTRL is zero
-  dc vpk_hold 0.1 1.1 0.005
+  dc vpk_hold 0.1 1.1 0.01
   meas dc vpk_zero when i(vctrl_hold)=0
   echo "model_loop_zero: code $&code vctrl $&v_now vpk $&vpk_zero"
-
-  * Loop current into VCTRL over the sweep, for the large-signal envelope
-  let vpk_sweep = v(xd.xalc.vpk)
-  let push_sweep = i(vctrl_hold)
-  let n = length(vpk_sweep)
-  let j = 0
-  while j < n
-    let f_now = vpk_sweep[j]
-    let re_now = push_sweep[j]
-    echo "model_loop_dc: code $&code vpk $&f_now push $&re_now"
-    let j = j + 2
-  end
 
   * Transconductance from the detector node to the current into VCTRL
   alterparam vpk_hold=$&vpk_zero

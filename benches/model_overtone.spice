@@ -19,6 +19,7 @@ let level = 0
 let v_now = 0
 let v_run = 0
 let vf_run = 0
+let vpk_run = 0
 let f_now = 0
 let re_now = 0
 let im_now = 0
@@ -37,17 +38,18 @@ while k < run_code_count
     alterparam vforce=$&v_now
   end
   reset
-  save xi xo xd.vctrl xd.xalc.vf
+  save xi xo xd.vctrl xd.xalc.vf xd.xalc.vpk
   op
   let v_run = v(xd.vctrl)
   let vf_run = v(xd.xalc.vf)
+  let vpk_run = v(xd.xalc.vpk)
   foreach f_point 40meg 120meg
     ac lin 1 $f_point $f_point
     let impedance = v(xi) - v(xo)
     let f_now = real(frequency)
     let re_now = real(impedance)
     let im_now = imag(impedance)
-    echo "model_overtone: code $&code vctrl $&v_run vf $&vf_run f $&f_now re $&re_now im $&im_now"
+    echo "model_overtone: code $&code vctrl $&v_run vf $&vf_run vpk $&vpk_run f $&f_now re $&re_now im $&im_now"
   end
   let k = k + 1
 end

@@ -23,15 +23,21 @@ LOOP_CODES = (0, 31)
 FIRST_VCTRL = (0.44, 0.26)
 CURRENT_STEP = 0.12
 
-# Transistor balance at code 16: first swing, current per volt of swing and
-# loop current per volt of swing, from the project's bisection and the
-# detector at tt, ss_cold and ff_hot, and the spread of the two reads around
-# the balance
+# Transistor balance at code 16: first swing and current per volt of swing
+# from the project's bisection, loop current per volt of swing between the
+# detector's 430 nA/V at tt and 611 nA/V at ff_hot, and the least step in
+# current between the two runs
 REFERENCE_VCTRL = 0.45
 REFERENCE_SWING = 0.33
 REFERENCE_ADMITTANCE = 5.9e-3
-REFERENCE_GM = 430e-9
+REFERENCE_GM = 520e-9
 REFERENCE_SPREAD = 0.025
+
+# Time steps of the whole-circuit reads (trapezoidal) and of the loop
+# block's held runs (gear). At tt, 250 ps moved swing, Rd and Xd by under
+# 0.05 % against 62.5 ps, and the detector balance by 0.04 mV against 125 ps.
+READ_STEP = 250e-12
+HELD_STEP = 250e-12
 
 # Pin capacitance for the first guess of the motional current, pF
 PIN_BASE = 14.0
@@ -104,21 +110,22 @@ def detector(corner, target):
                     "amp_first": target * (1 - DETECTOR_STEP) / DETECTOR_TRANSFER,
                     "target_swing": target,
                     "swing_spread": DETECTOR_STEP,
+                    "held_step": HELD_STEP,
                 },
             ),
             BENCHES / "model_detector.spice",
         ],
     )
     log = spice.run(corner.folder / "detector_held", deck, "detector held runs")
-    runs = spice.expect(log, "model_detector", ("source", "swing", "push"), 2)
+    runs = spice.expect(log, "model_detector", ("source", "swing", "push", "vpk"), 2)
     for run in runs:
         say(
             f"detector held run: source {run['source']:.4f} V, swing {run['swing'] * 1e3:.1f} mV, "
-            f"loop current {run['push'] * 1e9:+.2f} nA"
+            f"loop current {run['push'] * 1e9:+.2f} nA, VPK {run['vpk']:.4f} V"
         )
     swing, gm = dm.detector_balance(*[(run["swing"], run["push"]) for run in runs])
     say(f"detector balance {swing * 1e3:.1f} mV, loop current {gm * 1e9:.1f} nA per volt of swing")
-    return swing, gm
+    return swing, gm, [(run["swing"], run["vpk"]) for run in runs]
 
 
 # Transistor balance of the whole circuit at code 16: the swing at which the
@@ -134,19 +141,20 @@ def reference(corner):
                     "im_first": REFERENCE_SWING * REFERENCE_ADMITTANCE,
                     "gm_guess": REFERENCE_GM,
                     "im_spread": REFERENCE_SPREAD,
+                    "read_step": READ_STEP,
                 },
             ),
             BENCHES / "model_reference.spice",
         ],
     )
     log = spice.run(corner.folder / "reference", deck, "transistor balance")
-    runs = spice.expect(log, "model_reference", ("run", "im", "swing", "push", "rd", "xd", "centre"), 3)
+    runs = spice.expect(log, "model_reference", ("run", "im", "swing", "push", "rd", "xd", "centre"), 2)
     for run in runs:
         say(
             f"transistor run at code 16, Im {run['im'] * 1e3:.3f} mA: swing {run['swing'] * 1e3:.1f} mV, "
             f"loop current {run['push'] * 1e9:+.2f} nA, Rd {run['rd']:.1f} ohm"
         )
-    first, second = runs[1], runs[2]
+    first, second = runs
     root = dm.detector_balance((first["swing"], first["push"]), (second["swing"], second["push"]))[0]
     share = (root - first["swing"]) / (second["swing"] - first["swing"])
     im = first["im"] + share * (second["im"] - first["im"])
@@ -174,7 +182,7 @@ def dipole_session(corner, runs, start, number):
         "Ducaro model: dipole reads",
         corner,
         [
-            spice.control_block(vectors, {"xi_start": start[0], "vctrl_start": start[1]}),
+            spice.control_block(vectors, {"xi_start": start[0], "vctrl_start": start[1], "read_step": READ_STEP}),
             BENCHES / "model_dipole.spice",
         ],
     )
@@ -329,10 +337,7 @@ def loop_reads(corner, cases):
     zeros = spice.expect(log, "model_loop_zero", ("code", "vctrl", "vpk"), len(cases))
     gains = spice.records(log, "model_loop_gm", ("code", "f", "re", "im"))
     admittances = spice.records(log, "model_loop_y", ("code", "f", "re", "im"))
-    sweeps = spice.records(log, "model_loop_dc", ("code", "vpk", "push"))
-    if len(sweeps) % len(cases) or len(sweeps) < 20 * len(cases):
-        raise spice.SpiceError("loop reads: the DC sweeps printed unequal or too few points")
-    span = len(sweeps) // len(cases)
+    table = loop_table(spice.records(log, "model_loop_table", ("vpk", "vctrl", "push", "vf")))
     points = len(gains) // len(cases)
     if points < 20 or len(gains) != points * len(cases) or len(admittances) != len(gains):
         raise spice.SpiceError("loop reads: the AC sweeps printed unequal or too few points")
@@ -347,10 +352,24 @@ def loop_reads(corner, cases):
         band = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
         loop_filter = dm.fit_filter(frequency[band], admittance[band])
         misfit = dm.filter_misfit(loop_filter, frequency[band], admittance[band])
-        sweep = sweeps[index * span : (index + 1) * span]
-        curve = (np.array([p["vpk"] for p in sweep]), np.array([p["push"] for p in sweep]))
-        results.append((loop_filter, frequency, gain, misfit, zero["vpk"], curve))
-    return results
+        results.append((loop_filter, frequency, gain, misfit, zero["vpk"]))
+    return results, table
+
+
+# Loop block's DC table: VPK and VCTRL grids, the current into the held
+# VCTRL, and VF at each point, as arrays of VCTRL rows by VPK columns
+def loop_table(records):
+    vpk = np.unique(np.round([r["vpk"] for r in records], 6))
+    vctrl = np.unique(np.round([r["vctrl"] for r in records], 4))
+    if len(vpk) < 20 or len(vctrl) < 10 or len(records) != len(vpk) * len(vctrl):
+        raise spice.SpiceError(
+            f"loop reads: the DC table has {len(records)} points, not a grid of VPK by VCTRL"
+        )
+    ordered = sorted(records, key=lambda r: (round(r["vctrl"], 4), r["vpk"]))
+    shape = (len(vctrl), len(vpk))
+    push = np.array([r["push"] for r in ordered]).reshape(shape)
+    vf = np.array([r["vf"] for r in ordered]).reshape(shape)
+    return vpk, vctrl, push, vf
 
 
 # Worst of each figure: lowest margin, largest residue, largest swing error
@@ -367,7 +386,7 @@ def overtone(corner, cases):
         "Ducaro model: overtone reads", corner, [spice.control_block(vectors), BENCHES / "model_overtone.spice"]
     )
     log = spice.run(corner.folder / "overtone", deck, "overtone reads")
-    found = spice.expect(log, "model_overtone", ("code", "vctrl", "vf", "f", "re", "im"), 2 * len(runs))
+    found = spice.expect(log, "model_overtone", ("code", "vctrl", "vf", "vpk", "f", "re", "im"), 2 * len(runs))
     lead = math.inf
     regulated = -math.inf
     small = []
@@ -375,7 +394,7 @@ def overtone(corner, cases):
         fundamental, third = found[2 * index], found[2 * index + 1]
         if abs(fundamental["f"] - dm.FREQUENCY) > 1 or abs(third["f"] - 3 * dm.FREQUENCY) > 1:
             raise spice.SpiceError("overtone reads: the AC points are not at 40 and 120 MHz")
-        small.append((run[0], run[1], fundamental["vctrl"], fundamental["vf"], fundamental["re"]))
+        small.append((run[0], run[1], fundamental["vctrl"], fundamental["vf"], fundamental["re"], fundamental["vpk"]))
         if run[1] < 0:
             for rm in dm.RM_RANGE:
                 first = dm.growth_rate(fundamental["re"], rm)
@@ -399,23 +418,27 @@ def overtone(corner, cases):
 
 # Large-signal loop at each loop case: Re Z at 40 MHz at rest, at both
 # balances of its code and none with VCTRL at VSS, where the starving device
-# is off, and the
-# transconductor's DC curve mapped onto the swing through the detector gain.
-# Rd's law in swing at each balance takes the slope of the dipole reads.
-def large_signal(items, swing, case, small):
-    item, loop_filter, vpk_zero, detector_gain, (vpk, push) = case
+# is off. Rd's law in swing at each balance takes the slope of the dipole
+# reads. The loop current comes from the loop block's DC table over VPK and
+# VCTRL, and the detector level from the held runs and the level at rest.
+# The DC table holds VCTRL, so VF sits below it by RZ times the clamp's
+# current: that current is (VCTRL - VF) / RZ, and the loop current into
+# VCTRL besides RZ is the held current plus it.
+def large_signal(items, swing, case, small, held, table):
+    item, loop_filter = case
     ends = sorted((b for b in items if b.code == item.code), key=lambda b: b.vctrl)
-    rest = [(v, vf, re) for code, asked, v, vf, re in small if code == item.code and asked < 0]
-    points = {asked: re for code, asked, v, vf, re in small if code == item.code and asked >= 0}
+    rest = [(v, vf, re, vpk) for code, asked, v, vf, re, vpk in small if code == item.code and asked < 0]
+    points = {asked: re for code, asked, v, vf, re, vpk in small if code == item.code and asked >= 0}
     if len(rest) != 1 or len(points) < 2:
         raise dm.FitError(f"code {item.code}: the small-signal reads at rest and at both balances are missing")
-    rest_v, rest_vf, rest_re = rest[0]
+    rest_v, rest_vf, rest_re, rest_vpk = rest[0]
     laws = [(b.vctrl, *dm.swing_law(points[b.vctrl], b.rm, swing, b.rd_im / b.swing_im)) for b in ends]
     rss = sorted([(0.0, 0.0)] + [(v, used) for v, _, _, used in laws] + [(rest_v, rest_re)])
     ratios = [(b.vctrl, swing / b.im) for b in ends]
-    amplitude = swing + (vpk - vpk_zero) / detector_gain
-    order = np.argsort(amplitude)
-    model = dm.LargeSignal(
+    vpk, vctrl, held_push, vf = table
+    through_rz = (vctrl[:, None] - vf) / loop_filter.rz
+    order = np.argsort(vf.mean(axis=1))
+    return dm.LargeSignal(
         item.code,
         item.rm,
         swing,
@@ -427,30 +450,34 @@ def large_signal(items, swing, case, small):
         [power for _, _, power, _ in laws],
         [v for v, _ in ratios],
         [r for _, r in ratios],
-        list(amplitude[order]),
-        list(push[order]),
         loop_filter,
         rest_vf,
-        rest_v,
-        (rest_v - rest_vf) / loop_filter.rz,
+        [a for a, _ in held],
+        [v for _, v in held],
+        rest_vpk,
+        vpk,
+        vctrl,
+        held_push + through_rz,
+        vf.mean(axis=1)[order],
+        through_rz.mean(axis=1)[order],
     )
-    return model
 
 
 # Start from rest at each loop case, at the corner's temperature
-def start_up(corner, items, swing, large, small):
+def start_up(corner, items, swing, large, small, held, table):
     kelvin = 273.15 + CORNER_CELSIUS[corner.name]
     results = []
     records = []
     models = {}
     for case in large:
-        model = large_signal(items, swing, case, small)
+        model = large_signal(items, swing, case, small, held, table)
         models[(model.code, model.rm)] = model
         result = dm.start_from_rest(model, kelvin)
+        rest_vctrl = dm.control_voltage(model, dm.thermal_current(kelvin), model.clamp)[0]
         say(
-            f"start at code {model.code}, Rm {model.rm:g} ohm: VF at rest {model.clamp:.3f} V, "
-            f"loop current at rest {model.rest_push * 1e9:.1f} nA and {dm.loop_push(model, 0.0) * 1e9:.1f} nA "
-            f"at the balance VCTRL, "
+            f"start at code {model.code}, Rm {model.rm:g} ohm: VF at rest {model.clamp:.3f} V, VPK at rest "
+            f"{model.detector_rest:.3f} V, VCTRL at rest {rest_vctrl:.3f} V, loop current at rest "
+            f"{dm.loop_current(model, model.detector_rest, rest_vctrl) * 1e9:.1f} nA, "
             f"Rd reaches zero at {model.reach[0] * 1e3:.0f} and {model.reach[1] * 1e3:.0f} mV with powers "
             f"{model.power[0]:.2f} and {model.power[1]:.2f}; "
             f"90 % at {result.time_90 * 1e6:.0f} us, peak {result.peak_swing * 1e3:.1f} mV and "
@@ -479,7 +506,14 @@ def settling(items, models):
             f"{start.vctrl:.3f} V: {point:g} us, swing {swings[index] * 1e3:.1f} mV, VCTRL {controls[index]:.3f} V, "
             f"drive {rows[-1][3] * 1e6:.1f} uW"
         )
+    peak = int(np.argmax(swings))
+    say(f"settling at code 16, Rm 10 ohm: peak {swings[peak] * 1e3:.1f} mV at {times[peak] * 1e6:.1f} us")
     return rows
+
+
+# Arrays and numbers of the fit as JSON
+def plain(value):
+    return value.tolist() if isinstance(value, np.ndarray) else float(value)
 
 
 def main():
@@ -488,7 +522,7 @@ def main():
     say(f"corner {corner.name}, runs in {corner.folder}")
 
     record, reference_read = reference(corner)
-    swing, gm_swing = detector(corner, record["swing"])
+    swing, gm_swing, held = detector(corner, record["swing"])
     say(f"{(time.time() - start) / 60:.1f} min so far")
 
     reads, top = sustaining_reads(corner, swing, record, reference_read)
@@ -525,7 +559,8 @@ def main():
     margins = []
     record_loops = []
     large = []
-    for item, (loop_filter, frequency, gain, misfit, vpk, curve) in zip(cases, loop_reads(corner, cases)):
+    loops, table = loop_reads(corner, cases)
+    for item, (loop_filter, frequency, gain, misfit, vpk) in zip(cases, loops):
         band = frequency <= 1e6
         gm_static = float(np.real(gain[0]))
         transconductor = dm.fit_transconductor(frequency[band], gain[band], gm_static)
@@ -548,7 +583,7 @@ def main():
             say(f"loop at code {item.code}, Rm {item.rm:g} ohm has a closed-loop pole in the right half plane")
         if item.code in LOOP_CODES:
             margins.append(margin)
-        large.append((item, loop_filter, vpk, gm_swing / gm_static, curve))
+        large.append((item, loop_filter))
         record_loops.append(
             {"code": item.code, "rm": item.rm, "filter": asdict(loop_filter), "pole_hz": transconductor.pole_hz,
              "margin_deg": margin, "crossover_hz": crossover}
@@ -558,7 +593,7 @@ def main():
     # failed envelope leaves the locked figures standing
     starts, start_records, settle_rows = [], [], []
     try:
-        starts, start_records, models = start_up(corner, items, swing, large, small)
+        starts, start_records, models = start_up(corner, items, swing, large, small, held, table)
         settle_rows = settling(items, models)
     except dm.FitError as error:
         say(f"start-up envelope failed: {error}")
@@ -577,13 +612,10 @@ def main():
         "drive_max": float(drives.max()),
         "start_up": start_records,
         "small_signal": small,
-        "loop_curves": [
-            {"code": c.code, "rm": c.rm, "vpk_zero": v, "detector_gain": g, "vpk": list(k[0]), "push": list(k[1])}
-            for c, _, v, g, k in large
-        ],
+        "detector_held": held,
         "settling": settle_rows,
     }
-    record_file.write_text(json.dumps(fit, indent=1, default=float))
+    record_file.write_text(json.dumps(fit, indent=1, default=plain))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     say(
         f"done in {(time.time() - start) / 60:.1f} min, ngspice CPU {(used.ru_utime + used.ru_stime) / 60:.1f} min, "

@@ -462,12 +462,30 @@ class LargeSignal:
     power: list
     ratio_v: list
     ratio: list
-    push_a: list
-    push: list
     loop_filter: Filter
     clamp: float
-    rest_v: float
-    rest_push: float
+    detector_swing: list
+    detector_vpk: list
+    detector_rest: float
+    table_vpk: list
+    table_v: list
+    table_push: list
+    clamp_vf: list
+    clamp_push: list
+
+    # Hold the tables as arrays, since the envelope reads them at every step
+    def __post_init__(self):
+        for name in ("table_vpk", "table_v", "table_push", "clamp_vf", "clamp_push"):
+            setattr(self, name, np.asarray(getattr(self, name), dtype=float))
+        rows, columns = self.table_push.shape if self.table_push.ndim == 2 else (0, 0)
+        if rows != len(self.table_v) or columns != len(self.table_vpk) or min(rows, columns) < 2:
+            raise FitError(f"the loop table is {self.table_push.shape}, not VCTRL by VPK")
+        if np.any(np.diff(self.table_vpk) <= 0) or np.any(np.diff(self.table_v) <= 0):
+            raise FitError("the loop table's VPK and VCTRL must rise")
+        if len(self.clamp_vf) < 2 or len(self.clamp_vf) != len(self.clamp_push) or np.any(np.diff(self.clamp_vf) <= 0):
+            raise FitError("the clamp curve needs two points or more in rising VF")
+        if len(self.detector_swing) != 2 or self.detector_swing[0] == self.detector_swing[1]:
+            raise FitError("the detector map needs two held runs at different swings")
 
 
 # Rd against swing at one VCTRL as Rss (1 - (A / reach)^power), with the
@@ -495,53 +513,74 @@ def large_signal_rd(model, swing, vctrl):
     return rss * (1 - (swing / reach) ** power)
 
 
-# Loop current into VCTRL at swing A, from the transconductor's DC curve
-def loop_push(model, swing):
-    return float(np.interp(swing, model.push_a, model.push))
+# Detector level at swing A: the line through the two held runs, never
+# below the level at rest
+def detector_level(model, swing):
+    (a_low, a_high), (v_low, v_high) = model.detector_swing, model.detector_vpk
+    return max(v_low + (swing - a_low) * (v_high - v_low) / (a_high - a_low), model.detector_rest)
 
 
-# Most loop current that the transconductor's output can give at VCTRL v,
-# the line from its current at zero swing at the balance to its current at
-# rest, where the output runs out of range
-def push_ceiling(model, vctrl):
-    zero = loop_push(model, 0.0)
-    slope = (model.rest_push - zero) / (model.rest_v - model.vctrl)
-    return zero + slope * (vctrl - model.vctrl)
+# Current into VCTRL from the transconductor and every load but RZ, over the
+# table's VCTRL points at one detector level
+def loop_column(model, vpk):
+    grid = model.table_vpk
+    index = int(np.clip(np.searchsorted(grid, vpk) - 1, 0, len(grid) - 2))
+    share = min(max((vpk - grid[index]) / (grid[index + 1] - grid[index]), 0.0), 1.0)
+    return model.table_push[:, index] * (1 - share) + model.table_push[:, index + 1] * share
 
 
-# VCTRL from the filter's capacitor voltage, where the loop current meets
-# the current through RZ. The current is the DC curve less the output
-# conductance about the balance, under the output's ceiling, and VCTRL stays
-# at or above VSS. The swing moves with VCTRL through the fast path, so a
-# few passes settle both.
+def loop_current(model, vpk, vctrl):
+    return float(np.interp(vctrl, model.table_v, loop_column(model, vpk)))
+
+
+# Current that the clamp draws from VF, straight on beyond its last point
+def clamp_current(model, vf):
+    vfs, pushes = model.clamp_vf, model.clamp_push
+    if vf > vfs[-1]:
+        return float(pushes[-1] + (vf - vfs[-1]) * (pushes[-1] - pushes[-2]) / (vfs[-1] - vfs[-2]))
+    return float(np.interp(vf, vfs, pushes))
+
+
+# VCTRL from the filter's capacitor voltage VF, where the loop current meets
+# the current through RZ, (VCTRL - VF) / RZ. The swing moves with VCTRL
+# through the fast path, so a few passes settle both.
 def control_voltage(model, im, vf):
-    item = model.loop_filter
-    zero = loop_push(model, 0.0)
-    slope = (model.rest_push - zero) / (model.rest_v - model.vctrl)
+    grid = model.table_v
     vctrl = vf
-    for _ in range(4):
+    for _ in range(6):
+        last = vctrl
         swing = im * np.interp(vctrl, model.ratio_v, model.ratio)
-        push = loop_push(model, swing)
-        free = (push + item.go * model.vctrl + vf / item.rz) / (item.go + 1 / item.rz)
-        ceiling = (zero - slope * model.vctrl + vf / item.rz) / (1 / item.rz - slope)
-        vctrl = max(min(free, ceiling), 0.0)
+        excess = loop_column(model, detector_level(model, swing)) - (grid - vf) / model.loop_filter.rz
+        falls = np.nonzero((excess[:-1] > 0) & (excess[1:] <= 0))[0]
+        if excess[0] <= 0:
+            vctrl = float(grid[0])
+        elif not len(falls):
+            vctrl = float(grid[-1])
+        else:
+            k = falls[0]
+            vctrl = float(grid[k] + excess[k] * (grid[k + 1] - grid[k]) / (excess[k] - excess[k + 1]))
+        if abs(vctrl - last) < 1e-7:
+            break
     return vctrl, im * np.interp(vctrl, model.ratio_v, model.ratio)
 
 
+# Growth of ln Im, (|Rd| - Rm) / (2 L1), and of VF, the current through RZ
+# less the clamp's, over CZ
 def envelope_slopes(model, rm, log_im, vf):
     im = math.exp(log_im)
     vctrl, swing = control_voltage(model, im, vf)
     rd = large_signal_rd(model, swing, vctrl)
-    return (-rd - rm) / (2 * L1), (vctrl - vf) / (model.loop_filter.rz * model.loop_filter.cz)
+    item = model.loop_filter
+    return (-rd - rm) / (2 * L1), ((vctrl - vf) / item.rz - clamp_current(model, vf)) / item.cz
 
 
 # Swing, motional current and VCTRL against time, by fourth-order Runge-Kutta
-# steps, with the capacitor voltage held between VSS and the clamp
+# steps, with the capacitor voltage held at or above VSS
 def envelope(model, rm, im_start, vf_start, stop, step=0.5e-6):
     count = int(round(stop / step))
     times = np.arange(count + 1) * step
     log_im = math.log(im_start)
-    vf = min(vf_start, model.clamp)
+    vf = vf_start
     swings = np.empty(count + 1)
     currents = np.empty(count + 1)
     controls = np.empty(count + 1)
@@ -555,7 +594,7 @@ def envelope(model, rm, im_start, vf_start, stop, step=0.5e-6):
         k3 = envelope_slopes(model, rm, log_im + step / 2 * k2[0], vf + step / 2 * k2[1])
         k4 = envelope_slopes(model, rm, log_im + step * k3[0], vf + step * k3[1])
         log_im += step / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
-        vf = min(max(vf + step / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1]), 0.0), model.clamp)
+        vf = max(vf + step / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1]), 0.0)
     return times, swings, currents, controls
 
 
@@ -568,9 +607,10 @@ class StartUp:
 
 
 # Start from rest: time to 90 % of the regulated swing, and the highest swing
-# and drive on the way
-def start_from_rest(model, kelvin, stop=4e-3):
-    times, swings, currents, _ = envelope(model, model.rm, thermal_current(kelvin), model.clamp, stop)
+# and drive on the way. A 1 us step gives the 0.5 us step's peak within
+# 0.01 mV at ff_hot.
+def start_from_rest(model, kelvin, stop=4e-3, step=1e-6):
+    times, swings, currents, _ = envelope(model, model.rm, thermal_current(kelvin), model.clamp, stop, step)
     reached = np.nonzero(swings >= 0.9 * model.swing)[0]
     if not len(reached):
         raise FitError(f"code {model.code}, Rm {model.rm:g} ohm: the swing stays under 90 % for {stop * 1e3:g} ms")

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -92,9 +93,11 @@ def run(folder, deck, label):
     with open(folder / ".spiceinit", "a") as handle:
         handle.write("\nset num_threads=1\n")
     env = dict(os.environ, PDK="ihp-sg13g2")
+    begun = time.time()
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=env, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
+    print(f"model: {label} took {time.time() - begun:.0f} s", flush=True)
     errors = [line for line in log.splitlines() if line.startswith("Error") and "osdi" not in line.lower()]
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit status {result.returncode}"

@@ -346,9 +346,19 @@ def test_swing_law_line_under_weak_small_signal():
     assert used * (1 - 0.29 / reach) == pytest.approx(-10.0, rel=1e-12)
 
 
-def small_loop(rm=10.0):
-    amplitude = np.linspace(0.0, 1.0, 101)
-    push = np.clip(400e-9 * (0.34 - amplitude), -70e-9, 70e-9)
+# Loop block with 400 nA per volt of VPK about 0.50 V, limited at 70 nA,
+# whatever VCTRL, a detector of unit slope 0.16 V above the swing, and a
+# clamp that opens at 0.55 V with 10 uS
+LOOP_VPK = np.linspace(0.0, 1.0, 101)
+LOOP_V = np.linspace(0.0, 1.0, 21)
+
+
+def loop_table(slope_v=0.0):
+    push = np.clip(400e-9 * (0.50 - LOOP_VPK), -70e-9, 70e-9)
+    return [list(push - slope_v * v) for v in LOOP_V]
+
+
+def small_loop(rm=10.0, table=None):
     model = dm.LargeSignal(
         0,
         rm,
@@ -361,12 +371,16 @@ def small_loop(rm=10.0):
         [dm.swing_law(-40.0, 10.0, 0.34, 100.0)[1], dm.swing_law(-100.0, 50.0, 0.34, 300.0)[1]],
         [0.30, 0.50],
         [180.0, 180.0],
-        list(amplitude),
-        list(push),
         dm.Filter(4e6, 15e-12, 10e-9, 0.0),
         0.55,
-        0.70,
-        (0.70 - 0.55) / 4e6,
+        [0.32, 0.36],
+        [0.48, 0.52],
+        0.20,
+        list(LOOP_VPK),
+        list(LOOP_V),
+        table if table is not None else loop_table(),
+        [0.0, 0.55, 0.56],
+        [0.0, 0.0, 100e-9],
     )
     return model
 
@@ -399,3 +413,59 @@ def test_start_from_rest_time_and_settling():
     assert result.final_swing == pytest.approx(0.34, rel=0.01)
     assert result.peak_swing >= 0.34
     assert result.peak_drive == pytest.approx(dm.drive_level(result.peak_swing / 180, 10.0), rel=0.05)
+
+
+def test_detector_level_line_and_rest_floor():
+    print("checking VPK on the line of the held runs, floored at rest")
+    model = small_loop()
+    assert dm.detector_level(model, 0.34) == pytest.approx(0.50, abs=1e-12)
+    assert dm.detector_level(model, 0.40) == pytest.approx(0.56, abs=1e-12)
+    assert dm.detector_level(model, 0.01) == pytest.approx(0.20, abs=1e-12)
+    with pytest.raises(dm.FitError, match="two held runs"):
+        dm.LargeSignal(**{**small_loop().__dict__, "detector_swing": [0.32, 0.32]})
+
+
+def test_loop_current_bilinear_in_vpk_and_vctrl():
+    print("checking the loop table read between its points, sign and size")
+    model = small_loop(table=loop_table(slope_v=50e-9))
+    assert dm.loop_current(model, 0.45, 0.0) == pytest.approx(20e-9, rel=1e-9)
+    assert dm.loop_current(model, 0.555, 0.40) == pytest.approx(-22e-9 - 20e-9, rel=1e-9)
+    assert dm.loop_current(model, 0.0, 0.0) == pytest.approx(70e-9, rel=1e-9)
+
+
+def test_loop_table_refuses_a_wrong_shape():
+    print("checking that a table that is not VCTRL by VPK fails")
+    with pytest.raises(dm.FitError, match="not VCTRL by VPK"):
+        small_loop(table=loop_table()[:-1])
+    with pytest.raises(dm.FitError, match="rising VF"):
+        dm.LargeSignal(**{**small_loop().__dict__, "clamp_vf": [0.0, 0.56, 0.55]})
+
+
+def test_clamp_current_and_beyond_its_last_point():
+    print("checking the clamp's current from VF, flat below and straight on above")
+    model = small_loop()
+    assert dm.clamp_current(model, 0.30) == 0.0
+    assert dm.clamp_current(model, 0.555) == pytest.approx(50e-9, rel=1e-9)
+    assert dm.clamp_current(model, 0.57) == pytest.approx(200e-9, rel=1e-9)
+
+
+def test_control_voltage_meets_current_through_rz():
+    print("checking VCTRL = VF + RZ I(VPK, VCTRL) on a table that falls with VCTRL")
+    model = small_loop(table=loop_table(slope_v=50e-9))
+    im = 0.30 / 180
+    vctrl, swing = dm.control_voltage(model, im, 0.20)
+    # VPK 0.46 gives 16 nA less 50 nS times VCTRL, which RZ carries
+    expected = (16e-9 + 0.20 / 4e6) / (50e-9 + 1 / 4e6)
+    assert vctrl == pytest.approx(expected, rel=1e-6)
+    assert swing == pytest.approx(0.30, rel=1e-12)
+    assert dm.control_voltage(model, 0.45 / 180, 0.05)[0] == 0.0
+
+
+def test_envelope_slopes_filter_node():
+    print("checking dVF/dt = ((VCTRL - VF) / RZ - Iclamp) / CZ")
+    model = small_loop()
+    vf = 0.555
+    vctrl = dm.control_voltage(model, 0.30 / 180, vf)[0]
+    assert vctrl == pytest.approx(vf + 4e6 * 16e-9, rel=1e-6)
+    expected = (16e-9 - 50e-9) / 15e-12
+    assert dm.envelope_slopes(model, 10.0, math.log(0.30 / 180), vf)[1] == pytest.approx(expected, rel=1e-6)

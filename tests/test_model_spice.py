@@ -3,6 +3,7 @@
 import os
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import bench, spice
@@ -182,9 +183,8 @@ def test_reference_balance_between_two_runs(monkeypatch, tmp_path):
     print("checking the transistor balance where the loop current changes sign")
     log = "\n".join(
         [
-            "model_reference: run 0 im 0.00200 swing 0.357 push -5.6e-09 rd -59.3 xd -390 centre 0.40",
-            "model_reference: run 1 im 0.00187 swing 0.330 push 6e-09 rd -69.7 xd -392 centre 0.39",
-            "model_reference: run 2 im 0.00197 swing 0.350 push -4e-09 rd -62.7 xd -391 centre 0.38",
+            "model_reference: run 0 im 0.00187 swing 0.330 push 6e-09 rd -69.7 xd -392 centre 0.39",
+            "model_reference: run 1 im 0.00197 swing 0.350 push -4e-09 rd -62.7 xd -391 centre 0.38",
         ]
     )
     monkeypatch.setattr(bench.spice, "run", lambda folder, deck, label: log)
@@ -193,6 +193,61 @@ def test_reference_balance_between_two_runs(monkeypatch, tmp_path):
     assert record["im"] == pytest.approx(0.00187 + 0.0001 * 0.6, rel=1e-9)
     assert record["centre"] == 0.38
     assert (read.code, read.vctrl, read.im, read.rd) == (16, bench.REFERENCE_VCTRL, 0.00197, -62.7)
+    monkeypatch.setattr(bench.spice, "run", lambda folder, deck, label: log.splitlines()[0])
+    with pytest.raises(spice.SpiceError, match="1 records printed where 2"):
+        bench.reference(fake_corner(tmp_path))
+
+
+# DC table lines of the loop block on a grid of 21 VPK by 11 VCTRL, with
+# 400 nA per volt of VPK, 30 nS at VCTRL and the clamp shut
+def table_lines(skip=None):
+    lines = []
+    for v in np.linspace(0.0, 0.5, 11):
+        for vpk in np.linspace(0.1, 1.1, 21):
+            vf = v
+            push = 400e-9 * (0.5 - vpk) - 30e-9 * v
+            lines.append(f"model_loop_table: vpk {vpk:.4f} vctrl {v:.4f} push {push:.6e} vf {vf:.6f}")
+    if skip is not None:
+        del lines[skip]
+    return lines
+
+
+def test_loop_table_grid():
+    print("checking the loop table read back as VCTRL rows by VPK columns")
+    records = spice.records("\n".join(table_lines()), "model_loop_table", ("vpk", "vctrl", "push", "vf"))
+    vpk, vctrl, push, vf = bench.loop_table(records)
+    assert vpk.shape == (21,) and vctrl.shape == (11,) and push.shape == (11, 21)
+    assert push[0, 0] == pytest.approx(160e-9, rel=1e-6)
+    assert push[10, 20] == pytest.approx(-240e-9 - 15e-9, rel=1e-6)
+
+
+def test_loop_table_refuses_a_missing_point():
+    print("checking that a table with a point missing fails")
+    records = spice.records("\n".join(table_lines(skip=40)), "model_loop_table", ("vpk", "vctrl", "push", "vf"))
+    with pytest.raises(spice.SpiceError, match="not a grid"):
+        bench.loop_table(records)
+
+
+def test_large_signal_adds_back_the_current_through_rz():
+    print("checking the loop current besides RZ and the clamp's current from the held table")
+    from model import ducaro_model as dm
+
+    records = spice.records("\n".join(table_lines()), "model_loop_table", ("vpk", "vctrl", "push", "vf"))
+    table = bench.loop_table(records)
+    # Clamp drawing 7.5 nA at VF 0.47 V from VCTRL held at 0.5 V
+    table[3][10, :] = 0.47
+    table[2][10, :] -= (0.5 - 0.47) / 4e6
+    items = [
+        dm.Balance(16, 10.0, 0.20, 2e-3, 0.34, -400.0, 4000.0, -300.0, 150.0, 0.1),
+        dm.Balance(16, 50.0, 0.40, 2e-3, 0.34, -400.0, 6000.0, -300.0, 150.0, 0.1),
+    ]
+    small = [(16, -1.0, 0.5, 0.45, -300.0, 0.2), (16, 0.20, 0.20, 0.20, -30.0, 0.3), (16, 0.40, 0.40, 0.40, -90.0, 0.4)]
+    model = bench.large_signal(items, 0.34, (items[0], dm.Filter(4e6, 15e-12, 10e-9, 0.0)), small,
+                               [(0.32, 0.48), (0.36, 0.52)], table)
+    assert model.clamp == 0.45 and model.detector_rest == 0.2
+    assert model.clamp_vf[-1] == pytest.approx(0.47) and model.clamp_push[-1] == pytest.approx(7.5e-9, rel=1e-6)
+    assert dm.loop_current(model, 0.5, 0.5) == pytest.approx(-15e-9, rel=1e-6)
+    assert dm.loop_current(model, 0.3, 0.1) == pytest.approx(80e-9 - 3e-9, rel=1e-6)
 
 
 def test_line_pair_brackets_the_balance():
