@@ -3,18 +3,16 @@ Ducaro dipole reads for the model
 .include $ROOT/benches/ducaro_pins.spice
 .include $ROOT/benches/xi_centre.spice
 
-* Second source for a step in motional current at 0.5 us, ramped over two
-* periods like the first, so that a read at a higher current needs 0.2 us
+* Second source for a step in motional current at 0.6 us, ramped over two
+* periods like the first, so that a read at a higher current needs 0.3 us
 * more instead of a run of its own
 .param idip_step=0
-Bstep xo xi i={idip_step}*sin(2*pi*fxo*time)*max(0, min(1, (time - 0.5u)*fxo/2))
+Bstep xo xi i={idip_step}*sin(2*pi*fxo*time)*max(0, min(1, (time - 0.6u)*fxo/2))
 
 * The model bench sets run_code, run_vctrl, run_im and run_step, each with
 * its _count, xi_start and the VCTRL of that start, vctrl_start, and the
 * time step read_step in a control block ahead of this one. A run_step
 * above zero raises the current by that share for a second read.
-* Each read averages four periods, from 0.4 us, or from 0.1 us after the
-* step.
 .control
 set noaskquit
 setplot const
@@ -59,9 +57,9 @@ while k < run_code_count
   let v_now = run_vctrl[k]
   let im_now = run_im[k]
   let step_now = run_step[k]
-  let stop_now = 0.5u
+  let stop_now = 0.6u
   if step_now > 0
-    let stop_now = 0.7u
+    let stop_now = 0.9u
   end
   let im_step = im_now * step_now
   let xi_next = xi_next + centre_slope * (v_now - v_last)
@@ -74,30 +72,30 @@ while k < run_code_count
   reset
   save xi xo
   tran $&read_step $&stop_now 0 $&read_step
-  meas tran xmax max v(xi) from=0.4u to=0.5u
-  meas tran xmin min v(xi) from=0.4u to=0.5u
-  meas tran xo_centre avg v(xo) from=0.4u to=0.5u
+  meas tran xmax max v(xi) from=0.4u to=0.6u
+  meas tran xmin min v(xi) from=0.4u to=0.6u
+  meas tran xo_centre avg v(xo) from=0.4u to=0.6u
   let in_phase = (v(xi) - v(xo)) * sin(w * time)
   let quadrature = (v(xi) - v(xo)) * cos(w * time)
-  meas tran integ_in integ in_phase from=0.4u to=0.5u
-  meas tran integ_quad integ quadrature from=0.4u to=0.5u
+  meas tran integ_in integ in_phase from=0.4u to=0.6u
+  meas tran integ_quad integ quadrature from=0.4u to=0.6u
   let swing = half_swing(xmax, xmin)
-  let rd_now = rd_dipole(integ_in, 0.1u, im_now)
-  let xd_now = xd_dipole(integ_quad, 0.1u, im_now)
+  let rd_now = rd_dipole(integ_in, 0.2u, im_now)
+  let xd_now = xd_dipole(integ_quad, 0.2u, im_now)
   let xi_next = xo_centre
   echo "model_dipole: code $&code vctrl $&v_now im $&im_now swing $&swing rd $&rd_now xd $&xd_now centre $&xo_centre"
 
-  * Read the raised current over the last 0.1 us
+  * Read the raised current over the last 0.2 us
   if step_now > 0
     let im_now = im_now + im_step
-    meas tran xmax max v(xi) from=0.6u to=0.7u
-    meas tran xmin min v(xi) from=0.6u to=0.7u
-    meas tran xo_centre avg v(xo) from=0.6u to=0.7u
-    meas tran integ_in integ in_phase from=0.6u to=0.7u
-    meas tran integ_quad integ quadrature from=0.6u to=0.7u
+    meas tran xmax max v(xi) from=0.7u to=0.9u
+    meas tran xmin min v(xi) from=0.7u to=0.9u
+    meas tran xo_centre avg v(xo) from=0.7u to=0.9u
+    meas tran integ_in integ in_phase from=0.7u to=0.9u
+    meas tran integ_quad integ quadrature from=0.7u to=0.9u
     let swing = half_swing(xmax, xmin)
-    let rd_now = rd_dipole(integ_in, 0.1u, im_now)
-    let xd_now = xd_dipole(integ_quad, 0.1u, im_now)
+    let rd_now = rd_dipole(integ_in, 0.2u, im_now)
+    let xd_now = xd_dipole(integ_quad, 0.2u, im_now)
     echo "model_dipole: code $&code vctrl $&v_now im $&im_now swing $&swing rd $&rd_now xd $&xd_now centre $&xo_centre"
   end
   let k = k + 1

@@ -23,14 +23,14 @@ LOOP_CODES = (0, 31)
 FIRST_VCTRL = (0.44, 0.26)
 CURRENT_STEP = 0.12
 
-# Transistor balance at code 16: first swing and current per volt of swing
-# from the project's bisection, loop current per volt of swing between the
-# detector's 430 nA/V at tt and 611 nA/V at ff_hot, and the least step in
-# current between the two runs
+# Transistor balance at code 16: first swing, current per volt of swing and
+# loop current per volt of swing, from the project's bisection and the
+# detector at tt, ss_cold and ff_hot, and the spread of the two reads around
+# the balance
 REFERENCE_VCTRL = 0.45
 REFERENCE_SWING = 0.33
 REFERENCE_ADMITTANCE = 5.9e-3
-REFERENCE_GM = 520e-9
+REFERENCE_GM = 430e-9
 REFERENCE_SPREAD = 0.025
 
 # Time steps of the whole-circuit reads (trapezoidal) and of the loop
@@ -148,13 +148,13 @@ def reference(corner):
         ],
     )
     log = spice.run(corner.folder / "reference", deck, "transistor balance")
-    runs = spice.expect(log, "model_reference", ("run", "im", "swing", "push", "rd", "xd", "centre"), 2)
+    runs = spice.expect(log, "model_reference", ("run", "im", "swing", "push", "rd", "xd", "centre"), 3)
     for run in runs:
         say(
             f"transistor run at code 16, Im {run['im'] * 1e3:.3f} mA: swing {run['swing'] * 1e3:.1f} mV, "
             f"loop current {run['push'] * 1e9:+.2f} nA, Rd {run['rd']:.1f} ohm"
         )
-    first, second = runs
+    first, second = runs[1], runs[2]
     root = dm.detector_balance((first["swing"], first["push"]), (second["swing"], second["push"]))[0]
     share = (root - first["swing"]) / (second["swing"] - first["swing"])
     im = first["im"] + share * (second["im"] - first["im"])

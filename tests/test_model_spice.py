@@ -183,8 +183,9 @@ def test_reference_balance_between_two_runs(monkeypatch, tmp_path):
     print("checking the transistor balance where the loop current changes sign")
     log = "\n".join(
         [
-            "model_reference: run 0 im 0.00187 swing 0.330 push 6e-09 rd -69.7 xd -392 centre 0.39",
-            "model_reference: run 1 im 0.00197 swing 0.350 push -4e-09 rd -62.7 xd -391 centre 0.38",
+            "model_reference: run 0 im 0.00200 swing 0.357 push -5.6e-09 rd -59.3 xd -390 centre 0.40",
+            "model_reference: run 1 im 0.00187 swing 0.330 push 6e-09 rd -69.7 xd -392 centre 0.39",
+            "model_reference: run 2 im 0.00197 swing 0.350 push -4e-09 rd -62.7 xd -391 centre 0.38",
         ]
     )
     monkeypatch.setattr(bench.spice, "run", lambda folder, deck, label: log)
@@ -194,7 +195,7 @@ def test_reference_balance_between_two_runs(monkeypatch, tmp_path):
     assert record["centre"] == 0.38
     assert (read.code, read.vctrl, read.im, read.rd) == (16, bench.REFERENCE_VCTRL, 0.00197, -62.7)
     monkeypatch.setattr(bench.spice, "run", lambda folder, deck, label: log.splitlines()[0])
-    with pytest.raises(spice.SpiceError, match="1 records printed where 2"):
+    with pytest.raises(spice.SpiceError, match="1 records printed where 3"):
         bench.reference(fake_corner(tmp_path))
 
 
