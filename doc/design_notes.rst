@@ -2306,3 +2306,272 @@ The model's loop step or Bode plot and its start-up join the script's
 ``PLOTS`` table as readers of the model bench's run folders, once that bench
 exists.
 
+
+Model cost and overshoot
+------------------------
+
+**Where the minutes went.** The ``model`` bench at tt and ff_hot on commit
+bba1b72 (schematic of bias, bank and squarer, extracted amplifier and loop)
+took 11.9 and 11.5 minutes, with about six other simulations on the
+8 cores. Each simulation now prints its own time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Simulation
+     - Before (62.5 ps)
+     - Now (250 ps)
+   * - Transistor balance, three runs of 0.6, 1 and 1 us
+     - 2.4 min
+     - 47 to 48 s
+   * - Loop block's held runs, two of 3 us
+     - 1.0 min
+     - 29 to 34 s
+   * - First dipole reads, five of 0.6 us
+     - 3.3 min
+     - 58 to 71 s
+   * - Second dipole reads, one of 0.6 us and four of 0.9 us
+     - 4.4 min
+     - 78 to 79 s
+   * - Loop reads (AC, DC and the new DC table)
+     - 13 s
+     - 17 to 21 s
+   * - Pins' impedance at 40 and 120 MHz
+     - 7 s
+     - 9 to 14 s
+   * - Envelopes in Python
+     - 20 s
+     - about 20 s
+
+The whole-circuit reads cost about 4 ms a time point, so their cost follows
+the simulated time over the step. Every read that the fit uses is still
+made: the planes at codes 0 and 31 need both VCTRL and current, and code
+16's line needs its read near the Rm 10 ohm balance.
+
+**Step.** Two reads at tt (code 0 at VCTRL 0.44 V and code 31 at 0.26 V,
+each with its 12 % current step) were run in one deck with Rd, Xd and the
+swing taken over every 0.1 us from 0.2 to 1.2 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Swing
+     - Rd
+     - Xd
+   * - 125 ps against 62.5 ps
+     - under 0.02 %
+     - under 0.01 ohm
+     - under 0.03 %
+   * - 250 ps against 62.5 ps
+     - under 0.06 %
+     - under 0.03 ohm
+     - under 0.03 %
+   * - 500 ps against 62.5 ps
+     - 0.13 to 0.27 %
+     - 0.09 to 0.36 ohm (up to 0.4 %, 2 % at Rd -5.8 ohm)
+     - under 0.14 %
+
+The whole-circuit reads therefore run at 250 ps, where a 0.6 us read takes
+about 11 s alone against 45 s before. The loop block's held runs at
+250 ps put the detector balance at tt 0.04 mV from 125 ps. Against the runs
+of bba1b72 at 62.5 ps, the bench at 250 ps (runs ``build/fin_tt`` and
+``build/fin_ff_hot``, model with block simulations) moves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ff_hot
+   * - Detector balance, transistor balance
+     - -0.012 %, -0.002 %
+     - 0.000 %, +0.003 %
+   * - Balance current, VCTRL, Xd (six balances)
+     - under 0.05 %
+     - under 0.11 %
+   * - dRd/dIm, dRd/dV, dA/dIm
+     - under 0.22 %
+     - under 0.20 %
+   * - dA/dV
+     - up to 2.8 %
+     - up to 2.9 %
+   * - RZ, CZ
+     - under 0.01 %
+     - under 0.08 %
+   * - loop_pm_deg, trim_residue_ppm, amp_error_pct
+     - 69.62 to 69.59, 1.166 to 1.166, 0.31 to 0.32
+     - 68.66 to 68.72, 1.243 to 1.243, 0.29 to 0.29
+   * - model_cl_min_pf, model_cl_max_pf
+     - 6.86 and 10.55, unchanged
+     - 7.29 and 11.71, unchanged
+
+dA/dV is the difference of two swings 0.1 to 0.2 V apart, a few mV, so its
+share moves most; it sets the plant's fast path, and the margins moved by
+under 0.3 degrees.
+
+**Shorter reads, tried and dropped.** Reads of 0.5 us with the current step
+at 0.5 us and four-period windows saved about 35 s a corner, but the reads
+are not settled: XI's centre drifts over its 4 us, and Rd at tt moved by
+0.3 to 0.9 ohm per 0.1 us even at 0.5 us. The balances' dRd/dIm then moved
+by 4 to 9 % and VCTRL by up to 3.9 %, so the reads keep their windows. A
+transistor balance from two runs of 1 us also failed: the first run starts
+XI at 0.5 V instead of a running centre, and at tt it read 344.9 mV against
+341.5 mV (and, when the first run fell on the balance, two runs 0.1 %
+apart gave a loop current that rose with the swing). The balance keeps its
+three runs.
+
+**Overshoot (DR-25): cause.** The loop's set point moves with VCTRL. The
+transconductor's output (the NMOS mirror and the PMOS pair at VCTRL) has an
+output conductance of 40 to 200 nS that grows with its sinking current, so
+the detector level at zero loop current falls from 0.529 V at VCTRL 0.19 V
+to 0.508 V at 0.45 V at ff_hot. The held runs that set the detector balance
+hold VCTRL at 0.45 V, and 21 mV of VPK is 31 mV of swing: at the Rm 10 ohm
+balance, near VCTRL 0.2 V, the loop regulates near 398 mV, not 367 mV.
+The old model read the transconductor's DC curve at each balance's own
+VCTRL, laid the held runs' swing on that curve's zero, and then took the
+current away from that VCTRL on a straight line of the small-signal output
+conductance (84 nS at 0.19 V) under a straight ceiling to the current at
+rest. At Rm 10 ohm that moved the set point the wrong way by about 30 mV and
+took 15 to 20 nA too little loop current at VCTRL near 0.5 V, so its VCTRL
+sat 20 to 70 mV low and its overshoot 30 mV short.
+
+**Overshoot (DR-25): fix.** The loop reads now include one DC table of the
+current into a held VCTRL over VPK (0.1 to 1.1 V in 20 mV) and VCTRL (0 to
+0.8 V in 25 mV), with VF at each point. VF sits below the held VCTRL by RZ
+times the clamp's current, so the clamp's curve is (VCTRL - VF) / RZ
+against VF, and the loop current besides RZ is the held current plus it.
+The held runs now also average VPK, and the detector level is the line
+through their two points, never below VPK at rest (from the pins' operating
+point). The envelope then solves f(VPK(A), VCTRL) = (VCTRL - VF) / RZ for
+VCTRL at each step, and VF follows CZ dVF/dt = (VCTRL - VF) / RZ - Iclamp(VF)
+from its rest level, with no hard clamp. The reads that this adds cost
+about 5 s a corner. Against the recorded 200 us run (``make settling`` on
+commit 563fa72, ff_hot, code 16, Rm 10 ohm, 125 ps, extracted core), the
+model of run ``build/fin_ff_hot`` gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Whole circuit
+     - Model before
+     - Model now
+   * - 10 us
+     - 314.1 mV, VCTRL 0.521 V
+     - 317.5 mV, VCTRL 0.452 V
+     - 320.1 mV, VCTRL 0.513 V
+   * - 20 us
+     - 343.8 mV, VCTRL 0.486 V
+     - 339.2 mV, VCTRL 0.421 V
+     - 344.2 mV, VCTRL 0.483 V
+   * - 50 us
+     - 409.9 mV, VCTRL 0.374 V
+     - 391.6 mV, VCTRL 0.320 V
+     - 402.0 mV, VCTRL 0.385 V
+   * - 100 us
+     - 442.7 mV, VCTRL 0.247 V
+     - 411.3 mV, VCTRL 0.218 V
+     - 437.2 mV, VCTRL 0.265 V
+   * - 150 us
+     - 429.1 mV, VCTRL 0.200 V
+     - 398.3 mV, VCTRL 0.181 V
+     - 426.6 mV, VCTRL 0.220 V
+   * - 200 us
+     - 408.5 mV, VCTRL 0.195 V
+     - 386.1 mV, VCTRL 0.167 V
+     - 411.2 mV, VCTRL 0.208 V
+   * - Peak
+     - 442.7 mV at 99.5 us
+     - 411.7 mV at 91.5 us
+     - 437.2 mV at 101.5 us
+
+The peak now lies 5.5 mV under the circuit's and the 200 us value 2.7 mV
+over it, inside the 10 mV aimed at, and VCTRL within 8 to 20 mV. The run was
+not repeated here. The model's slow tail needed no change of its own: with
+the set point near 395 mV at Rm 10 ohm, the circuit's 408.5 mV at 200 us is
+about 15 mV above the model's end of 393 mV, not 38 mV above 370 mV.
+
+**Start from rest on the corrected model (DR-25, DR-18).** Runs
+``build/fin_*`` on this branch, model with block simulations, the worst of
+codes 0, 16 and 31 and Rm 10 and 50 ohm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Time to 90 %
+     - Peak swing, before and now
+     - Peak drive, before and now
+   * - tt
+     - 505 us
+     - 415.3 and 433.4 mV
+     - 130.2 and 130.6 uW
+   * - ss_cold
+     - 598 us
+     - 393.1 and 406.4 mV
+     - 137.8 and 139.0 uW
+   * - ss_hot
+     - 820 us
+     - 385.1 and 403.7 mV
+     - 125.5 and 124.0 uW
+   * - ff_cold
+     - 414 us
+     - 438.9 and 455.1 mV
+     - 125.3 and 126.6 uW
+   * - ff_hot
+     - 605 us
+     - 438.6 and 465.2 mV
+     - 169.6 and 166.7 uW
+
+**Start peak over 450 mV.** The corrected model puts the start peak at
+455.1 mV at ff_cold and 465.2 mV at ff_hot, both at code 0 with Rm 10 ohm,
+so ``start_peak_swing`` is missed at those two corners. The cause is the
+one above: at Rm 10 ohm the loop regulates near VCTRL 0.2 V, where the set
+point lies 20 to 30 mV above the detector balance, and the start overshoots
+from there. The circuit is not changed here. DR-25 names the remedies (the
+clamp level, a soft set point), and a transconductor output that moves
+less with VCTRL would also lower the set point at Rm 10 ohm. The drive
+stays under 170 uW.
+
+**Regulated swing at Rm 10 ohm.** The envelopes end at 390 to 398 mV at
+Rm 10 ohm and ff_hot, against the 366.9 mV detector balance that the
+amplitude grid and ``model_drive_max_uw`` still take at every VCTRL. The
+amplitude row compares like with like, the detector balance and the
+transistor balance both at VCTRL 0.45 V, so ``amp_error_pct`` holds, but
+the model's regulated swing at Rm 10 ohm reads 20 to 30 mV low until the
+grid takes the set point from the DC table too.
+
+**Run time now.** Each corner ran alone with ``signoff sim
+signoff/ducaro.toml model --corner C``, two at once, beside four to six
+other workers' simulations on the 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - ngspice CPU
+   * - tt
+     - 4.6 min
+     - 4.4 min
+   * - ss_cold
+     - 4.6 min
+     - 4.4 min
+   * - ss_hot
+     - 4.7 min
+     - 4.4 min
+   * - ff_cold
+     - 5.6 min
+     - 5.4 min
+   * - ff_hot
+     - 4.4 min
+     - 4.1 min
+   * - tt with ``tests/faults/filter_zero.patch``
+     - 5.1 min
+     - 4.9 min
+
+The five corners and the fault's five reruns come to about 50 core-minutes
+against about 140 before, over the 40 aimed at. The planted fault still
+fails: on a scratch copy with the patch applied and ``make netlists
+layouts``, the bench at tt gives loop_pm_deg = 23.73 (code 31, Rm 10 ohm).

@@ -463,6 +463,7 @@ class LargeSignal:
     ratio_v: list
     ratio: list
     loop_filter: Filter
+    # VF at rest, where the filter's capacitor starts
     clamp: float
     detector_swing: list
     detector_vpk: list
