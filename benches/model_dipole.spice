@@ -10,8 +10,8 @@ Ducaro dipole reads for the model
 Bstep xo xi i={idip_step}*sin(2*pi*fxo*time)*max(0, min(1, (time - 0.6u)*fxo/2))
 
 * The model bench sets run_code, run_vctrl, run_im and run_step, each with
-* its _count, xi_start and the VCTRL of that start, vctrl_start, in a
-* control block ahead of this one. A run_step
+* its _count, xi_start and the VCTRL of that start, vctrl_start, and the
+* time step read_step in a control block ahead of this one. A run_step
 * above zero raises the current by that share for a second read.
 .control
 set noaskquit
@@ -71,7 +71,7 @@ while k < run_code_count
   alterparam xi0=$&xi_next
   reset
   save xi xo
-  tran 62.5p $&stop_now 0 62.5p
+  tran $&read_step $&stop_now 0 $&read_step
   meas tran xmax max v(xi) from=0.4u to=0.6u
   meas tran xmin min v(xi) from=0.4u to=0.6u
   meas tran xo_centre avg v(xo) from=0.4u to=0.6u

@@ -3,12 +3,12 @@ Ducaro transistor balance for the model
 .include $ROOT/benches/ducaro_pins.spice
 .include $ROOT/benches/xi_centre.spice
 
-* The model bench sets im_first, gm_guess and im_spread in a control block
-* ahead of this one. VCTRL is held mid-range as in the project's bisection,
-* and the sign of the loop current into it tells on which side of the
-* balance the swing lies. The first run centres XI and estimates the
-* balance from its swing and loop current, and the next two runs straddle
-* that estimate.
+* The model bench sets im_first, gm_guess, im_spread and read_step in a
+* control block ahead of this one. VCTRL is held mid-range as in the
+* project's bisection, and the sign of the loop current into it tells on
+* which side of the balance the swing lies. The first run centres XI and
+* estimates the balance from its swing and loop current, and the next two
+* runs straddle that estimate.
 .control
 set noaskquit
 setplot const
@@ -40,7 +40,7 @@ while k < 3
   alterparam xi0=$&xi_next
   reset
   save xi xo vforce#branch
-  tran 62.5p $&stop_now 0 62.5p
+  tran $&read_step $&stop_now 0 $&read_step
   meas tran push_avg avg i(vforce) from=$&from_now to=$&stop_now
   meas tran xmax max v(xi) from=$&from_now to=$&stop_now
   meas tran xmin min v(xi) from=$&from_now to=$&stop_now
