@@ -91,6 +91,15 @@ let vdsat_source = vector(6)
 let headroom_mv = vector(6)
 let headroom_min_mv = 0
 let xi_low = 0.5
+let high_xf = 0
+let high_gn = 0
+let high_gp = 0
+let high_vddi = 0
+let low_xf = 0
+let low_gn = 0
+let low_gp = 0
+let low_vddi = 0
+let xi_centre_v = 0
 
 * Find the top of the VCTRL range with no swing
 op
@@ -109,18 +118,31 @@ if bisect_ok = 0
 end
 let im_bal = bisect_im[0]
 let amp_bal = bisect_amp[0]
-echo "dipole: balance swing $&amp_bal V at Im $&im_bal A, code 16"
+let xi_centre_v = bisect_xi[0]
+echo "dipole: balance swing $&amp_bal V at Im $&im_bal A, code 16, XI centre $&xi_centre_v V"
+
+* Start both ends of the VCTRL range from the settled balance run
+let xi_high = start_xi
+let xi_low = start_xi
+let high_xf = start_xf
+let high_gn = start_gn
+let high_gp = start_gp
+let high_vddi = start_vddi
+let low_xf = start_xf
+let low_gn = start_gn
+let low_gp = start_gp
+let low_vddi = start_vddi
 
 * Read the current sources' headroom in the last balance run
-meas tran m_gate_n avg v(xd.iref) from=0.8u to=1u
-meas tran m_gate_p avg v(xd.xalc.pb) from=0.8u to=1u
-meas tran m_top avg v(vdd) from=0.8u to=1u
-meas tran m_sd min v(xd.xalc.vpk) from=0.8u to=1u
-meas tran m_sr min v(xd.xalc.vrep) from=0.8u to=1u
-meas tran m_s9 min v(xd.xalc.vr9) from=0.8u to=1u
-meas tran m_sp min v(xd.xalc.pb) from=0.8u to=1u
-meas tran m_cs max v(xd.xalc.cs) from=0.8u to=1u
-meas tran m_cs2 max v(xd.xalc.cs2) from=0.8u to=1u
+meas tran m_gate_n avg v(xd.iref) from=$&read_start to=$&read_end
+meas tran m_gate_p avg v(xd.xalc.pb) from=$&read_start to=$&read_end
+meas tran m_top avg v(vdd) from=$&read_start to=$&read_end
+meas tran m_sd min v(xd.xalc.vpk) from=$&read_start to=$&read_end
+meas tran m_sr min v(xd.xalc.vrep) from=$&read_start to=$&read_end
+meas tran m_s9 min v(xd.xalc.vr9) from=$&read_start to=$&read_end
+meas tran m_sp min v(xd.xalc.pb) from=$&read_start to=$&read_end
+meas tran m_cs max v(xd.xalc.cs) from=$&read_start to=$&read_end
+meas tran m_cs2 max v(xd.xalc.cs2) from=$&read_start to=$&read_end
 let vds_source[0] = m_sd
 let vds_source[1] = m_sr
 let vds_source[2] = m_s9
@@ -163,25 +185,46 @@ while index < code_total
       alterparam vforce=$&v_low
       alterparam vctrl0=$&v_low
       alterparam xi0=$&xi_low
+      alterparam xf0=$&low_xf
+      alterparam gn0=$&low_gn
+      alterparam gp0=$&low_gp
+      alterparam vddi0=$&low_vddi
     else
       alterparam vforce=$&v_high
       alterparam vctrl0=$&v_high
       alterparam xi0=$&xi_high
+      alterparam xf0=$&high_xf
+      alterparam gn0=$&high_gn
+      alterparam gp0=$&high_gp
+      alterparam vddi0=$&high_vddi
     end
     alterparam idip=$&im_code
     reset
     save xi xo xd.xbank_xi.plate0 xd.xbank_xi.plate1 xd.xbank_xi.plate2 xd.xbank_xi.plate3 xd.xbank_xi.plate4 xd.xbank_xo.plate0 xd.xbank_xo.plate1 xd.xbank_xo.plate2 xd.xbank_xo.plate3 xd.xbank_xo.plate4
-    tran 62.5p 0.6u 0 62.5p
+    + xd.xamp.xf xd.xamp.gn xd.xamp.gp xd.xamp.vddi
+    tran $&source_step 0.6u 0 $&source_step
     meas tran xmax max v(xi) from=0.4u to=0.6u
     meas tran xmin min v(xi) from=0.4u to=0.6u
     let vprod = (v(xi) - v(xo)) * sin(w * time)
     meas tran integ integ vprod from=0.4u to=0.6u
     meas tran xi_centre avg v(xi) from=0.4u to=0.6u
     meas tran xo_centre avg v(xo) from=0.4u to=0.6u
+    meas tran xf_centre avg v(xd.xamp.xf) from=0.4u to=0.6u
+    meas tran gn_centre avg v(xd.xamp.gn) from=0.4u to=0.6u
+    meas tran gp_centre avg v(xd.xamp.gp) from=0.4u to=0.6u
+    meas tran vddi_centre avg v(xd.xamp.vddi) from=0.4u to=0.6u
     if pass > 1
       let xi_low = xo_centre
+      let low_xf = xf_centre
+      let low_gn = gn_centre
+      let low_gp = gp_centre
+      let low_vddi = vddi_centre
     else
       let xi_high = xo_centre
+      let high_xf = xf_centre
+      let high_gn = gn_centre
+      let high_gp = gp_centre
+      let high_vddi = vddi_centre
     end
     let amp_run = half_swing(xmax, xmin)
     let rd_run = rd_dipole(integ, 0.2u, im_code)
@@ -247,6 +290,10 @@ while index < code_total
         alterparam vforce=$&v_high
         alterparam vctrl0=$&v_high
         alterparam xi0=$&xi_high
+        alterparam xf0=$&high_xf
+        alterparam gn0=$&high_gn
+        alterparam gp0=$&high_gp
+        alterparam vddi0=$&high_vddi
         let im_a = 0.3 * im_case
         let im_b = im_case
         echo "dipole: code $&code, Rm $rm_now ohm is beyond the top of the range, finding the crossing"
@@ -254,6 +301,10 @@ while index < code_total
         alterparam vforce=$&v_low
         alterparam vctrl0=$&v_low
         alterparam xi0=$&xi_low
+        alterparam xf0=$&low_xf
+        alterparam gn0=$&low_gn
+        alterparam gp0=$&low_gp
+        alterparam vddi0=$&low_vddi
         let im_a = im_case
         let im_b = 2 * im_case
         echo "dipole: code $&code, Rm $rm_now ohm is below the bottom of the range, finding the crossing"
@@ -267,7 +318,7 @@ while index < code_total
         alterparam idip=$&im_case
         reset
         save xi xo
-        tran 62.5p 0.6u 0 62.5p
+        tran $&source_step 0.6u 0 $&source_step
         meas tran xmax max v(xi) from=0.4u to=0.6u
         meas tran xmin min v(xi) from=0.4u to=0.6u
         let vprod = (v(xi) - v(xo)) * sin(w * time)
@@ -317,5 +368,6 @@ echo "amp_xi_max_mv = $&amp_xi_max_mv"
 echo "drive_max_uw = $&drive_max_uw"
 echo "plate_max_v = $&plate_max_v"
 echo "headroom_min_mv = $&headroom_min_mv"
+echo "xi_centre_v = $&xi_centre_v"
 .endc
 .end

@@ -34,6 +34,11 @@ let worst_code = 0
 let twin_apart = 0
 set plates = ( xd.xbank_xi.plate0 xd.xbank_xi.plate1 xd.xbank_xi.plate2 xd.xbank_xi.plate3 xd.xbank_xi.plate4 xd.xbank_xo.plate0 xd.xbank_xo.plate1 xd.xbank_xo.plate2 xd.xbank_xo.plate3 xd.xbank_xo.plate4 )
 
+* Tell a mismatch sample from a corner run
+op
+let twin_apart = abs(i(vtwin_a) - i(vtwin_b)) gt 1e-6 * abs(i(vtwin_a))
+destroy all
+
 let code = 0
 while code < 32
   * set the code bits
@@ -43,28 +48,29 @@ while code < 32
   end
 
   * Read the plates with EN high, because EN low takes the off plates to VSS.
-  alterparam enable=1
-  reset
-  op
-  if code = 0
-    let twin_apart = abs(i(vtwin_a) - i(vtwin_b)) gt 1e-6 * abs(i(vtwin_a))
-  end
-  let index = 0
-  foreach plate $plates
-    let plate_dc[index] = v($plate)
-    let index = index + 1
-  end
-  ac lin 1 40meg 40meg
-  let index = 0
-  foreach plate $plates
-    if index < 5
-      let plate_ratio[index] = mag(v($plate)/v(xi))
-    else
-      let plate_ratio[index] = mag(v($plate)/v(xo))
+  * A mismatch sample leaves this read out, because its rows judge the
+  * EN-low load alone.
+  if twin_apart = 0
+    alterparam enable=1
+    reset
+    op
+    let index = 0
+    foreach plate $plates
+      let plate_dc[index] = v($plate)
+      let index = index + 1
     end
-    let index = index + 1
+    ac lin 1 40meg 40meg
+    let index = 0
+    foreach plate $plates
+      if index < 5
+        let plate_ratio[index] = mag(v($plate)/v(xi))
+      else
+        let plate_ratio[index] = mag(v($plate)/v(xo))
+      end
+      let index = index + 1
+    end
+    destroy all
   end
-  destroy all
 
   * Read CL with EN low, the pins' own capacitance
   alterparam enable=0
@@ -77,6 +83,9 @@ while code < 32
   * The plate swing is its AC transfer from its own pin scaled to 450 mV peak, added to the bias point.
   * Only off plates are counted, because an on plate sits at VSS behind its switch.
   let index = 0
+  if twin_apart
+    let index = 10
+  end
   while index < 10
     let bit = index - 5*floor(index/5)
     let level = code_bit(code, bit)
@@ -114,8 +123,10 @@ echo "cl_off_min_pf = $&cl_off_min"
 echo "cl_off_max_pf = $&cl_off_max"
 echo "monotonic = $&monotonic"
 echo "step_max_pf = $&step_max"
-echo "plate_max_v = $&plate_max"
-echo "switch_vds_max_v = $&vds_max"
+if twin_apart = 0
+  echo "plate_max_v = $&plate_max"
+  echo "switch_vds_max_v = $&vds_max"
+end
 
 * Find the balance swing at codes 0 and 31 with C0 in place
 alterparam enable=1
@@ -194,8 +205,8 @@ while (index < bisect_count) and (running_ok > 0)
     alterparam vforce = $&v_now
     alterparam vctrl0 = $&v_now
     reset
-    save xi xo
-    tran 62.5p 0.6u 0 62.5p
+    save xi xo xd.xamp.xf xd.xamp.gn xd.xamp.gp xd.xamp.vddi
+    tran $&source_step 0.6u 0 $&source_step
     let xmax = 0
     let xmin = 1
     meas tran xmax max v(xi) from=0.4u to=0.6u
@@ -204,6 +215,16 @@ while (index < bisect_count) and (running_ok > 0)
     let quadrature = (v(xi) - v(xo)) * cos(omega * time)
     meas tran integ_in integ in_phase from=0.4u to=0.6u
     meas tran integ_quad integ quadrature from=0.4u to=0.6u
+    meas tran xo_centre avg v(xo) from=0.4u to=0.6u
+    meas tran xf_centre avg v(xd.xamp.xf) from=0.4u to=0.6u
+    meas tran gn_centre avg v(xd.xamp.gn) from=0.4u to=0.6u
+    meas tran gp_centre avg v(xd.xamp.gp) from=0.4u to=0.6u
+    meas tran vddi_centre avg v(xd.xamp.vddi) from=0.4u to=0.6u
+    alterparam xi0=$&xo_centre
+    alterparam xf0=$&xf_centre
+    alterparam gn0=$&gn_centre
+    alterparam gp0=$&gp_centre
+    alterparam vddi0=$&vddi_centre
     let amp_run = half_swing(xmax, xmin)
     let rd_run = rd_dipole(integ_in, 0.2u, im_now)
     let xd_run = xd_dipole(integ_quad, 0.2u, im_now)
