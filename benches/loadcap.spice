@@ -9,8 +9,8 @@ Load capacitance of the ducaro trim bank at 40 MHz
 Itest xo xi dc 0 ac 1
 
 * Twin devices: equal in a corner run, apart in a mismatch sample. A sample
-* is judged on monotonic alone, so it leaves out the running read, which
-* takes about 5 minutes a run.
+* is judged on the EN-low load alone, so it leaves out the plate read and
+* the running read.
 Vtwin twin_g 0 0.6
 Vtwin_a twin_a 0 0.6
 Vtwin_b twin_b 0 0.6
@@ -195,6 +195,15 @@ while (index < bisect_count) and (running_ok > 0)
   end
   let amp_bal = bisect_amp[index]
   let im_now = bisect_im[index] * cl[code] / (cl[code] + c0 * 1e12)
+
+  * Start each code from the settled start, because the last run of the
+  * code before sits at a low VCTRL, whose bias levels put the next code's
+  * first reads off their line
+  alterparam xi0=$&start_xi
+  alterparam xf0=$&start_xf
+  alterparam gn0=$&start_gn
+  alterparam gp0=$&start_gp
+  alterparam vddi0=$&start_vddi
   let v_now = v0
   let stage = 0
   let found10 = 0

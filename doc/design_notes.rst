@@ -2306,3 +2306,405 @@ The model's loop step or Bode plot and its start-up join the script's
 ``PLOTS`` table as readers of the model bench's run folders, once that bench
 exists.
 
+
+Search and step cost
+--------------------
+
+The benches that drive the pins with the dipole source (``dipole``,
+``balance`` and ``loadcap``) share ``benches/bisect.spice``, which now sets
+one largest step for all of them and finds the balance by secant steps from
+a settled start. You change the step in one place, the ``source_step``
+parameter in ``bisect.spice``, or for one run with
+``--at source_step=125p``.
+
+**Step.** The table gives ``dipole`` on the extracted core, single
+``signoff sim`` runs of this design at three largest steps, two runs at
+once on a shared machine. Each row names the code and the end of the VCTRL
+range of its read, and the load is the running load besides C0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 62.5 ps
+     - tt, 125 ps
+     - tt, 250 ps
+     - ss_cold, 62.5 ps
+     - ss_cold, 125 ps
+     - ss_cold, 250 ps
+   * - amp_xi_min_mv (mV)
+     - 324.89
+     - 324.86
+     - 324.80
+     - 280.82
+     - 280.82
+     - 280.78
+   * - amp_xi_max_mv (mV)
+     - 342.48
+     - 342.45
+     - 342.46
+     - 284.26
+     - 284.24
+     - 284.20
+   * - drive_max_uw (uW)
+     - 129.33
+     - 129.33
+     - 129.42
+     - 98.14
+     - 98.14
+     - 98.21
+   * - Rd, code 0, top (ohm)
+     - -94.01
+     - -94.05
+     - -94.02
+     - -113.46
+     - -113.47
+     - -113.27
+   * - Rd, code 0, 0.05 V (ohm)
+     - 7.27
+     - 7.27
+     - 7.27
+     - -1.38
+     - -1.39
+     - -1.41
+   * - Rd, code 31, top (ohm)
+     - -80.77
+     - -80.80
+     - -80.75
+     - -101.66
+     - -101.68
+     - -101.61
+   * - Load, code 16, top (pF)
+     - 6.666
+     - 6.667
+     - 6.669
+     - 7.912
+     - 7.913
+     - 7.915
+   * - Load, code 16, 0.05 V (pF)
+     - 9.128
+     - 9.129
+     - 9.131
+     - 9.535
+     - 9.536
+     - 9.539
+   * - Load, code 16, Rd -50 ohm (pF)
+     - 7.595
+     - 7.596
+     - 7.598
+     - 8.841
+     - 8.842
+     - 8.844
+   * - Wall time (min)
+     - 9.0
+     - 5.7
+     - 3.8
+     - 9.8
+     - 6.0
+     - 4.5
+
+Every amplitude, Rd and load figure at 250 ps is within 0.5 % of its
+62.5 ps value, so every dipole-source run now steps at 250 ps (T/100). Rd
+near zero at the bottom of the range moves by a few hundredths of an ohm,
+which is the same absolute error. The settling run below steps at 1 ns,
+because it gives no figure, only the levels that the later runs start
+from. At ss_cold its node averages at 1 ns and at 125 ps agree within
+6 mV after 8 us (hand runs of the bench deck, schematic bias and bank,
+extracted core).
+
+**Secant search.** Each code's search starts at the typical balance,
+1.70 mA + 19.5 uA x code, scaled by VDD / 1.2 V because the set point
+scales with VDD, and at later codes by what the first code found. The
+second run steps toward the balance by the loop current into VCTRL over a
+typical slope (1.2e-7 A per unit of Im), held to 1 to 8 %. Secant steps
+follow, held to 20 % and, once both signs are seen, inside the bracket. The
+search stops when the next step is under 31 uA, the final bracket of the
+old six-step bisection, and gives no figures when the root leaves 1 to
+3 mA or after six runs. At every corner run so far it stopped after two or
+three runs of 0.6 us, reading over 0.4 to 0.6 us. The read starts 0.4 us
+into the run and not 0.8 us as before, because the runs now start from
+settled levels and VPK starts at the replica level, where the pair is
+balanced, so that the loop current's sign changes at the same Im while the
+mirror settles. ``tests/test_search.py`` checks the search on a stand-in
+circuit with a known balance, and that a balance out of range, a swapped
+sign and a bench without codes give no figures.
+
+**Settled start (DR-21).** A run from the operating point moves XF, GN, GP
+and VDDI to their running levels, and they ring with a period of about
+3 us at ss_cold. XI follows XO's average through 200 kohm with a time
+constant of 6 to 9 us. Hand runs of 8 us at ss_cold (125 ps) and tt (1 ns)
+showed XO's average settled near 0.465 V at ss_cold and 0.432 V at tt
+(1.75 mA) while XI was still 0.56 V and 0.45 V and falling. The search
+therefore starts with one settling run of 6 us from the operating point at
+the first code's first Im, averages XO, XF, GN, GP and VDDI over its last
+3 us (one ring period), and starts every later run with XI and XO at XO's
+average and the bias nodes at theirs. The dipole reads keep their own
+starts at each end of the VCTRL range, taken from the run before.
+
+The first version started only XI and the four bias nodes there. The
+search runs' XO average then walked from 0.505 to 0.572 V over three runs
+at ss_cold against a settled start of 0.467 V, because the operating point
+that each run starts from set XO at its resting level, so the 1 Mohm line
+from XO to XF and the 200 kohm line to XI started far from their running
+levels. XO now starts at XI's level too. At tt the search runs' XO average
+then stays within 5 mV of the settled start. At ss_cold it still moves from
+0.445 to 0.510 V as Im falls 7 % below the settling run's, while XI's
+centre stays within 0.468 to 0.477 V.
+
+The first ``loadcap`` runs with the settled start carried each read's
+averages into the next run. At ss_cold the first reads at code 31 then
+started from code 0's last read at VCTRL 0.25 V, read Rd -26 ohm at both
+0.40 and 0.46 V, and the line to Rm 50 ohm left the VCTRL range, so the run
+printed no running figures and failed cl_low and cl_high. Each code's
+running reads now start from the settled start and carry the averages only
+within the code.
+
+A bench that gave no codes first still printed bisect_ok = 1, because
+ngspice runs on after a bad ``let``. The search now sets bisect_ok only
+after it has made its vectors.
+
+**XI centre against xo.** A hand run of the ``xo`` deck of commit bba1b72
+at tt (62.5 ps, extracted core, with the logic), with XI and XO averaged
+over each microsecond of the 10 us whole-circuit run, shows that the
+whole-circuit XI centre is not settled either. XO's average holds 0.400 to
+0.401 V from 3 us on, while XI climbs from 0.284 V toward it with a time
+constant of about 7 us and still rises by 4.6 mV a microsecond at the end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - XI average
+     - XO average
+   * - 0 to 1 us
+     - 0.284 V
+     - 0.400 V
+   * - 2 to 3 us
+     - 0.314 V
+     - 0.405 V
+   * - 4 to 5 us
+     - 0.337 V
+     - 0.401 V
+   * - 6 to 7 us
+     - 0.353 V
+     - 0.400 V
+   * - 8 to 9 us
+     - 0.364 V
+     - 0.401 V
+   * - 9 to 10 us
+     - 0.369 V
+     - 0.401 V
+
+``xo`` prints 0.367 V over its last 2 us because it starts XI at the XO
+average of its last 1 us search run, which sits in the first dip of the
+bias nodes' ring. Its settled XI centre is XO's average, 0.401 V. The
+search holds VCTRL at 0.45 V, while the whole circuit balances near 0.40 V
+at tt (its own search), so the amplifier runs at another current, and XO's
+average in the search is 0.440 V. The search's XI centre is therefore 40 mV from the whole
+circuit's settled level and 74 mV from the figure that ``xo`` prints, and
+the 20 mV check of DR-21 is not met. Two changes would make it
+comparable, and neither is in this design. ``xo`` would start XI at its own
+settled level, as the search now does, and the search would hold VCTRL at
+the balance VCTRL of the case it reads rather than mid-range, which moves
+every balance figure and needs its own runs. ``dr21_xi_centre`` stays open.
+
+**Figures at the five corners.** Single ``signoff sim`` runs of
+``dipole`` at 250 ps on the extracted core, two at once on a shared machine,
+give the figures below. The old swing and drive at tt and ss_cold come from
+runs of the bench of commit bba1b72 at 62.5 ps made beside these, and at
+the other corners from the README (CI runs of b9402be and 0c2dde5). Every
+row is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Swing (mV)
+     - Old swing (mV)
+     - Drive (uW)
+     - Old drive (uW)
+     - Headroom (mV)
+     - Plate (V)
+     - XI centre (V)
+     - Runs at code 16
+     - Minutes
+   * - tt
+     - 324.8 to 342.5
+     - 330.2 to 345.7
+     - 129.4
+     - 131.1
+     - 156.6
+     - 1.065
+     - 0.441
+     - 2
+     - 3.8
+   * - ss_cold
+     - 280.8 to 284.2
+     - 291.2 to 298.3
+     - 98.2
+     - 110.5
+     - 108.4
+     - 0.890
+     - 0.477
+     - 3
+     - 4.5
+   * - ss_hot
+     - 291.6 to 297.8
+     - 301 to 308
+     - 108.9
+     - not recorded
+     - 70.9
+     - 0.939
+     - 0.404
+     - 2
+     - 3.9
+   * - ff_cold
+     - 356.7 to 378.4
+     - 359 to 379
+     - 136.2
+     - not recorded
+     - 260.5
+     - 1.182
+     - 0.477
+     - 3
+     - 4.2
+   * - ff_hot
+     - 348.8 to 364.4
+     - 355 to 370
+     - 169.2
+     - 173.6
+     - 202.3
+     - 1.154
+     - 0.420
+     - 2
+     - 3.2
+
+**Moves against the old figures.** The new searches read the balance
+swing 0.9 % lower at tt (code 16, 335.9 against 339.0 mV) and 4.3 % lower
+at ss_cold (284.1 against 296.8 mV), and the drive, which goes as Im
+squared, 1.3 % and 11 % lower. At ss_hot and ff_hot the swing is 2 to 3 %
+below the README's figures, and at ff_cold within 1 %. The bench, circuit
+and step are the same for old and new at tt and ss_cold, so the moves come
+from the state that the search reads. The old bisection started each run's
+XI at the XO average of the run before, and its runs' XI centres walked
+from 0.473 to 0.388 V at tt and from 0.451 to 0.287 V at ss_cold, with XI
+still drifting in each read window, and the detector's 0.3 us high-pass
+passes that drift as an offset (Amplitude loop, the detector reads the
+drift of XI). The new runs hold XI within a few mV of the settled start.
+
+The whole-circuit check does not yet support the new reading. The ``xo``
+hand run above holds 340.5 mV at 10 us at tt and still rises by about 0.4
+mV a microsecond, 1.4 % above the new search and 0.4 % above the old. The
+README gives 296 mV for ``xo`` at ss_cold (CI run of b9402be), 4 % above
+the new search and level with the old. In ``xo`` XI is still drifting too,
+from 0.284 V toward 0.401 V, so both the old search and ``xo`` read with XI
+moving, while the new search reads with XI at the level that a held VCTRL
+of 0.45 V gives. Two hand runs at tt from the same settled start with XI
+started at 0.37 V in place of 0.44 V (XI centre 0.382 V) moved the loop
+current by -0.69 nA at the balance Im, about 10 uA of Im or 0.5 % of swing
+lower still, so XI's level alone does not explain the gap. Which of the two
+readings the settled oscillator gives stays open until a whole-circuit run
+starts from its own settled levels. Every row keeps its margin either way:
+the lowest swing is 280.8 mV against 250 mV, and the highest drive 169.2 uW
+here against 173.6 uW in the old CI run and 200 uW allowed.
+
+The plate voltage at code 0 moved from 1.073 to 1.065 V at tt and from
+0.852 to 0.890 V at ss_cold, because the plate read starts from the settled
+levels too. The least headroom moved from 99.0 to 108.4 mV at ss_cold with
+the lower balance current.
+
+**Running load.** ``loadcap`` at 250 ps, from the settled start, gives the
+figures below (single ``signoff sim`` runs, extracted core). The old
+figures are the running load at codes 0 and 31 on the design of commit
+58a2602, the last that the notes give per corner, so they differ by the
+design changes since as well. Every row is met at every corner. The tt run
+includes two mismatch samples, which read monotonic 1 and a largest step of
+0.123 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cl_min_pf
+     - cl_max_pf
+     - Old (pF)
+     - step_max_pf
+     - monotonic
+     - plate_max_v
+     - Running reads
+     - Minutes
+   * - tt
+     - 6.98
+     - 10.39
+     - 6.96 and 10.54
+     - 0.123
+     - 1
+     - 1.033
+     - 9
+     - 5.0 with two samples
+   * - ss_cold
+     - 7.59
+     - 11.20
+     - not recorded
+     - 0.132
+     - 1
+     - 0.975
+     - 12
+     - 5.0
+   * - ss_hot
+     - 7.59
+     - 11.27
+     - not recorded
+     - 0.133
+     - 1
+     - 0.972
+     - 10
+     - 4.6
+   * - ff_cold
+     - 6.36
+     - 9.60
+     - 6.23 and 9.77
+     - 0.113
+     - 1
+     - 1.093
+     - 12
+     - 4.9
+   * - ff_hot
+     - 6.99
+     - 11.79
+     - 8.14 and 11.65
+     - 0.133
+     - 1
+     - 1.057
+     - 10
+     - 4.4
+
+**Run time.** The table gives the wall time of single runs, two at once on
+the shared 8-core machine (load average about 6), from the run's deck to
+the last write of its log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - Now
+   * - ``dipole``, a corner
+     - 12.7 and 12.9 min at tt and ss_cold (62.5 ps, bench of bba1b72)
+     - 3.2 to 4.5 min (250 ps)
+   * - ``balance``, a sample
+     - 7 to 10 min (CI run of 0c2dde5)
+     - 1.8 min, two samples at once
+   * - ``loadcap``, a corner
+     - about 18 min (CI run of 0c2dde5)
+     - 4.1 to 5.0 min
+   * - ``loadcap``, a mismatch sample
+     - about 0.4 min (CI run of 0c2dde5)
+     - 0.3 min
+
+``dipole`` meets its 4-minute target at tt, ss_hot and ff_hot and takes
+4.2 and 4.5 minutes at ff_cold and ss_cold, and ``loadcap`` takes 4.1 to
+5.0 minutes against 4. The settling run (6 us at 1 ns) costs about a
+minute of each, judged from the run times. A mismatch sample of ``loadcap`` now leaves out the EN-high
+plate read as well as the running read, because its rows judge the EN-low
+load alone. No CI run was made on this branch.
