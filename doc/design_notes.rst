@@ -2617,7 +2617,11 @@ the lower balance current.
 figures below (single ``signoff sim`` runs, extracted core). The old
 figures are the running load at codes 0 and 31 on the design of commit
 58a2602, the last that the notes give per corner, so they differ by the
-design changes since as well. Every row is met at every corner. The tt run
+design changes since as well. Every row is met at every corner. At
+ff_hot cl_min reads 6.99 pF against 8.14 pF there, and at ff_cold 6.36
+against 6.23 pF. No run of the bba1b72 bench was made at these corners, so
+those moves are not yet split between the settled start and the design
+changes. The tt run
 includes two mismatch samples, which read monotonic 1 and a largest step of
 0.123 pF.
 
