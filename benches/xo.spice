@@ -3,11 +3,41 @@ Ducaro whole circuit on the crystal
 .include $ROOT/benches/ducaro_pins.spice
 .include $ROOT/benches/xi_centre.spice
 
+* Largest time step, read back through a source in the operating point
+.param largest_step=250p
+Vstep step_level 0 {largest_step}
+
+* Keep the truncation tolerance with the logic in
+* ngspice cuts trtol from 7 to 1 once an XSPICE device is present, which
+* shortens the steps of the whole-circuit run below the largest step and
+* away from the step that the frequency correction assumes.
+.option xtrtol=7
+
 .control
 set noaskquit
+
+* Frequency offset with the trapezoidal step error (w h)^2 / 12 added back
+define trap_corrected_ppm(raw, w, h) raw + 1e6 * (w * h)^2 / 12
+
+* Trapezoidal step error of the steps dt taken inside a window, in ppm
+define taken_step_ppm(dt, window, w) 1e6 * mean(window * dt * (w * dt)^2 / 12) / mean(window * dt)
+
+* Gate bit from its extremes, and whether it stayed on one side of half
+define gate_bit(low, high, half) low gt half
+define gate_unknown(low, high, half) (low le half) * (high ge half)
+
+* Next source amplitude, kept within a factor of the last one
+define bounded_step(next, last, factor) min(max(next, last / factor), last * factor)
+
+* Level as a share of the supply
+define share_pct(level, supply) 100 * level / supply
+
 let w = 2*pi*40e6
 let rm_run = 50
-let im0 = 1.6e-3
+let im0 = 1.9e-3
+let first_step = 0.05
+let step_limit = 1.5
+let im_tolerance = 0.005
 let v0 = 0.40
 let v1 = 0.46
 let amp_bal = 0
@@ -19,7 +49,10 @@ let vctrl_top = 0
 let vpk_start = 0
 let stage = 0
 let run = 0
-let factor = 1
+let im_next = 0
+let h = 0
+let points_nominal = 0
+let search_runs = 0
 let im_now = 0
 let v_now = 0
 let a_now = 0
@@ -34,20 +67,25 @@ let rd_b = 0
 * Find the top of the VCTRL range with no swing
 * Give the save list after every reset, because reset drops it and the run
 * would then keep every node.
-save xd.vctrl xd.xalc.vrep
+save xd.vctrl xd.xalc.vrep step_level
 op
 let vctrl_top = v(xd.vctrl)
 let vpk_start = v(xd.xalc.vrep)
+let h = v(step_level)
+let points_nominal = 10u / h
 echo "xo: VCTRL rests at $&vctrl_top V with no swing"
+echo "xo: largest time step $&h s"
 
 * Start VPK at the replica level and read the loop current after 0.8 us.
 * The transconductor's mirror settles over about a microsecond, and a start
 * far from balance biases the early loop current by tens of mV of swing.
 alterparam vpk0 = $&vpk_start
 
-* Search the balance with the dipole source and VCTRL held. Stage 0 steps
-* the source by 20 % until the loop current changes sign, stage 1 reads Rd
-* at the balance swing, and stages 2 and 3 find the VCTRL that gives -Rm.
+* Search the balance with the dipole source and VCTRL held. Stage 0 takes
+* secant steps on the loop current against the source amplitude from the
+* nominal balance, and stops once the next step would move the amplitude by
+* under 0.5 %. Its last run gives the balance swing and Rd, and stages 2 and
+* 3 find the VCTRL that gives -Rm.
 alterparam rforce=1
 let im_now = im0
 let v_now = v0
@@ -57,7 +95,7 @@ while stage < 4
   alterparam vctrl0 = $&v_now
   reset
   save xi xo xd.xalc.vpk vforce#branch
-  tran 62.5p 1u 0 62.5p
+  tran $&h 1u 0 $&h
   meas tran xmax max v(xi) from=0.8u to=1u
   meas tran xmin min v(xi) from=0.8u to=1u
   meas tran dpk avg v(xd.xalc.vpk) from=0.8u to=1u
@@ -74,43 +112,44 @@ while stage < 4
   if stage = 0
     if run = 0
       if d_now > 0
-        let factor = 1.2
+        let im_next = im_now * (1 + first_step)
       else
-        let factor = 0.8
+        let im_next = im_now * (1 - first_step)
       end
     else
-      if d_now * d_a < 0
-        let im_bal = line_root(im_a, d_a, im_now, d_now)
-        let stage = 1
+      if d_now = d_a
+        echo "xo search: the loop current did not move with the source, no figures"
+        quit 1
+      end
+      let im_next = bounded_step(line_root(im_a, d_a, im_now, d_now), im_now, step_limit)
+      if abs(im_next / im_now - 1) < im_tolerance
+        let im_bal = im_next
+        let amp_bal = a_now
+        let rd_a = r_now
+        let v_now = v1
+        let stage = 2
+        let search_runs = run + 1
+        echo "xo search: balance after $&search_runs secant runs"
       end
     end
     if stage = 0
-      if run = 3
-        echo "xo search: the loop current keeps its sign from 0.82 to 2.76 mA, no figures"
+      if run = 6
+        echo "xo search: no balance after 7 secant runs, no figures"
         quit 1
       end
       let im_a = im_now
       let d_a = d_now
-      let im_now = im_now * factor
-    else
-      let im_now = im_bal
+      let im_now = im_next
     end
   else
-    if stage = 1
-      let amp_bal = a_now
-      let rd_a = r_now
-      let v_now = v1
-      let stage = 2
+    if stage = 2
+      let rd_b = r_now
+      let v_now = line_root(v0, rm_run + rd_a, v1, rm_run + rd_b)
+      let stage = 3
     else
-      if stage = 2
-        let rd_b = r_now
-        let v_now = line_root(v0, rm_run + rd_a, v1, rm_run + rd_b)
-        let stage = 3
-      else
-        let vctrl_bal = line_root(v1, rm_run + rd_b, v_now, rm_run + r_now)
-        let vpk_bal = pk_now
-        let stage = 4
-      end
+      let vctrl_bal = line_root(v1, rm_run + rd_b, v_now, rm_run + r_now)
+      let vpk_bal = pk_now
+      let stage = 4
     end
   end
   let run = run + 1
@@ -136,9 +175,14 @@ alterparam ikick=$&ikick_now
 alterparam vctrl0=$&vctrl_bal
 alterparam vpk0=$&vpk_bal
 reset
-save xi xo xxtal.m2 clk ready vdd xd.xanalog.vctrl xd.amp_ok vdd#branch
+save xi xo xxtal.m2 clk ready vdd xd.xanalog.vctrl xd.amp_ok vdd#branch xd.code[0] xd.code[1] xd.code[2] xd.code[3] xd.code[4]
 echo "xo: 10 us with the motional current started at 0.975 of balance, the logic in"
-tran 62.5p 10u 0 62.5p
+tran $&h 10u 0 $&h
+* Count the time points, because breakpoints from the logic's bridges and
+* sources add steps beyond those of the largest step
+rusage tranpoints accept rejected traniter trantime
+let points_accepted = length(time) - 1
+echo "xo: the 10 us run took $&points_accepted accepted steps against $&points_nominal at the largest step"
 
 * Read the swing at 4, 6, 8 and 10 us
 let swing = vector(4)
@@ -172,18 +216,35 @@ if (ta < 8u) or (tb < ta)
   echo "xo: no oscillation in the last 2 us, no figures"
   quit 1
 end
-let freq_offset_ppm = offset_ppm(ta, tb, 80, 40e6)
+let freq_offset_raw_ppm = offset_ppm(ta, tb, 80, 40e6)
 let ta_pins = -1
 let tb_pins = -1
 let vdiff = v(xi) - v(xo)
 meas tran ta_pins when vdiff=0 rise=1 td=8u
 meas tran tb_pins when vdiff=0 rise=80 td=8u
 if (ta_pins < 8u) or (tb_pins < ta_pins)
-  echo "xo: frequency offset $&freq_offset_ppm ppm from the motional current, no XI - XO reading"
+  echo "xo: frequency offset $&freq_offset_raw_ppm ppm from the motional current, no XI - XO reading"
 else
   let pins_ppm = offset_ppm(ta_pins, tb_pins, 80, 40e6)
-  echo "xo: frequency offset $&freq_offset_ppm ppm from the motional current, $&pins_ppm ppm from XI - XO"
+  echo "xo: frequency offset $&freq_offset_raw_ppm ppm from the motional current, $&pins_ppm ppm from XI - XO, both uncorrected"
 end
+
+* Add back the trapezoidal step error of the steps taken
+* The squarer's edges shorten about one step in six below the largest, so
+* the error is summed over the steps taken in the counted periods, and the
+* figure at the largest step alone is printed beside it.
+let n_all = length(time)
+let dt = time[1, n_all - 1] - time[0, n_all - 2]
+let window = (time[1, n_all - 1] gt ta) * (time[1, n_all - 1] le tb)
+let taken_error_ppm = taken_step_ppm(dt, window, w)
+let freq_offset_ppm = freq_offset_raw_ppm + taken_error_ppm
+let largest_step_ppm = trap_corrected_ppm(freq_offset_raw_ppm, w, h)
+let largest_error_ppm = largest_step_ppm - freq_offset_raw_ppm
+let short_steps = mean(window * (dt lt 0.9 * h)) * length(dt)
+let window_steps = mean(window) * length(dt)
+echo "xo: step error $&taken_error_ppm ppm from the steps taken, $&largest_error_ppm ppm at the largest step alone"
+echo "xo: $&short_steps of $&window_steps steps in the counted periods are under 0.9 of the largest"
+echo "xo: corrected offset $&freq_offset_ppm ppm from the steps taken, $&largest_step_ppm ppm at the largest step alone"
 
 * Read the load that the motional branch sees from the fundamentals of
 * XI - XO and the motional current over the counted periods
@@ -228,6 +289,7 @@ echo "xo: VCTRL from $&vcmin to $&vcmax V over the last 2 us, range 0 to $&vctrl
 echo "xo: AMP_OK at least $&amp_ok_min V over the last 2 us"
 echo "xo: XI centre $&xi_centre V over the last 2 us"
 echo "freq_offset_ppm = $&freq_offset_ppm"
+echo "freq_offset_raw_ppm = $&freq_offset_raw_ppm"
 echo "swing_change_pct = $&swing_change_pct"
 echo "idd_ma = $&idd_ma"
 echo "vctrl_margin_mv = $&vctrl_margin_mv"
@@ -266,6 +328,7 @@ meas tran clk_early_v max v(clk) from=0 to=$&t_ready
 let ready_after = t_ready + 1n
 meas tran ready_low_v min v(ready) from=$&ready_after to=10u
 echo "xo: READY rises at $&ready_rise_us us, CLK at $&clk_start_us us, CLK up to $&clk_early_v V before READY"
+let ready_low_pct = share_pct(ready_low_v, vdd_level)
 echo "xo: READY at least $&ready_low_v V after it rose"
 
 * Read CLK's duty over the last 2 us, or from READY if later
@@ -292,6 +355,30 @@ echo "ready_rise_us = $&ready_rise_us"
 echo "clk_start_us = $&clk_start_us"
 echo "clk_early_v = $&clk_early_v"
 echo "clk_duty_pct = $&clk_duty_pct"
+echo "ready_low_pct = $&ready_low_pct"
+
+* Read the code that the banks carry over the last 2 us
+* A gate that crosses half the supply there carries no bit, and the code
+* then reads -1. The extremes start outside the rails, so a failed measure
+* also reads as no bit.
+let code_read = 0
+let code_unknown = 0
+let k = 0
+foreach gate xd.code[0] xd.code[1] xd.code[2] xd.code[3] xd.code[4]
+  let gate_low = -1
+  let gate_high = 2 * vdd_level
+  meas tran gate_low min v($gate) from=8u to=10u
+  meas tran gate_high max v($gate) from=8u to=10u
+  echo "xo: bank gate $gate from $&gate_low to $&gate_high V"
+  let code_read = code_read + 2^k * gate_bit(gate_low, gate_high, half)
+  let code_unknown = code_unknown + gate_unknown(gate_low, gate_high, half)
+  let k = k + 1
+end
+if code_unknown > 0
+  echo "xo: $&code_unknown bank gates cross half the supply, no code"
+  let code_read = -1
+end
+echo "code_read = $&code_read"
 
 * Keep the last 50 ns of XI, XO and CLK for the plot
 linearize v(xi) v(xo) v(clk)

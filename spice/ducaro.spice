@@ -54,9 +54,12 @@ Aread [%vd(CLK_XO half) %vd(RST_N half) %vd(EN half) %vd(trim4 half) %vd(trim3 h
 * ducaro_ctrl in Icarus
 * Icarus runs once in an ngspice process, so a deck that sweeps with reset
 * must bring this instance in only for its last analysis.
+* The input delay and this one add up to 250 ps, a whole number of the
+* resonant benches' steps, which keeps the outputs' edges from adding
+* short time steps at every CLK_XO edge.
 Actrl [clk_xo_d rst_n_d en_d trim4_d trim3_d trim2_d trim1_d trim0_d trim_we_d amp_ok_d]
 + [code4_d code3_d code2_d code1_d code0_d clk_d ready_d] ducaro_ctrl_cosim
-.model ducaro_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/ducaro_ctrl.vvp"] delay=100p
+.model ducaro_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/ducaro_ctrl.vvp"] delay=240p
 
 * Drive the outputs between VSS and VDD
 * An unknown output is driven low, as after a reset, so that a bank switch

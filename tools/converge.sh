@@ -1,20 +1,33 @@
 #!/usr/bin/env bash
-# xo frequency against the largest time step
+# xo figures against the largest time step
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-source tools/xo_deck.sh
-run=$XO_RUN
+corner=${1:-tt}
+steps=${2:-"250p 125p 62.5p"}
 out=build/converge
+figures="freq_offset_ppm freq_offset_raw_ppm swing_change_pct idd_ma vctrl_margin_mv amp_ok_min_pct
+ready_rise_us clk_start_us clk_early_v clk_duty_pct ready_low_pct code_read"
 
-# Build the tt deck once
-prepare_xo_deck "$out"
+# Run xo at each step through signoff
+for step in $steps; do
+  run=$out/${corner}_$step
+  rm -rf "$run"
+  echo "xo at $corner, largest step $step"
+  signoff sim signoff/ducaro.toml xo --corner "$corner" --samples 0 --at "largest_step=$step" --out "$run" > "$run.out" 2>&1 \
+    || { tail -5 "$run.out"; echo "xo failed at $corner and $step"; exit 1; }
+done
 
-# Rerun the 10 us transient at each step
-for step in 250p 125p 62.5p; do
-  sed "s/^tran 62.5p 10u 0 62.5p/tran $step 10u 0 $step/" "$run/run.sp" > "$out/run_$step.sp"
-  grep -q "^tran $step 10u 0 $step" "$out/run_$step.sp" || { echo "no 10 us transient in the deck"; exit 1; }
-  echo "xo at a $step largest step"
-  (cd "$out" && ngspice -b "run_$step.sp" > "run_$step.log" 2>&1) || { echo "ngspice failed at $step"; exit 1; }
-  grep "^freq_offset_ppm\|^swing_change_pct" "$out/run_$step.log" || { echo "no figure at $step"; exit 1; }
+# Tabulate the figures and the swings
+printf "%-22s" figure; for step in $steps; do printf "%14s" "$step"; done; echo
+for name in $figures "xo: swing at 10u"; do
+  printf "%-22s" "${name#xo: }"
+  for step in $steps; do
+    log=$(find "$out/${corner}_$step" -name run.log | head -1)
+    [ -n "$log" ] || { echo; echo "no run.log for $step"; exit 1; }
+    value=$(grep -m1 "^$name" "$log" | sed 's/.*[= ]\([-0-9.eE+]*\)\( mV\)\?$/\1/')
+    [ -n "$value" ] || { echo; echo "no $name in $log"; exit 1; }
+    printf "%14s" "$value"
+  done
+  echo
 done
