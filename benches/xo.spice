@@ -8,9 +8,9 @@ Ducaro whole circuit on the crystal
 Vstep step_level 0 {largest_step}
 
 * Keep the truncation tolerance with the logic in
-* ngspice cuts trtol from 7 to 1 once an XSPICE device is present, which
-* shortens the steps of the whole-circuit run below the largest step and
-* away from the step that the frequency correction assumes.
+* ngspice cuts trtol from 7 to 1 once an XSPICE device is present. That
+* added a third more steps at 250 ps and moved no figure, once the logic's
+* output edges land on whole steps (spice/ducaro.spice).
 .option xtrtol=7
 
 .control

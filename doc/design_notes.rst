@@ -2306,3 +2306,121 @@ The model's loop step or Bode plot and its start-up join the script's
 ``PLOTS`` table as readers of the model bench's run folders, once that bench
 exists.
 
+
+Whole-circuit run cost
+----------------------
+
+``xo`` now runs at a largest step of 250 ps, takes secant steps in its
+balance search, and counts the time points of its 10 us run. Every figure
+below comes from ``signoff sim signoff/ducaro.toml xo --corner C --samples 0``
+on the extracted amplifier and loop, the schematics of the other blocks and
+``ducaro_ctrl`` as RTL, with two runs at a time on a machine that three other
+workers shared. Wall time runs from the deck's ``run.sp`` to the last write
+of its ``run.log``. The baseline is the bench of bba1b72 at tt, with a
+``rusage`` line added after its 10 us run.
+
+**Time points.** The 10 us run prints the accepted and rejected time points
+(ngspice ``rusage``) and how many steps in the counted periods fall under
+0.9 of the largest step. Two causes added steps beyond those of the largest
+step. ngspice lowers trtol from 7 to 1 once an XSPICE device is present, so
+the whole-circuit run had a truncation tolerance seven times tighter than
+the search runs. ``.option xtrtol=7`` in ``benches/xo.spice`` restores it.
+The logic's output edges then cut the steps at every CLK_XO edge after
+READY, and with the wider tolerance the crystal lost energy at each cut:
+the swing fell from 339.2 mV at 6 us to 335.7 mV at 10 us and the supply
+current rose by 3 %. The fix is in the bridge models of
+``spice/ducaro.spice``. The input bridge's 10 ps and the ``d_cosim`` delay
+now add up to 250 ps (the ``d_cosim`` delay went from 100 to 240 ps), a
+whole number of steps at 250, 125 and 62.5 ps, so the outputs' edges land on
+steps. A stand-alone deck of the bridges and the logic driven by a 40 MHz
+sine took 41,569 steps at 250 ps with the old delays and 40,037 with the new
+ones. The CLK edge moves 140 ps later, which no figure resolves. The PWL
+sources of ``benches/ducaro_pins.spice`` set under ten breakpoints in the
+run and were left as they are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt
+     - Largest step
+     - Accepted
+     - Rejected
+     - Nominal
+     - 10 us transient
+     - Wall
+   * - bba1b72 bench
+     - 62.5 ps
+     - 168,062
+     - 5,826
+     - 160,000
+     - 795 s
+     - 19.0 min
+   * - 250 ps, trtol 1, old delays
+     - 250 ps
+     - 54,549
+     - 9,041
+     - 40,000
+     - 287 s
+     - 6.3 min
+   * - 250 ps, trtol 7, old delays
+     - 250 ps
+     - 44,241
+     - 2,555
+     - 40,000
+     - 227 s
+     - 5.5 min
+   * - 250 ps, trtol 7, new delays
+     - 250 ps
+     - 42,929
+     - 1,999
+     - 40,000
+     - 232 s
+     - 5.9 min
+   * - new bench
+     - 62.5 ps
+     - 161,650
+     - 1,156
+     - 160,000
+     - 767 s
+     - 19.6 min
+
+The steps still under 0.9 of the largest (about one in six at 250 ps) come
+from the analog part's own truncation error, since the bridges alone leave
+none with the new delays.
+
+**Balance search.** The search no longer steps the source by 20 % until the
+loop current changes sign. It starts at 1.9 mA, the tt balance at code 16,
+steps 5 % in the direction of the loop current, and then takes secant steps
+on the loop current against the source amplitude, each kept within a factor
+of 1.5 of the last. It stops once the next step would move the amplitude by
+under 0.5 %, and that run's swing and Rd stand for the balance, as the
+interpolated run did before. The VCTRL reads at 0.40 and 0.46 V and the
+secant step to -Rm are unchanged, and the motional current still starts at
+0.975 of the balance (DR-06). At every corner so far the search took three
+runs, and five runs in all with the VCTRL reads, against six before. A
+first try that started at 1.6 mA with a 10 % step took four. The balance at
+tt moved by under 0.05 % between 250 and 62.5 ps (349.09 and 349.13 mV,
+1.9402 and 1.9394 mA, VCTRL 0.4036 and 0.4036 V).
+
+**Frequency and the step.** Trapezoidal integration lowers the frequency by
+(w h)^2 / 12 for steps of h. The bench sums that error over the steps taken
+in the 80 counted periods, each weighted by its length, adds it back to
+give ``freq_offset_ppm``, and prints the raw offset as
+``freq_offset_raw_ppm``. The error at the largest step alone is printed
+beside it. Because about one step in six is shorter, the largest step alone
+over-corrects by 11 ppm at 250 ps, while the sum over the steps taken agrees
+with the 62.5 ps run within 0.5 ppm. The tests in
+``tests/test_xo_measure.py`` check the bench's measures against known
+answers, and a vector that was never saved must raise an error.
+
+**READY after it rises and the carried code.** ``xo`` prints
+``ready_low_pct``, READY's lowest level from 1 ns after it rises to the end
+of the run as a share of VDD, and the row ``ready_held`` holds it at 90 % or
+more (DR-26). It also reads the five bank switch gates, ``xd.code[0]`` to
+``xd.code[4]``, which are the CODE nets that the logic's output bridge
+drives into both banks, over the last 2 us. A gate whose lowest level is
+above half the supply carries a 1, one whose highest level is below it a 0,
+and a gate that crosses half the supply, or whose measure fails, makes
+``code_read`` -1. The row ``code_carried`` holds it at 16, the code that the
+bench writes (DR-27), so an unknown logic output that the bridge drives low
+now fails a row.

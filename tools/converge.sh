@@ -5,12 +5,14 @@ cd "$(dirname "$0")/.."
 
 corner=${1:-tt}
 steps=${2:-"250p 125p 62.5p"}
+table_only=${3:-}
 out=build/converge
 figures="freq_offset_ppm freq_offset_raw_ppm swing_change_pct idd_ma vctrl_margin_mv amp_ok_min_pct
 ready_rise_us clk_start_us clk_early_v clk_duty_pct ready_low_pct code_read"
 
-# Run xo at each step through signoff
+# Run xo at each step through signoff, unless only the table is asked for
 for step in $steps; do
+  [ -z "$table_only" ] || break
   run=$out/${corner}_$step
   rm -rf "$run"
   echo "xo at $corner, largest step $step"
@@ -25,7 +27,8 @@ for name in $figures "xo: swing at 10u"; do
   for step in $steps; do
     log=$(find "$out/${corner}_$step" -name run.log | head -1)
     [ -n "$log" ] || { echo; echo "no run.log for $step"; exit 1; }
-    value=$(grep -m1 "^$name" "$log" | sed 's/.*[= ]\([-0-9.eE+]*\)\( mV\)\?$/\1/')
+    if [ "${name#xo: }" = "$name" ]; then pattern="^$name = "; else pattern="^$name "; fi
+    value=$(grep -m1 "$pattern" "$log" | sed 's/.*[= ]\([-0-9.eE+]*\)\( mV\)\?$/\1/')
     [ -n "$value" ] || { echo; echo "no $name in $log"; exit 1; }
     printf "%14s" "$value"
   done
