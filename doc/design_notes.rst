@@ -2396,8 +2396,9 @@ of 1.5 of the last. It stops once the next step would move the amplitude by
 under 0.5 %, and that run's swing and Rd stand for the balance, as the
 interpolated run did before. The VCTRL reads at 0.40 and 0.46 V and the
 secant step to -Rm are unchanged, and the motional current still starts at
-0.975 of the balance (DR-06). At every corner so far the search took three
-runs, and five runs in all with the VCTRL reads, against six before. A
+0.975 of the balance (DR-06). The search took three secant runs at tt,
+ss_cold and ff_cold and four at ss_hot and ff_hot, so five or six runs in
+all with the VCTRL reads, against six before. A
 first try that started at 1.6 mA with a 10 % step took four. The balance at
 tt moved by under 0.05 % between 250 and 62.5 ps (349.09 and 349.13 mV,
 1.9402 and 1.9394 mA, VCTRL 0.4036 and 0.4036 V).
@@ -2424,3 +2425,264 @@ and a gate that crosses half the supply, or whose measure fails, makes
 ``code_read`` -1. The row ``code_carried`` holds it at 16, the code that the
 bench writes (DR-27), so an unknown logic output that the bridge drives low
 now fails a row.
+
+**Step study.** Each table comes from runs of the final bench at one corner
+and three largest steps (``tools/converge.sh CORNER``, which passes
+``--at largest_step=STEP`` to ``signoff sim``). The balance search runs at
+the same step as the 10 us run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt
+     - 250 ps
+     - 125 ps
+     - 62.5 ps
+   * - freq_offset_ppm
+     - 198.02
+     - 197.522
+     - 197.554
+   * - freq_offset_raw_ppm
+     - -119.479
+     - 117.482
+     - 177.247
+   * - swing at 10 us, mV
+     - 340.896
+     - 340.788
+     - 340.797
+   * - swing_change_pct
+     - 0.234308
+     - 0.221884
+     - 0.223465
+   * - idd_ma
+     - 0.280909
+     - 0.281132
+     - 0.281096
+   * - vctrl_margin_mv
+     - 301.458
+     - 301.349
+     - 301.345
+   * - ready_rise_us
+     - 6.50358
+     - 6.50206
+     - 6.50156
+   * - clk_start_us
+     - 6.52844
+     - 6.52702
+     - 6.52656
+   * - clk_duty_pct
+     - 50.6325
+     - 50.5552
+     - 50.5671
+   * - accepted and rejected points
+     - 42929 and 1999
+     - 82990 and 1819
+     - 161650 and 1156
+   * - wall, min
+     - 4.8
+     - 10.7
+     - 19.5
+
+.. list-table::
+   :header-rows: 1
+
+   * - ss_cold
+     - 250 ps
+     - 125 ps
+     - 62.5 ps
+   * - freq_offset_ppm
+     - 176.538
+     - 176.398
+     - 176.865
+   * - freq_offset_raw_ppm
+     - -139.727
+     - 96.2118
+     - 156.48
+   * - swing at 10 us, mV
+     - 295.812
+     - 295.867
+     - 295.949
+   * - swing_change_pct
+     - 0.0920411
+     - 0.0659372
+     - 0.0501912
+   * - idd_ma
+     - 0.175325
+     - 0.175525
+     - 0.17552
+   * - vctrl_margin_mv
+     - 236.993
+     - 236.869
+     - 236.901
+   * - ready_rise_us
+     - 6.50523
+     - 6.50362
+     - 6.50319
+   * - clk_start_us
+     - 6.53012
+     - 6.52859
+     - 6.52818
+   * - clk_duty_pct
+     - 50.2506
+     - 50.2797
+     - 50.3771
+   * - accepted and rejected points
+     - 43327 and 1924
+     - 82360 and 1508
+     - 161490 and 579
+   * - wall, min
+     - 4.8
+     - 9.8
+     - 20.9
+
+Between 250 and 62.5 ps the swing, the supply current, VCTRL's margin and
+READY's and CLK's times move by under 0.1 % at tt and ss_cold. The raw
+offset follows the h^2 law: it moves by 59.8 and 237.0 ppm at tt over the
+two halvings (ratio 3.96), and by 60.3 and 236.0 ppm at ss_cold. The other
+three corners ran at 250 and 125 ps only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - raw, 250 ps
+     - raw, 125 ps
+     - corrected, 250 ps
+     - corrected, 125 ps
+     - CLK duty, 250 and 125 ps
+     - idd_ma, 250 and 125 ps
+   * - ss_hot
+     - -135.678
+     - 101.276
+     - 181.785
+     - 181.445
+     - 50.3767 and 50.7466
+     - 0.265091 and 0.265073
+   * - ff_cold
+     - -99.2307
+     - 136.728
+     - 216.234
+     - 216.577
+     - 50.8183 and 50.8298
+     - 0.310697 and 0.310562
+   * - ff_hot
+     - -126.06
+     - 108.873
+     - 189.056
+     - 188.754
+     - 51.7856 and 51.4963
+     - 0.510883 and 0.510371
+
+The raw offset moves by 235 to 237 ppm between 250 and 125 ps at every
+corner, against 247 ppm for whole steps, and the corrected figures agree
+within 0.5 ppm, so ``freq_offset_ppm`` is judged on the figure corrected at
+250 ps. The CLK duty is the one figure that moves by more than 0.5 % of
+itself: 0.37 points at ss_hot and 0.29 points at ff_hot between 250 and
+125 ps, against 0.13 points at tt and ss_cold between 250 and 62.5 ps. The
+input bridge reads CLK_XO only at time points, so CLK's edges fall on the
+steps. This stays open: reading the duty from CLK_XO's interpolated crossings
+beside CLK's would separate the two.
+
+**Figures at the five corners.** The final bench at 250 ps, one run each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - freq_offset_ppm
+     - freq_offset_raw_ppm
+     - swing_change_pct
+     - idd_ma
+     - vctrl_margin_mv
+     - amp_ok_min_pct
+     - ready_rise_us
+     - clk_start_us
+     - clk_duty_pct
+     - ready_low_pct
+     - code_read
+     - search runs
+     - points
+     - wall, min
+   * - tt
+     - 198.02
+     - -119.479
+     - 0.234308
+     - 0.280909
+     - 301.458
+     - 99.9933
+     - 6.50358
+     - 6.52844
+     - 50.6325
+     - 100
+     - 16
+     - 3
+     - 42929 and 1999
+     - 4.8
+   * - ss_cold
+     - 176.538
+     - -139.727
+     - 0.0920411
+     - 0.175325
+     - 236.993
+     - 99.9919
+     - 6.50523
+     - 6.53012
+     - 50.2506
+     - 100
+     - 16
+     - 3
+     - 43327 and 1924
+     - 4.8
+   * - ss_hot
+     - 181.785
+     - -135.678
+     - 0.121431
+     - 0.265091
+     - 224.216
+     - 99.9898
+     - 6.50435
+     - 6.52949
+     - 50.3767
+     - 100
+     - 16
+     - 4
+     - 42117 and 1625
+     - 4.7
+   * - ff_cold
+     - 216.234
+     - -99.2307
+     - 0.330211
+     - 0.310697
+     - 367.238
+     - 99.9957
+     - 6.50302
+     - 6.52786
+     - 50.8183
+     - 100
+     - 16
+     - 3
+     - 43619 and 2252
+     - 6.1
+   * - ff_hot
+     - 189.056
+     - -126.06
+     - 0.0953204
+     - 0.510883
+     - 296.746
+     - 99.9947
+     - 6.50299
+     - 6.52783
+     - 51.7856
+     - 100
+     - 16
+     - 4
+     - 43760 and 2451
+     - 5.9
+
+Every locked ``xo`` row and the two new rows are met at every corner. The
+10 us run takes 42,117 to 43,760 accepted and 1,625 to 2,451 rejected points
+against 40,000. A corner took 4.7 to 6.1 minutes of wall time with another
+run beside it and three other workers on the machine, against 19.0 minutes
+for the bba1b72 bench at tt under the same load. Five corners cost about
+26 core-minutes, against about 95 had every corner taken tt's 19 minutes. No run on an idle machine was
+made, so the 5-minute target stands unproven for ff_cold and ff_hot.
