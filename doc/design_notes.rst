@@ -2334,7 +2334,8 @@ now add up to 250 ps (the ``d_cosim`` delay went from 100 to 240 ps), a
 whole number of steps at 250, 125 and 62.5 ps, so the outputs' edges land on
 steps. A stand-alone deck of the bridges and the logic driven by a 40 MHz
 sine took 41,569 steps at 250 ps with the old delays and 40,037 with the new
-ones. The CLK edge moves 140 ps later, which no figure resolves. The PWL
+ones. The CLK edge moves 140 ps later, which no figure resolves, and
+``idle``, the other bench with the logic in, still meets its rows at tt. The PWL
 sources of ``benches/ducaro_pins.spice`` set under ten breakpoints in the
 run and were left as they are.
 
