@@ -2981,3 +2981,384 @@ the last write of its log.
 minute of each, judged from the run times. A mismatch sample of ``loadcap`` now leaves out the EN-high
 plate read as well as the running read, because its rows judge the EN-low
 load alone. No CI run was made on this branch.
+
+Whole-circuit run cost
+----------------------
+
+``xo`` now runs at a largest step of 250 ps, takes secant steps in its
+balance search, and counts the time points of its 10 us run. Every figure
+below comes from ``signoff sim signoff/ducaro.toml xo --corner C --samples 0``
+on the extracted amplifier and loop, the schematics of the other blocks and
+``ducaro_ctrl`` as RTL, with two runs at a time on a machine that three other
+workers shared. Wall time runs from the deck's ``run.sp`` to the last write
+of its ``run.log``. The baseline is the bench of bba1b72 at tt, with a
+``rusage`` line added after its 10 us run.
+
+**Time points.** The 10 us run prints the accepted and rejected time points
+(ngspice ``rusage``) and how many steps in the counted periods fall under
+0.9 of the largest step. Two causes added steps beyond those of the largest
+step. ngspice lowers trtol from 7 to 1 once an XSPICE device is present, so
+the whole-circuit run had a truncation tolerance seven times tighter than
+the search runs. ``.option xtrtol=7`` in ``benches/xo.spice`` restores it.
+The logic's output edges then cut the steps at every CLK_XO edge after
+READY, and with the wider tolerance the crystal lost energy at each cut:
+the swing fell from 339.2 mV at 6 us to 335.7 mV at 10 us and the supply
+current rose by 3 %. The fix is in the bridge models of
+``spice/ducaro.spice``. The input bridge's 10 ps and the ``d_cosim`` delay
+now add up to 250 ps (the ``d_cosim`` delay went from 100 to 240 ps), a
+whole number of steps at 250, 125 and 62.5 ps, so the outputs' edges land on
+steps. A stand-alone deck of the bridges and the logic driven by a 40 MHz
+sine took 41,569 steps at 250 ps with the old delays and 40,037 with the new
+ones. The CLK edge moves 140 ps later, which no figure resolves, and
+``idle``, the other bench with the logic in, still meets its rows at tt. The PWL
+sources of ``benches/ducaro_pins.spice`` set under ten breakpoints in the
+run and were left as they are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt
+     - Largest step
+     - Accepted
+     - Rejected
+     - Nominal
+     - 10 us transient
+     - Wall
+   * - bba1b72 bench
+     - 62.5 ps
+     - 168,062
+     - 5,826
+     - 160,000
+     - 795 s
+     - 19.0 min
+   * - 250 ps, trtol 1, old delays
+     - 250 ps
+     - 54,549
+     - 9,041
+     - 40,000
+     - 287 s
+     - 6.3 min
+   * - 250 ps, trtol 7, old delays
+     - 250 ps
+     - 44,241
+     - 2,555
+     - 40,000
+     - 227 s
+     - 5.5 min
+   * - 250 ps, trtol 7, new delays
+     - 250 ps
+     - 42,929
+     - 1,999
+     - 40,000
+     - 232 s
+     - 5.9 min
+   * - new bench
+     - 62.5 ps
+     - 161,650
+     - 1,156
+     - 160,000
+     - 767 s
+     - 19.6 min
+
+The steps still under 0.9 of the largest (about one in six at 250 ps) come
+from the analog part's own truncation error, since the bridges alone leave
+none with the new delays.
+
+**Balance search.** The search no longer steps the source by 20 % until the
+loop current changes sign. It starts at 1.9 mA, the tt balance at code 16,
+steps 5 % in the direction of the loop current, and then takes secant steps
+on the loop current against the source amplitude, each kept within a factor
+of 1.5 of the last. It stops once the next step would move the amplitude by
+under 0.5 %, and that run's swing and Rd stand for the balance, as the
+interpolated run did before. The VCTRL reads at 0.40 and 0.46 V and the
+secant step to -Rm are unchanged, and the motional current still starts at
+0.975 of the balance (DR-06). The search took three secant runs at tt,
+ss_cold and ff_cold and four at ss_hot and ff_hot, so five or six runs in
+all with the VCTRL reads, against six before. A
+first try that started at 1.6 mA with a 10 % step took four. The balance at
+tt moved by under 0.05 % between 250 and 62.5 ps (349.09 and 349.13 mV,
+1.9402 and 1.9394 mA, VCTRL 0.4036 and 0.4036 V).
+
+**Frequency and the step.** Trapezoidal integration lowers the frequency by
+(w h)^2 / 12 for steps of h. The bench sums that error over the steps taken
+in the 80 counted periods, each weighted by its length, adds it back to
+give ``freq_offset_ppm``, and prints the raw offset as
+``freq_offset_raw_ppm``. The error at the largest step alone is printed
+beside it. Because about one step in six is shorter, the largest step alone
+over-corrects by 11 ppm at 250 ps, while the sum over the steps taken agrees
+with the 62.5 ps run within 0.5 ppm. The tests in
+``tests/test_xo_measure.py`` check the bench's measures against known
+answers, and a vector that was never saved must raise an error.
+
+**READY after it rises and the carried code.** ``xo`` prints
+``ready_low_pct``, READY's lowest level from 1 ns after it rises to the end
+of the run as a share of VDD, and the row ``ready_held`` holds it at 90 % or
+more (DR-26). It also reads the five bank switch gates, ``xd.code[0]`` to
+``xd.code[4]``, which are the CODE nets that the logic's output bridge
+drives into both banks, over the last 2 us. A gate whose lowest level is
+above half the supply carries a 1, one whose highest level is below it a 0,
+and a gate that crosses half the supply, or whose measure fails, makes
+``code_read`` -1. The row ``code_carried`` holds it at 16, the code that the
+bench writes (DR-27), so an unknown logic output that the bridge drives low
+now fails a row.
+
+**Step study.** Each table comes from runs of the final bench at one corner
+and three largest steps (``tools/converge.sh CORNER``, which passes
+``--at largest_step=STEP`` to ``signoff sim``). The balance search runs at
+the same step as the 10 us run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt
+     - 250 ps
+     - 125 ps
+     - 62.5 ps
+   * - freq_offset_ppm
+     - 198.02
+     - 197.522
+     - 197.554
+   * - freq_offset_raw_ppm
+     - -119.479
+     - 117.482
+     - 177.247
+   * - swing at 10 us, mV
+     - 340.896
+     - 340.788
+     - 340.797
+   * - swing_change_pct
+     - 0.234308
+     - 0.221884
+     - 0.223465
+   * - idd_ma
+     - 0.280909
+     - 0.281132
+     - 0.281096
+   * - vctrl_margin_mv
+     - 301.458
+     - 301.349
+     - 301.345
+   * - ready_rise_us
+     - 6.50358
+     - 6.50206
+     - 6.50156
+   * - clk_start_us
+     - 6.52844
+     - 6.52702
+     - 6.52656
+   * - clk_duty_pct
+     - 50.6325
+     - 50.5552
+     - 50.5671
+   * - accepted and rejected points
+     - 42929 and 1999
+     - 82990 and 1819
+     - 161650 and 1156
+   * - wall, min
+     - 4.8
+     - 10.7
+     - 19.5
+
+.. list-table::
+   :header-rows: 1
+
+   * - ss_cold
+     - 250 ps
+     - 125 ps
+     - 62.5 ps
+   * - freq_offset_ppm
+     - 176.538
+     - 176.398
+     - 176.865
+   * - freq_offset_raw_ppm
+     - -139.727
+     - 96.2118
+     - 156.48
+   * - swing at 10 us, mV
+     - 295.812
+     - 295.867
+     - 295.949
+   * - swing_change_pct
+     - 0.0920411
+     - 0.0659372
+     - 0.0501912
+   * - idd_ma
+     - 0.175325
+     - 0.175525
+     - 0.17552
+   * - vctrl_margin_mv
+     - 236.993
+     - 236.869
+     - 236.901
+   * - ready_rise_us
+     - 6.50523
+     - 6.50362
+     - 6.50319
+   * - clk_start_us
+     - 6.53012
+     - 6.52859
+     - 6.52818
+   * - clk_duty_pct
+     - 50.2506
+     - 50.2797
+     - 50.3771
+   * - accepted and rejected points
+     - 43327 and 1924
+     - 82360 and 1508
+     - 161490 and 579
+   * - wall, min
+     - 4.8
+     - 9.8
+     - 20.9
+
+Between 250 and 62.5 ps the swing, the supply current, VCTRL's margin and
+READY's and CLK's times move by under 0.1 % at tt and ss_cold. The raw
+offset follows the h^2 law: it moves by 59.8 and 237.0 ppm at tt over the
+two halvings (ratio 3.96), and by 60.3 and 236.0 ppm at ss_cold. The other
+three corners ran at 250 and 125 ps only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - raw, 250 ps
+     - raw, 125 ps
+     - corrected, 250 ps
+     - corrected, 125 ps
+     - CLK duty, 250 and 125 ps
+     - idd_ma, 250 and 125 ps
+   * - ss_hot
+     - -135.678
+     - 101.276
+     - 181.785
+     - 181.445
+     - 50.3767 and 50.7466
+     - 0.265091 and 0.265073
+   * - ff_cold
+     - -99.2307
+     - 136.728
+     - 216.234
+     - 216.577
+     - 50.8183 and 50.8298
+     - 0.310697 and 0.310562
+   * - ff_hot
+     - -126.06
+     - 108.873
+     - 189.056
+     - 188.754
+     - 51.7856 and 51.4963
+     - 0.510883 and 0.510371
+
+The raw offset moves by 235 to 237 ppm between 250 and 125 ps at every
+corner, against 247 ppm for whole steps, and the corrected figures agree
+within 0.5 ppm, so ``freq_offset_ppm`` is judged on the figure corrected at
+250 ps. The CLK duty is the one figure that moves by more than 0.5 % of
+itself: 0.37 points at ss_hot and 0.29 points at ff_hot between 250 and
+125 ps, against 0.13 points at tt and ss_cold between 250 and 62.5 ps. The
+input bridge reads CLK_XO only at time points, so CLK's edges fall on the
+steps. This stays open: reading the duty from CLK_XO's interpolated crossings
+beside CLK's would separate the two.
+
+**Figures at the five corners.** The final bench at 250 ps, one run each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - freq_offset_ppm
+     - freq_offset_raw_ppm
+     - swing_change_pct
+     - idd_ma
+     - vctrl_margin_mv
+     - amp_ok_min_pct
+     - ready_rise_us
+     - clk_start_us
+     - clk_duty_pct
+     - ready_low_pct
+     - code_read
+     - search runs
+     - points
+     - wall, min
+   * - tt
+     - 198.02
+     - -119.479
+     - 0.234308
+     - 0.280909
+     - 301.458
+     - 99.9933
+     - 6.50358
+     - 6.52844
+     - 50.6325
+     - 100
+     - 16
+     - 3
+     - 42929 and 1999
+     - 4.8
+   * - ss_cold
+     - 176.538
+     - -139.727
+     - 0.0920411
+     - 0.175325
+     - 236.993
+     - 99.9919
+     - 6.50523
+     - 6.53012
+     - 50.2506
+     - 100
+     - 16
+     - 3
+     - 43327 and 1924
+     - 4.8
+   * - ss_hot
+     - 181.785
+     - -135.678
+     - 0.121431
+     - 0.265091
+     - 224.216
+     - 99.9898
+     - 6.50435
+     - 6.52949
+     - 50.3767
+     - 100
+     - 16
+     - 4
+     - 42117 and 1625
+     - 4.7
+   * - ff_cold
+     - 216.234
+     - -99.2307
+     - 0.330211
+     - 0.310697
+     - 367.238
+     - 99.9957
+     - 6.50302
+     - 6.52786
+     - 50.8183
+     - 100
+     - 16
+     - 3
+     - 43619 and 2252
+     - 6.1
+   * - ff_hot
+     - 189.056
+     - -126.06
+     - 0.0953204
+     - 0.510883
+     - 296.746
+     - 99.9947
+     - 6.50299
+     - 6.52783
+     - 51.7856
+     - 100
+     - 16
+     - 4
+     - 43760 and 2451
+     - 5.9
+
+Every locked ``xo`` row and the two new rows are met at every corner. The
+10 us run takes 42,117 to 43,760 accepted and 1,625 to 2,451 rejected points
+against 40,000. A corner took 4.7 to 6.1 minutes of wall time with another
+run beside it and three other workers on the machine, against 19.0 minutes
+for the bba1b72 bench at tt under the same load. Five corners cost about
+26 core-minutes, against about 95 had every corner taken tt's 19 minutes. No run on an idle machine was
+made, so the 5-minute target stands unproven for ff_cold and ff_hot.
