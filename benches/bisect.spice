@@ -47,8 +47,10 @@ let settle_time = 6u
 let settle_from = 3u
 let settle_step = 1n
 let push_slope = 1.2e-7
-let read_start = 0.4u
-let read_end = 0.6u
+* Read after 0.8 us, because the loop's mirror settles over about a
+* microsecond: a read over 0.4 to 0.6 us put the ss_cold balance 5 mV low.
+let read_start = 0.8u
+let read_end = 1u
 let run_limit = 6
 let im_tolerance = 31e-6
 let im_floor = 1.0e-3

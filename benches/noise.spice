@@ -37,8 +37,8 @@ let vprod_sin = (v(xi) - v(xo)) * sin(w * time)
 let vprod_cos = (v(xi) - v(xo)) * cos(w * time)
 let integ_sin = 0
 let integ_cos = 0
-meas tran integ_sin integ vprod_sin from=0.8u to=1u
-meas tran integ_cos integ vprod_cos from=0.8u to=1u
+meas tran integ_sin integ vprod_sin from=$&read_start to=$&read_end
+meas tran integ_cos integ vprod_cos from=$&read_start to=$&read_end
 if integ_cos = 0
   echo "noise: no load reading in the last bisection run, no figures"
   quit 1

@@ -282,3 +282,95 @@ its status.
      - loop_pm_deg is the lowest margin over Rm 10 and 50 ohm and codes 0
        and 31, with the plant gain fitted at each. The worst case is code 31
        with Rm 10 ohm at every corner, 63.1 to 73.8 degrees (``model``).
+
+Review of the built design
+--------------------------
+
+The built design, with every locked row met, was reviewed again before the
+work beyond the specification. The findings below are entered with the test
+or run that covers each, or the part of the work that will build it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-24
+     - One ``.ci/run`` cost about 600 core-minutes (109 minutes on 8
+       cores), about five hours on 2 cores against CI's 120 minutes.
+     - high
+     - Every dipole-source run and ``xo`` step at 250 ps, where amplitude,
+       resistance and load figures stay within 0.5 % of 62.5 ps, and ``xo``
+       judges its frequency with the trapezoidal error of the steps taken.
+       The searches take secant steps from the nominal balance. ``xo``
+       restores trtol 7 and lands the logic's edges on its steps. The model
+       bench reads at 250 ps. Every bench's ``minutes`` is 15 or less.
+     - ``tools/ci_cost.py`` prints the core-minute table at the end of
+       ``.ci/run``, and the design notes keep the table of a fresh-clone
+       run on 2 cores (pending ``ci_runtime`` while over budget).
+   * - DR-25
+     - The model understated the overshoot of the 200 us whole-circuit run
+       at ff_hot, Rm 10 ohm (442.7 mV peak against about 411 mV), so the
+       start-from-rest rows may read low.
+     - high
+     - The model takes the loop current from a DC table over VPK and
+       VCTRL, and the filter node from its clamp curve. It now follows the
+       200 us run within 10 mV (437.2 mV peak, 411.2 mV at 200 us).
+     - ``model`` at every corner. The corrected start from rest peaks at
+       455.1 mV at ff_cold and 465.2 mV at ff_hot, over 450 mV, so the
+       circuit change that cuts the overshoot is still to be made (pending
+       ``dr18_start_from_rest`` and start_peak_swing).
+   * - DR-26
+     - No row judged READY after it rises, so a READY that falls again
+       would pass.
+     - medium
+     - ``xo`` prints READY's lowest level after it rises as a share of VDD.
+     - Project row ready_held (``xo``, every corner, at least 90 %).
+       100 % at every corner in single ``xo`` runs.
+   * - DR-27
+     - The output bridge drives an unknown logic output low, so an unknown
+       CODE would run the banks at code 0 unseen.
+     - medium
+     - ``xo`` reads the five bank gate levels after the write and prints the
+       code that they carry.
+     - Project row code_held (``xo``, every corner, exactly 16), 16 at every
+       corner in single ``xo`` runs.
+   * - DR-28
+     - A bent poly resistor drawn straight passes LVS at a quarter of its
+       value, since Magic extracts w and l only.
+     - high
+     - The beta multiplier's rppd and the squarer's rhigh are rewritten
+       with no bends, or as series pieces in schematic and layout alike,
+       before they are drawn.
+     - Built with the drawn bias and squarer: a row on IREF within 10 % of
+       the schematic's figure on the extracted bias leaf, and the squarer
+       duty rows on its extracted leaf (pending ``dr28_resistor_bends``).
+   * - DR-29
+     - A bypass mode has no path from XI to CLK, and READY needs AMP_OK.
+     - high (for the mode)
+     - A BYPASS input takes the squarer's first stage from XI through its
+       own coupling capacitor, and the logic qualifies READY on a count of
+       CLK_XO cycles.
+     - Built with the bypass mode: a bypass bench with a square and a sine
+       on XI (pending ``dr29_bypass``).
+   * - DR-30
+     - Negative resistance alone starts in 420 to 730 us, not 150 us.
+     - medium (beyond the specification)
+     - An injection oscillator near 40 MHz starts the crystal, then the
+       amplifier runs at full current until AMP_OK.
+     - Built with the fast-start mode: the model's start with and without
+       injection at every corner and one transistor run at ss_hot (pending
+       ``dr30_fast_start``).
+   * - DR-31
+     - Once the bank is drawn, the bank fault's patch edits only the
+       schematic, and the fault copy simulates the unpatched layout.
+     - medium
+     - The patch also edits the bank's layout script, builds with ``make
+       netlists layouts``, and is judged on the bank leaf's AC row.
+     - Built with the drawn bank (pending ``dr31_bank_fault_layout``). Until
+       then the bank is a schematic and the fault is judged on
+       cl_monotonic_mismatch.

@@ -91,6 +91,25 @@ minimum, typical and maximum.
 | Phase-noise floor, 100 kHz (stretch) | at most -145 dBc/Hz | -156.8 dBc/Hz, estimate from `.noise` | ff_cold | `noise` | extracted |
 | Logic bench, reset test, flow | | see Control logic | | `logic`, `flow` | RTL, gate level |
 
+## Getting started
+
+On a machine with this image's tools, two commands do the whole set-up and
+the checks from a fresh clone:
+
+```
+make sim     # build everything, then the whole circuit at tt and build/xo_tt.png
+make check   # signoff run on every configuration in signoff/, and pytest
+```
+
+`make sim` makes the Python environment in `build/venv` from
+`requirements.txt`, netlists the schematics, compiles the control logic for
+the whole circuit, draws and extracts the amplifier and the loop, and then
+runs `xo` at tt. `make check` builds the same and runs the sign-off and the
+tests. `.ci/run` installs `make`, calls `make check`, prints
+`signoff/pending`, and ends with the run's core-minute table from
+`tools/ci_cost.py`, which sums the wall time of every run folder under
+`build/signoff` (from its deck to its log's last write).
+
 The balance searches start the detector at the replica's level and read the
 loop current after 0.8 us, because the loop's mirror settles over about a
 microsecond. Before that change the searches read the swing tens of mV low
