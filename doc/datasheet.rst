@@ -128,8 +128,8 @@ is any of 0 to 31. Each figure names its source: extracted (the amplifier
 and loop from their layout, with the bias, bank, squarer and logic as
 schematic or RTL), model (``model/ducaro_model.py`` fitted at that corner
 by the ``model`` bench) or RTL and gate level. Every figure in this table
-comes from the ``.ci/run`` of commit 0c2dde5 on a fresh clone, except
-where the last column names another run.
+comes from the ``.ci/run`` of commit 3bf8c91 on a fresh clone on 2 cores,
+except where the last column names another run.
 
 .. list-table::
    :header-rows: 1
@@ -176,15 +176,15 @@ where the last column names another run.
      - Unit
      - Source and bench
    * - Regulated swing at XI, peak
-     - 291.2
-     - 330.2 to 345.7
-     - 378.9
+     - 286.1
+     - 328.4 to 346.2
+     - 379.9
      - mV
      - extracted, ``dipole``
    * - Crystal drive level
      -
-     - 131.1
-     - 173.6
+     - 132.0
+     - 175.2
      - uW
      - extracted, ``dipole``
    * - Small-signal negative resistance, code 31
@@ -194,15 +194,15 @@ where the last column names another run.
      - ohm
      - extracted, ``negres``
    * - Load capacitance, code 0
-     - 6.23
-     - 6.96
-     - 8.14
+     - 6.36
+     - 6.97
+     - 7.62
      - pF
      - extracted, ``loadcap``
    * - Load capacitance, code 31
-     - 9.77
-     - 10.54
-     - 11.65
+     - 9.61
+     - 10.40
+     - 11.82
      - pF
      - extracted, ``loadcap``
    * - Largest step between codes
@@ -212,11 +212,11 @@ where the last column names another run.
      - pF
      - extracted, ``loadcap``
    * - Frequency above series resonance, code 16, Rm 50 ohm
-     - 156.5
-     - 177.8
-     - 196.0
+     - 176.5
+     - 198.0
+     - 216.2
      - ppm
-     - extracted, ``xo`` (reads about 20 ppm low, see below)
+     - extracted, ``xo``, trapezoidal error added back (see below)
    * - Frequency change with VDD, tt
      -
      - 8.4
@@ -224,9 +224,9 @@ where the last column names another run.
      - ppm/V
      - extracted, ``xo`` at 1.08 and 1.32 V on commit 563fa72
    * - Supply current, regulated, Rm 50 ohm, code 16
-     - 0.174
-     - 0.280
-     - 0.510
+     - 0.175
+     - 0.281
+     - 0.511
      - mA
      - extracted, ``xo``, without the logic
    * - Supply current, EN low
@@ -242,9 +242,9 @@ where the last column names another run.
      - %
      - schematic, ``squarer``
    * - CLK duty cycle in the whole circuit, after READY
-     - 50.43
-     - 50.68
-     - 51.49
+     - 50.25
+     - 50.63
+     - 51.79
      - %
      - extracted, ``xo``
    * - Bias start from the supply ramp
@@ -254,25 +254,25 @@ where the last column names another run.
      - us
      - schematic, ``bias``
    * - Start from rest to 90 % of the swing
-     - 415
-     - 504
-     - 815
+     - 308
+     - 505
+     - 820
      - us
      - model, ``model``
    * - Highest swing after a start from rest
      -
-     - 415.3
-     - 438.9
+     - 433.4
+     - 465.2
      - mV
      - model, ``model``
    * - Highest drive after a start from rest
      -
-     - 130.2
-     - 169.6
+     - 130.6
+     - 166.7
      - uW
      - model, ``model``
    * - Amplitude-loop phase margin, Rm 10 and 50 ohm, codes 0 and 31
-     - 63.1
+     - 63.0
      - 69.6
      -
      - degrees
@@ -285,14 +285,14 @@ where the last column names another run.
      - model, ``model``
    * - Model swing against the transistors
      -
-     - 0.31
-     - 1.69
+     - 0.32
+     - 1.68
      - %
      - model, ``model``
    * - Phase-noise floor at 100 kHz, estimate from ``.noise``
-     - -159.5
+     - -159.3
      - -157.5
-     - -156.8
+     - -156.9
      - dBc/Hz
      - extracted, ``noise``
    * - READY after RST_N rises and the code is written, started at balance
@@ -302,10 +302,12 @@ where the last column names another run.
      - us
      - extracted, ``xo``
 
-The ``xo`` frequency is counted over 2 us of a transient with a 62.5 ps
-step, and trapezoidal integration lowers an oscillator's frequency by about
-20 ppm at that step, so the running frequency lies about 20 ppm above the
-figures in the table. The supply current leaves out the logic, which
+The ``xo`` frequency is counted over 2 us of a transient with a 250 ps
+largest step. Trapezoidal integration lowers an oscillator's frequency by
+(w h)^2/12 for a step h, so the bench adds that error back over the steps
+that it took, and prints the raw figure beside it (about 318 ppm lower).
+The corrected figure agrees with a 62.5 ps run within 0.5 ppm at tt.
+The supply current leaves out the logic, which
 ``d_cosim`` runs as RTL. Its budget is 0.05 mA at 40 MHz.
 
 The phase-noise floor is an estimate. ``.noise`` runs at the sustaining
@@ -314,10 +316,12 @@ estimate leaves out the flicker corner and the squarer's own noise.
 Leeson's formula then turns the added noise into the floor.
 
 The start from rest comes from the model alone, because a start of about a
-millisecond does not fit a transistor run. A 200 us whole-circuit run at
-ff_hot with Rm 10 ohm overshoots to 442 mV where the model's envelope peaks
-at 412 mV, so the model understates the overshoot at Rm 10 ohm. Both stay
-under 450 mV.
+millisecond does not fit a transistor run. The model follows a 200 us
+whole-circuit run at ff_hot with Rm 10 ohm within 10 mV (peak 437.2 against
+442.7 mV). Its start from rest at code 0 with Rm 10 ohm peaks at 455.1 mV
+at ff_cold and 465.2 mV at ff_hot, over the 450 mV that the design aims at.
+Until the loop's clamp is changed, you should expect a first peak up to
+about 465 mV at XI after EN rises, with the drive still under 200 uW.
 Start-up
 --------
 
@@ -403,23 +407,27 @@ Main curves
 
 .. figure:: ducaro_rd_model.png
 
-   Rd against swing at code 16, from the model fitted at each corner, at
-   the VCTRL of the Rm 50 ohm balance. The swing settles where Rd meets -Rm.
+   Rd against swing at code 16, from the model fitted at each corner (the
+   ``make check`` run of 3bf8c91 on a fresh clone), at the VCTRL of the
+   Rm 50 ohm balance. The swing settles where Rd meets -Rm.
 
 .. figure:: ducaro_load_code.png
 
-   Running load and pulling against code, from the model at each corner.
+   Running load and pulling against code, from the model at each corner
+   (the ``make check`` run of 3bf8c91).
 
 .. figure:: ducaro_settling.png
 
    Loop step at ff_hot, code 16, Rm 10 ohm, started at 0.8 of the Rm 50 ohm
    balance current. The model's envelope against the whole circuit
-   (``make settling``, extracted core, 125 ps step).
+   (``make settling``, extracted core, 125 ps step). The plotted envelope
+   is the model's before the correction of its loop current, which now
+   peaks at 437.2 mV at 101.5 us against the circuit's 442.7 mV.
 
 .. figure:: ducaro_start.png
 
    Start from rest at code 16, Rm 50 ohm, from thermal noise, from the
-   model at each corner.
+   model at each corner (the ``make check`` run of 3bf8c91).
 
 .. figure:: ducaro_phase_noise.png
 

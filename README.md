@@ -56,39 +56,43 @@ gate. The section Control logic gives the timing.
 
 ## Results
 
-The table's figures come from the `.ci/run` of commit 0c2dde5 on a fresh
-clone, on the extracted netlists of `ducaro_amp` and `ducaro_alc` and the
-schematics of the other blocks, with `ducaro_ctrl` as RTL, worst over the
-five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless a row names
-fewer. Every row of the specification is met there. The model rows come
+The table's figures come from the `.ci/run` of commit 3bf8c91 on a fresh
+clone on 2 cores, on the extracted netlists of `ducaro_amp` and `ducaro_alc`
+and the schematics of the other blocks, with `ducaro_ctrl` as RTL, worst
+over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless a row
+names fewer. Every locked row of the specification is met there. The
+project row on the start from rest is not met since the model was corrected
+(see Model), and `signoff/pending` lists it. The model rows come
 from the `model` bench in the same run, and `doc/datasheet.rst` gives
 minimum, typical and maximum.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
 | Small-signal Rneg, code 31 | at most -150 ohm | -198.4 ohm | ss_hot | `negres` | extracted |
-| Regulated swing at XI, lowest | at least 250 mV | 291.2 mV | ss_cold | `dipole` | extracted |
-| Regulated swing at XI, highest | at most 450 mV | 378.9 mV | ff_cold | `dipole` | extracted |
-| Drive level | at most 200 uW | 173.6 uW | ff_hot | `dipole` | extracted |
-| Load capacitance, code 0 (running) | at least 6 pF | 6.23 pF | ff_cold | `loadcap` | extracted |
-| Load capacitance, code 31 (running) | at most 12 pF | 11.65 pF | ff_hot | `loadcap` | extracted |
+| Regulated swing at XI, lowest | at least 250 mV | 286.1 mV | ss_cold | `dipole` | extracted |
+| Regulated swing at XI, highest | at most 450 mV | 379.9 mV | ff_cold | `dipole` | extracted |
+| Drive level | at most 200 uW | 175.2 uW | ff_hot | `dipole` | extracted |
+| Load capacitance, code 0 (running) | at least 6 pF | 6.36 pF | ff_cold | `loadcap` | extracted |
+| Load capacitance, code 31 (running) | at most 12 pF | 11.82 pF | ff_hot | `loadcap` | extracted |
 | Largest code step | at most 0.25 pF | 0.133 pF | ss_hot | `loadcap` | extracted |
 | Clock duty, squarer | 45 to 55 % | 50.16 to 50.84 % | ff_hot, ss_cold | `squarer` | schematic |
-| Supply current, tt, Rm 50 ohm, code 16 | at most 1.5 mA | 0.280 mA, logic not counted | tt | `xo` | extracted |
-| Frequency above series resonance | 0 to 500 ppm | 156.5 to 196.0 ppm | ss_cold, ff_cold | `xo` | extracted |
-| READY and CLK start (project rows) | by 10 us | 6.503 and 6.528 us | ss_cold | `xo` | extracted, RTL |
-| CLK duty after READY (project row) | 45 to 55 % | 50.43 to 51.49 % | ss_cold, ff_hot | `xo` | extracted, RTL |
+| Supply current, tt, Rm 50 ohm, code 16 | at most 1.5 mA | 0.281 mA, logic not counted | tt | `xo` | extracted |
+| Frequency above series resonance | 0 to 500 ppm | 176.5 to 216.2 ppm | ss_cold, ff_cold | `xo` | extracted |
+| READY and CLK start (project rows) | by 10 us | 6.505 and 6.530 us | ss_cold | `xo` | extracted, RTL |
+| CLK duty after READY (project row) | 45 to 55 % | 50.25 to 51.79 % | ss_cold, ff_hot | `xo` | extracted, RTL |
 | AMP_OK over the last 2 us | at least 90 % of VDD | 99.99 % | every corner | `xo` | extracted |
+| READY after it rises (project row) | at least 90 % of VDD | 100 % | every corner | `xo` | extracted, RTL |
+| Code on the bank gates (project row) | 16, as written | 16 | every corner | `xo` | extracted, RTL |
 | Supply current with EN low | at most 1 uA at tt | 0.012 uA (0.85 uA at ff_hot) | tt | `idle` | extracted |
-| Loop source headroom | at least 50 mV | 71.3 mV | ss_hot | `dipole` | extracted |
+| Loop source headroom | at least 50 mV | 68.4 mV | ss_hot | `dipole` | extracted |
 | Amplifier alone, Rneg | at most -150 ohm | -207.9 ohm | ss_hot | `amp_negres` | extracted |
 | Loop alone, set point, lowest | at least 250 mV | 289.3 mV | ss_cold | `alc_balance` | extracted |
-| Amplitude-loop phase margin | at least 45 deg | 63.1 deg | ss_cold | `model` | model |
+| Amplitude-loop phase margin | at least 45 deg | 63.0 deg | ss_cold | `model` | model |
 | Trim residue | at most 4 ppm | 1.24 ppm | ff_hot | `model` | model |
-| Model against transistors, regulated swing | at most 10 % | 1.69 % | ss_cold | `model` | model |
-| Start from rest, peak swing and drive (project rows) | at most 450 mV, 200 uW | 438.9 mV, 169.6 uW | ff_cold, ff_hot | `model` | model |
+| Model against transistors, regulated swing | at most 10 % | 1.68 % | ss_cold | `model` | model |
+| Start from rest, peak swing and drive (project rows) | at most 450 mV, 200 uW | 465.2 mV (not met), 166.7 uW | ff_hot | `model` | model |
 | Third overtone once regulated (project row) | decays | -2.76 per ms | ff_cold | `model` | model |
-| Phase-noise floor, 100 kHz (stretch) | at most -145 dBc/Hz | -156.8 dBc/Hz, estimate from `.noise` | ff_cold | `noise` | extracted |
+| Phase-noise floor, 100 kHz (stretch) | at most -145 dBc/Hz | -156.9 dBc/Hz, estimate from `.noise` | ff_cold | `noise` | extracted |
 | Logic bench, reset test, flow | | see Control logic | | `logic`, `flow` | RTL, gate level |
 
 ## Getting started
@@ -110,10 +114,17 @@ tests. `.ci/run` installs `make`, calls `make check`, prints
 `tools/ci_cost.py`, which sums the wall time of every run folder under
 `build/signoff` (from its deck to its log's last write).
 
-The balance searches start the detector at the replica's level and read the
-loop current after 0.8 us, because the loop's mirror settles over about a
-microsecond. Before that change the searches read the swing tens of mV low
-at the slow corners (`doc/design_notes.rst`, loop current read).
+The benches with the dipole source and `xo` step at 250 ps, where every
+amplitude, resistance and load figure lies within 0.5 % of its value at
+62.5 ps. `xo` prints its raw frequency beside the figure it is judged on,
+which adds back the trapezoidal error (w h)^2/12 of the steps that it took
+(`doc/design_notes.rst`, Whole-circuit run cost). The balance searches
+start from one settled run with the swing applied, take secant steps on the
+loop current from the nominal balance, and read it after 0.8 us, because
+the loop's mirror settles over about a microsecond. At ss_cold the settled
+search reads the balance at code 16 about 3 % below the whole circuit's
+swing (287 against 295.8 mV), where the earlier bisection agreed with it
+(`doc/design_notes.rst`, Search and step cost).
 
 The running load capacitance is read with the dipole source where Rd,
 with C0 across it, balances Rm. `xo` prints the load that the motional
@@ -172,6 +183,15 @@ between the model's regulated swing and the transistors', and keeps its fit
 in `model.json` in its run folder. `doc/design_notes.rst` (Model) has the
 figures at each corner, the start from rest, the third overtone, and the
 envelope against a 200 us whole-circuit run.
+
+The model takes the loop's current from a DC table over VPK and VCTRL and
+the filter node from its clamp curve, and so follows the 200 us
+whole-circuit run at ff_hot with Rm 10 ohm within 10 mV (peak 437.2 against
+442.7 mV). Its start from rest then peaks at 455.1 mV at ff_cold and
+465.2 mV at ff_hot, over the project row's 450 mV. The circuit change that
+cuts this overshoot (the filter clamp's level or a soft set point) is left
+for the loop's redraw, and `signoff/pending` lists the row
+(`doc/design_notes.rst`, Model cost and overshoot).
 
 For the production trim you measure the clock's error at code 16, or
 better at codes 16 and 0, and pass it to the trim procedure, which prints
