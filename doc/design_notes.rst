@@ -3362,3 +3362,137 @@ run beside it and three other workers on the machine, against 19.0 minutes
 for the bba1b72 bench at tt under the same load. Five corners cost about
 26 core-minutes, against about 95 had every corner taken tt's 19 minutes. No run on an idle machine was
 made, so the 5-minute target stands unproven for ff_cold and ff_hot.
+
+
+CI cost
+-------
+
+``tools/ci_cost.py`` reads ``build/signoff`` after a run and prints, for each
+configuration, section and bench, the number of runs, the longest run and
+the sum of run wall times. A run is a tool's command line (``NAME.log.cmd``)
+with its log, timed from its deck (``run.sp``, or the command line where a
+bench has no deck) to the log's last write. A fault's inner sign-off run is
+counted through the runs inside it, and a run with no log fails the table.
+``.ci/run`` prints it after ``signoff/pending``.
+
+Two runs of commit 3bf8c91 were made on fresh clones with an empty HOME at
+the same time, on separate cores of this 8-core machine. One was
+``taskset -c 0,1 bash .ci/run`` with CI set. It exited 0 after 110 minutes,
+with ``ducaro`` SIGNOFF OPEN on the start-from-rest row alone (57 of 58 spec
+items, 3 of 3 faults caught) and ``ducaro_alc`` and ``ducaro_amp`` SIGNOFF
+PASS. The other was ``make sim`` and then ``make check`` on cores 2 to 7.
+``make sim`` built the Python environment, the netlists, the logic and the
+drawn blocks and ran ``xo`` at tt in 6 minutes, and ``make check`` ended
+with the same verdicts after 44 more minutes. The sums below are minutes
+of wall time, so a run that shared a core counts in full.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or item
+     - Runs
+     - Longest, 6 cores
+     - Sum, 6 cores
+     - Longest, 2 cores
+     - Sum, 2 cores
+   * - loadcap
+     - 35
+     - 7.21
+     - 47.22
+     - 7.14
+     - 43.34
+   * - model
+     - 5
+     - 5.69
+     - 27.30
+     - 5.32
+     - 25.05
+   * - xo
+     - 5
+     - 5.57
+     - 27.20
+     - 6.43
+     - 31.27
+   * - fault filter_zero
+     - 13
+     - 4.75
+     - 22.23
+     - 9.46
+     - 39.71
+   * - balance
+     - 10
+     - 2.48
+     - 20.75
+     - 2.77
+     - 24.53
+   * - dipole
+     - 5
+     - 3.88
+     - 18.26
+     - 4.06
+     - 19.35
+   * - squarer
+     - 35
+     - 0.53
+     - 16.30
+     - 0.56
+     - 14.69
+   * - fault bank_msb_8_units
+     - 38
+     - 0.64
+     - 11.83
+     - 1.12
+     - 22.75
+   * - noise
+     - 10
+     - 1.71
+     - 7.79
+     - 1.86
+     - 8.49
+   * - ducaro_alc alc_balance
+     - 5
+     - 1.50
+     - 7.30
+     - 1.09
+     - 5.04
+   * - flow
+     - 1
+     - 1.52
+     - 1.52
+     - 1.73
+     - 1.73
+   * - others (bias, negres, idle, logic, DRC, LVS, the layout fault)
+     - 44
+     - 0.24
+     - 1.90
+     - 0.99
+     - 2.78
+   * - all
+     - 206
+     - 7.21
+     - 209.58
+     - 9.46
+     - 238.75
+
+Against the run of 0c2dde5 (about 600 core-minutes, 109 minutes on 8 cores)
+one run now costs 210 to 239 core-minutes, and ends within CI's 120 minutes
+on 2 cores. It is still over the 180 core-minutes aimed at, and on 2 cores
+four of the filter-zero fault's model reruns took 8.2 to 9.5 minutes, over
+the 8 allowed. In that fault phase every run took about 1.7 times its time
+in the spec section (the model 8.2 to 9.5 minutes against 4.7 to 5.3, a
+``loadcap`` sample 0.7 against 0.4 minutes), although the fault reruns ran
+one job each. The cause was not found in this run. ``ci_runtime`` stays
+listed with these figures.
+
+The levers left, largest first, are the running reads of ``loadcap`` (5 to
+7 minutes a corner, each code restarted from its own settled run), the
+``model`` bench and its fault rerun (about 50 core-minutes together), and
+``xo`` (5 to 6.4 minutes a corner).
+
+Before these changes ``make sim`` failed on a fresh clone: it built the
+netlists but not the drawn blocks' extraction, and its plot needed
+matplotlib from CI's virtual environment. The Makefile now makes
+``build/venv`` from ``requirements.txt`` for every target that runs Python,
+and ``make sim`` builds the layouts first. An earlier ``make sim`` on a fresh
+clone of commit 71ae38a with an empty HOME took 20 minutes,
+most of it the 62.5 ps ``xo`` run.

@@ -216,9 +216,11 @@ project. Each finding below names its fix and the bench or run that covers it.
      - medium
      - vctrl0 is set with every vforce, the source ramps up over two whole
        periods, and each run starts XI at the XO average of the run before.
-     - ``dipole`` and ``bisect`` logs print the XI centre. It is within
-       2 mV of the ``xo`` run's at tt but 22 mV away at ff_hot and 86 mV at
-       ss_cold, so the 20 mV check is not met (pending ``dr21_xi_centre``).
+     - ``dipole`` prints the search's XI centre (xi_centre_v). The searches
+       now start from one settled run, which centres XI at 0.441 V at tt,
+       but ``xo``'s own XI has not settled in 10 us (0.367 V at tt, still
+       rising), so the 20 mV check cannot be judged yet (pending
+       ``dr21_xi_centre``).
    * - DR-22
      - The drive at ff_hot was 6 % of swing from its limit and the
        transconductor's 1 by 8 um mirror dominated mismatch.
@@ -310,8 +312,9 @@ or run that covers each, or the part of the work that will build it.
        restores trtol 7 and lands the logic's edges on its steps. The model
        bench reads at 250 ps. Every bench's ``minutes`` is 15 or less.
      - ``tools/ci_cost.py`` prints the core-minute table at the end of
-       ``.ci/run``, and the design notes keep the table of a fresh-clone
-       run on 2 cores (pending ``ci_runtime`` while over budget).
+       ``.ci/run``. The fresh-clone run of 3bf8c91 on 2 cores took 110
+       minutes and 238.8 core-minutes, over the 180 aimed at (design notes,
+       CI cost; pending ``ci_runtime``).
    * - DR-25
      - The model understated the overshoot of the 200 us whole-circuit run
        at ff_hot, Rm 10 ohm (442.7 mV peak against about 411 mV), so the
@@ -330,7 +333,7 @@ or run that covers each, or the part of the work that will build it.
      - medium
      - ``xo`` prints READY's lowest level after it rises as a share of VDD.
      - Project row ready_held (``xo``, every corner, at least 90 %).
-       100 % at every corner in single ``xo`` runs.
+       100 % at every corner in the CI run of 3bf8c91.
    * - DR-27
      - The output bridge drives an unknown logic output low, so an unknown
        CODE would run the banks at code 0 unseen.
@@ -338,7 +341,7 @@ or run that covers each, or the part of the work that will build it.
      - ``xo`` reads the five bank gate levels after the write and prints the
        code that they carry.
      - Project row code_held (``xo``, every corner, exactly 16), 16 at every
-       corner in single ``xo`` runs.
+       corner in the CI run of 3bf8c91.
    * - DR-28
      - A bent poly resistor drawn straight passes LVS at a quarter of its
        value, since Magic extracts w and l only.

@@ -270,7 +270,7 @@ estimated 30 fF for the logic's clock pins on CLK_XO.
 | Piece | What it does |
 |---|---|
 | `adc_bridge` | reads CLK_XO, RST_N, EN, TRIM[4:0], TRIM_WE and AMP_OK at half the supply, 50 mV hysteresis |
-| `d_cosim` | runs `build/logic/ducaro_ctrl.vvp`, one input vector and one output vector, 100 ps output delay |
+| `d_cosim` | runs `build/logic/ducaro_ctrl.vvp`, one input vector and one output vector, 240 ps output delay, so that with the input bridge its edges land on the 250 ps steps |
 | `dac_bridge` and B sources | drive CODE[4:0], CLK and READY between VSS and VDD, 100 ps edges; an unknown is driven low |
 | `logic/ducaro_ctrl_cosim.v` | the wrapper that unpacks the two vectors into the block's ports |
 | `logic/cosim.ys` | Yosys writes the block as plain Verilog, which Icarus then compiles with the kit's `sg13g2_lgcp_1` model |
