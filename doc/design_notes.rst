@@ -2689,14 +2689,24 @@ typical slope (1.2e-7 A per unit of Im), held to 1 to 8 %. Secant steps
 follow, held to 20 % and, once both signs are seen, inside the bracket. The
 search stops when the next step is under 31 uA, the final bracket of the
 old six-step bisection, and gives no figures when the root leaves 1 to
-3 mA or after six runs. At every corner run so far it stopped after two or
-three runs of 0.6 us, reading over 0.4 to 0.6 us. The read starts 0.4 us
-into the run and not 0.8 us as before, because the runs now start from
-settled levels and VPK starts at the replica level, where the pair is
-balanced, so that the loop current's sign changes at the same Im while the
-mirror settles. ``tests/test_search.py`` checks the search on a stand-in
+3 mA or after six runs. It stops after two or three runs of 1 us,
+reading over 0.8 to 1 us. ``tests/test_search.py`` checks the search on a stand-in
 circuit with a known balance, and that a balance out of range, a swapped
 sign and a bench without codes give no figures.
+
+**Read window too early.** The search was first written with 0.6 us runs
+read over 0.4 to 0.6 us, on the view that the settled start and VPK's start
+at the replica level would let the loop current's sign change at the same
+Im while the transconductor's mirror settles. It did not. At ss_cold the
+balance read 280.8 to 284.2 mV against 291.2 to 298.3 mV from the old
+bisection and 295.8 mV in ``xo``. A read over 0.8 to 1 us gave 286.1 to
+289.2 mV and one over 1.3 to 1.5 us 287.2 to 290.3 mV (single ``dipole``
+runs at ss_cold, extracted core), so the runs went back to 1 us with the
+read from 0.8 us. The remaining 3 % gap to ``xo`` at ss_cold has no cause
+found yet. The figures in the tables of this section that were taken
+before this change (the step table and the five corners) used the early
+read. The README gives the figures of the CI run of 3bf8c91, which uses
+the 0.8 us read.
 
 **Settled start (DR-21).** A run from the operating point moves XF, GN, GP
 and VDDI to their running levels, and they ring with a period of about
@@ -3372,7 +3382,8 @@ configuration, section and bench, the number of runs, the longest run and
 the sum of run wall times. A run is a tool's command line (``NAME.log.cmd``)
 with its log, timed from its deck (``run.sp``, or the command line where a
 bench has no deck) to the log's last write. A fault's inner sign-off run is
-counted through the runs inside it, and a run with no log fails the table.
+counted through the runs inside it. A run with no log, a log older than
+its run, or a deck with no command line fails the table.
 ``.ci/run`` prints it after ``signoff/pending``.
 
 Two runs of commit 3bf8c91 were made on fresh clones with an empty HOME at

@@ -218,7 +218,7 @@ project. Each finding below names its fix and the bench or run that covers it.
        periods, and each run starts XI at the XO average of the run before.
      - ``dipole`` prints the search's XI centre (xi_centre_v). The searches
        now start from one settled run, which centres XI at 0.441 V at tt,
-       but ``xo``'s own XI has not settled in 10 us (0.367 V at tt, still
+       but ``xo``'s own XI has not settled in 10 us (0.368 V at tt, still
        rising), so the 20 mV check cannot be judged yet (pending
        ``dr21_xi_centre``).
    * - DR-22

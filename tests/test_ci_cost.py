@@ -96,3 +96,11 @@ def test_prints_table(tree, capsys):
     out = capsys.readouterr().out
     assert "| ducaro | spec | xo | 2 | 5.00 | 8.00 |" in out
     assert "total: 21.5 core-minutes in 7 runs" in out
+
+
+def test_deck_without_run_fails(tree):
+    folder = tree / "ducaro/spec/dipole/ss_cold"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("* deck\n")
+    with pytest.raises(ci_cost.CostError, match="no command line"):
+        ci_cost.find_runs(tree)

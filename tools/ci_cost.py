@@ -28,6 +28,9 @@ def find_runs(root):
     root = Path(root)
     if not root.is_dir():
         raise CostError(f"{root} is not a folder")
+    for deck in sorted(root.rglob("run.sp")):
+        if not (deck.parent / "run.log.cmd").is_file():
+            raise CostError(f"{deck} has no command line, so its run was never started or was lost")
     runs = []
     for command in sorted(root.rglob("*.log.cmd")):
         stem = command.name[: -len(".log.cmd")]

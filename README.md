@@ -123,7 +123,8 @@ start from one settled run with the swing applied, take secant steps on the
 loop current from the nominal balance, and read it after 0.8 us, because
 the loop's mirror settles over about a microsecond. At ss_cold the settled
 search reads the balance at code 16 about 3 % below the whole circuit's
-swing (287 against 295.8 mV), where the earlier bisection agreed with it
+swing (286.1 against 295.8 mV in the CI run of 3bf8c91), where the earlier
+bisection agreed with it
 (`doc/design_notes.rst`, Search and step cost).
 
 The running load capacitance is read with the dipole source where Rd,
